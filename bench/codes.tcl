@@ -1,0 +1,39 @@
+# ============================================================================
+# codes.tcl : phase_rotator control levels for a 7-bit phase code
+# ============================================================================
+
+# controls of one code
+# Quadrants 0 and 2 fill the thermometer from unit 0 upwards, quadrants 1 and 3
+# empty it from unit 30 downwards, so consecutive codes (127 -> 0 too) move one
+# unit. The signs of a static code are returned as the code's own levels; the
+# two-word sign change of a moving code is the logic's part.
+proc rotator_controls {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 127} {
+        error "rotator_controls: code $code outside 0..127"
+    }
+    set quadrant [expr {$code >> 5}]
+    set step     [expr {$code & 31}]
+    set controls [dict create]
+    for {set j 0} {$j < 31} {incr j} {
+        if {$quadrant % 2 == 0} {
+            set on [expr {$j < $step}]
+        } else {
+            set on [expr {$j < 31 - $step}]
+        }
+        dict set controls t$j $on
+    }
+    dict set controls par [expr {$quadrant % 2}]
+    dict set controls sa  [expr {$quadrant == 0 || $quadrant == 3}]
+    dict set controls sb  [expr {$quadrant <= 1}]
+    return $controls
+}
+
+# DC sources of one code
+proc rotator_sources {prefix code vdd} {
+    set lines {}
+    dict for {name level} [rotator_controls $code] {
+        set volts [expr {$level ? $vdd : 0}]
+        lappend lines [format "V%-10s %-10s 0  %s" ${prefix}$name ${prefix}$name $volts]
+    }
+    return [join $lines \n]
+}
