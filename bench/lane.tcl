@@ -86,6 +86,46 @@ proc run_spice {name text} {
   return $output
 }
 
+# Runs several decks side by side, one ngspice process each, and returns
+# their logs in order; any failure fails the bench as run_spice does.
+proc run_spice_parallel {names texts} {
+  global rundir
+  set here [pwd]
+  cd $rundir
+  foreach name $names text $texts {
+    set fh [open $name.sp w]
+    puts $fh $text
+    close $fh
+    file delete -force $name.status
+    exec sh -c "ngspice -b -o $name.log $name.sp >/dev/null 2>&1; echo \$? > $name.status" &
+  }
+  foreach name $names {
+    while {![file exists $name.status] || [file size $name.status] == 0} { after 500 }
+  }
+  cd $here
+  set outputs {}
+  foreach name $names {
+    set fh [open [file join $rundir $name.status]]
+    set status [string trim [read $fh]]
+    close $fh
+    set fh [open [file join $rundir $name.log]]
+    set output [read $fh]
+    close $fh
+    foreach bad {{Error} {error:} {fatal} {Transient solution failed} {aborted} {singular}} {
+      if {[string first $bad $output] >= 0} {
+        puts stderr "lane: $name: ngspice reports '$bad' (see [file join $rundir $name.log])"
+        exit 1
+      }
+    }
+    if {$status != 0} {
+      puts stderr "lane: $name: ngspice exited with $status (see [file join $rundir $name.log])"
+      exit 1
+    }
+    lappend outputs $output
+  }
+  return $outputs
+}
+
 proc measure {output name} {
   if {![regexp -line "^\\s*$name\\s*=\\s*(\[-+0-9.eE\]+)" $output -> value]} {
     puts stderr "lane: measure $name is missing or failed"
@@ -101,92 +141,155 @@ proc wrap {time period} {
   return $folded
 }
 
+# Kit cells that only the lane top, the clock tree or a block deck places are
+# not in the cells' own netlist, so they are copied from the kit's.
+proc write_kit_cells {path} {
+  global cells pdk
+  set fh [open $cells]
+  set known [regexp -all -inline -line {^\.subckt\s+(\S+)} [read $fh]]
+  close $fh
+  set fh [open $pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice]
+  set kit [read $fh]
+  close $fh
+  set out [open $path w]
+  foreach name {sg13g2_buf_2 sg13g2_inv_2 sg13g2_inv_4} {
+    if {[lsearch -exact $known $name] >= 0} continue
+    set start [string first ".subckt $name " $kit]
+    set stop  [string first "\n.ends" $kit $start]
+    if {$start < 0 || $stop < 0} {
+      puts stderr "lane: the kit has no $name"
+      exit 1
+    }
+    set body [string range $kit $start [expr {$stop + 5}]]
+    puts $out $body
+  }
+  close $out
+}
+
 proc deck_head {title} {
-  global header cells root
+  global header cells root rundir
   return [join [list \
     "* $title" \
     ".include $header" \
     ".include $cells" \
+    ".include [file join $rundir kit_cells.spice]" \
+    ".include [file join $root build netlists clock_tree.spice]" \
     ".include [file join $root build netlists lane.spice]" \
     ".param ui=390.625p tstrobe=0 iref_ua=50" \
     ".option method=trap"] \n]
 }
 
 # ----------------------------------------------------------------------------
-# Loaded clock path of DTL core 1
+# Loaded clock tree over codes
 # ----------------------------------------------------------------------------
-# Core 1 drives the same four input pairs as in the lane (its D mixer and one
-# pair of each E mixer); the D0 converter output carries a sampler clock, a
-# tap buffer and its wire. The code is set by DC levels altered between runs.
-proc clock_path_deck {head first_edge} {
+# The whole clock tree of the lane with its ten sampler clocks, so that every
+# rotator, mixer and converter carries its lane load. DTL core 1, L and R step
+# through the codes at once, each on its own schedule: a rotator's code changes
+# half a period before its predicted edge, which moves one step a code, so no
+# change lands on an edge.
+proc clock_tree_deck {head starts first_edges} {
   global root vdd ui
   set period [expr {4 * $ui}]
+  set step   [expr {$ui / 32.0}]
   set lines [list $head]
   lappend lines ".include [file join $root bench strobe.sp]"
-  lappend lines "Vdd    vdd    0     {vdd}"
-  lappend lines "Iref   vdd    iref  {iref_ua*1u}"
-  lappend lines "Xbias  iref vbn vdd 0 bias_gen"
-  lappend lines "Cw_vbn vbn 0 40f"
-  lappend lines "Xbuf0  s0  s180 p0  n0  vbn vdd 0 cml_buffer"
-  lappend lines "Xbuf90 s90 s270 p90 n90 vbn vdd 0 cml_buffer"
-  foreach node {p0 n0 p90 n90} { lappend lines "Cw_$node $node 0 20f" }
-  set controls {}
-  for {set bit 0} {$bit < 31} {incr bit} { lappend controls dt$bit }
-  lappend controls dpar dsa dsb
-  lappend lines "Xrot p0 n0 p90 n90 [join $controls] c1p c1n vbn vdd 0 phase_rotator"
-  lappend lines "Cw_c1p c1p 0 10f"
-  lappend lines "Cw_c1n c1n 0 10f"
-  lappend lines "Xmix_d  c1p c1n c1p c1n m02p m02n vbn vdd 0 clock_mixer"
-  lappend lines "Xmix_ea c1p c1n c1p c1n mea_p mea_n vbn vdd 0 clock_mixer"
-  lappend lines "Cw_m02p m02p 0 8f"
-  lappend lines "Cw_m02n m02n 0 8f"
-  lappend lines "Xcv m02p m02n d0c d2c vdd 0 cml_to_cmos"
-  foreach node {d0c d2c} {
-    lappend lines "Xs_$node vref_bias vref_bias $node q_$node qb_$node vdd 0 strongarm"
-    lappend lines "Xb_$node tap_$node $node vdd 0 sg13g2_buf_2"
-    lappend lines "Cw_$node $node 0 10f"
-    lappend lines "Cr_$node tap_$node 0 15f"
+  lappend lines "Vsup      vsup      0  {vdd}"
+  lappend lines "Vref_bias vref_bias 0  {vdd/2}"
+  lappend lines "Iref      vsup      iref {iref_ua*1u}"
+  set pins [list s0 s90 s180 s270 iref]
+  foreach prefix {d l r} {
+    for {set bit 0} {$bit < 31} {incr bit} { lappend pins ${prefix}t$bit }
+    lappend pins ${prefix}par ${prefix}sa ${prefix}sb
   }
-  lappend lines "Vref_bias vref_bias 0 {vdd/2}"
-
-  # Without a first edge the deck holds code 0 for four periods, to find it.
-  # Otherwise code k takes over half a period before its predicted edge,
-  # which moves by one step a code, so no change lands on an edge.
-  if {$first_edge eq ""} {
-    lappend lines [rotator_sources d 0 $vdd]
-    lappend lines ".tran 20p [expr {5 * $period}] 0 20p"
-    lappend lines ".meas tran edge0 when v(d0c)=[expr {$vdd / 2.0}] rise=4"
-    lappend lines ".end"
-    return [join $lines \n]
+  set clocks {d0c d1c d2c d3c e0c e1c e2c e3c lc rc}
+  lappend pins {*}$clocks ck0 ck1 ck2 ck3 vsup 0
+  lappend lines "Xclk [join $pins] clock_tree"
+  foreach clock $clocks {
+    lappend lines "Xs_$clock vref_bias vref_bias $clock q_$clock qb_$clock vsup 0 strongarm"
   }
-  set step [expr {$ui / 32.0}]
-  set changes {}
-  for {set code 0} {$code <= 128} {incr code} {
-    lappend changes [expr {$first_edge + $code * ($period + $step) + 4 * $period - $period / 2.0}]
+  foreach tap {ck0 ck1 ck2 ck3} {
+    lappend lines "Cr_$tap $tap 0 40f"
   }
-  set levels {}
-  for {set code 0} {$code < 128} {incr code} { lappend levels [rotator_controls $code] }
-  foreach name [dict keys [lindex $levels 0]] {
-    set last [dict get [lindex $levels 0] $name]
-    set points [list 0 [expr {$last * $vdd}]]
-    for {set code 1} {$code < 128} {incr code} {
-      set level [dict get [lindex $levels $code] $name]
-      if {$level != $last} {
-        set time [lindex $changes $code]
-        lappend points [format %.4e $time] [expr {$last * $vdd}] [format %.4e [expr {$time + 30e-12}]] [expr {$level * $vdd}]
-        set last $level
-      }
+  foreach prefix {d l r} output {d0c lc rc} start $starts first_edge $first_edges {
+    if {$first_edge eq ""} {
+      lappend lines [rotator_sources $prefix $start $vdd]
+      lappend lines ".meas tran first_$output when v($output)=[expr {$vdd / 2.0}] rise=4"
+      continue
     }
-    lappend lines "Vd$name d$name 0 pwl([join $points])"
+    set changes {}
+    for {set index 0} {$index <= 32} {incr index} {
+      lappend changes [expr {$first_edge + $index * ($period + $step) + 4 * $period - $period / 2.0}]
+    }
+    set levels {}
+    for {set index 0} {$index < 32} {incr index} {
+      lappend levels [rotator_controls [expr {($start + $index) % 128}]]
+    }
+    foreach name [dict keys [lindex $levels 0]] {
+      set last [dict get [lindex $levels 0] $name]
+      set points [list 0 [expr {$last * $vdd}]]
+      for {set index 1} {$index < 32} {incr index} {
+        set level [dict get [lindex $levels $index] $name]
+        if {$level != $last} {
+          set time [lindex $changes $index]
+          lappend points [format %.5e $time] [expr {$last * $vdd}] [format %.5e [expr {$time + 30e-12}]] [expr {$level * $vdd}]
+          set last $level
+        }
+      }
+      lappend lines "V$prefix$name $prefix$name 0 pwl([join $points])"
+    }
+    for {set index 0} {$index < 32} {incr index} {
+      set from [format %.5e [lindex $changes $index]]
+      set to   [format %.5e [lindex $changes [expr {$index + 1}]]]
+      lappend lines ".meas tran ${output}_$index when v($output)=[expr {$vdd / 2.0}] rise=1 from=$from to=$to"
+    }
   }
-  for {set code 0} {$code < 128} {incr code} {
-    set from [format %.4e [lindex $changes $code]]
-    set to   [format %.4e [lindex $changes [expr {$code + 1}]]]
-    lappend lines ".meas tran edge$code when v(d0c)=[expr {$vdd / 2.0}] rise=1 from=$from to=$to"
+  if {[lindex $first_edges 0] eq ""} {
+    set stop [expr {5 * $period}]
+  } else {
+    set stop [expr {[tcl::mathfunc::max {*}$first_edges] + 32 * ($period + $step) + 4 * $period}]
   }
-  lappend lines ".tran 20p [format %.4e [lindex $changes 128]] 0 20p"
+  lappend lines ".tran 20p [format %.5e $stop] 0 20p"
   lappend lines ".end"
   return [join $lines \n]
+}
+
+# Passes run side by side: each starts its rotators at the given codes and
+# takes 32 steps. Returns one dict a pass of output -> 32 edge times modulo
+# the period.
+proc clock_tree_passes {starts_list} {
+  global ui
+  set period [expr {4 * $ui}]
+  set names {}
+  set texts {}
+  foreach starts $starts_list {
+    lappend names clock_tree_[llength $names]_start
+    lappend texts [clock_tree_deck [deck_head "clock tree, first edges"] $starts {"" "" ""}]
+  }
+  set first_list {}
+  foreach output [run_spice_parallel $names $texts] {
+    set first_edges {}
+    foreach clock {d0c lc rc} { lappend first_edges [measure $output first_$clock] }
+    lappend first_list $first_edges
+  }
+  set names {}
+  set texts {}
+  foreach starts $starts_list first_edges $first_list {
+    lappend names clock_tree_[llength $names]
+    lappend texts [clock_tree_deck [deck_head "clock tree over codes"] $starts $first_edges]
+  }
+  set results {}
+  foreach output [run_spice_parallel $names $texts] {
+    set result {}
+    foreach clock {d0c lc rc} {
+      set edges {}
+      for {set index 0} {$index < 32} {incr index} {
+        lappend edges [expr {fmod([measure $output ${clock}_$index], $period)}]
+      }
+      dict set result $clock $edges
+    }
+    lappend results $result
+  }
+  return $results
 }
 
 # ----------------------------------------------------------------------------
@@ -198,16 +301,16 @@ proc clock_path_deck {head first_edge} {
 proc aperture_deck {head start step count} {
   global vdd
   set lines [list $head]
-  lappend lines "Vdd    vdd    0     {vdd}"
+  lappend lines "Vsup   vsup   0     {vdd}"
   lappend lines "Vref   vref   0     {vdd/2}"
   lappend lines ".param tin=2n"
   lappend lines "Vin    in_src 0     pwl(0 0 {tin-40p} 0 {tin+40p} {vdd})"
   lappend lines "Rin    in_src in    50"
   lappend lines "Cin    in     0     150f"
   lappend lines "Vck    ck_src 0     pulse(0 {vdd} 1.2n 40p 40p 740p 1.5625n)"
-  lappend lines "Xck1   ck_a   ck_src vdd 0 sg13g2_inv_2"
-  lappend lines "Xck2   clk    ck_a   vdd 0 sg13g2_inv_4"
-  lappend lines "Xdut   in vref clk q qb vdd 0 strongarm"
+  lappend lines "Xck1   ck_a   ck_src vsup 0 sg13g2_inv_2"
+  lappend lines "Xck2   clk    ck_a   vsup 0 sg13g2_inv_4"
+  lappend lines "Xdut   in vref clk q qb vsup 0 strongarm"
   lappend lines "Cq     q      0     2f"
   lappend lines "Cqb    qb     0     2f"
   lappend lines ".control"
@@ -234,6 +337,7 @@ proc environment_includes {} {
 }
 
 write_spiceinit $rundir
+write_kit_cells [file join $rundir kit_cells.spice]
 puts "lane: corner $corner, vdd $vdd V, temperature $env(SIGNOFF_TEMP) C, schematic netlists"
 
 # ----------------------------------------------------------------------------
@@ -298,14 +402,20 @@ puts [format "block.crossing_spread_ps = %.1f" [expr {$crossing_spread * 1e12}]]
 # ----------------------------------------------------------------------------
 # Block run 2: loaded clock path delay for every code
 # ----------------------------------------------------------------------------
-set output [run_spice clock_start [clock_path_deck [deck_head "loaded clock path, first edge"] ""]]
-set first_edge [measure $output edge0]
-set output [run_spice clock_path [clock_path_deck [deck_head "loaded clock path over codes"] $first_edge]]
+# Pass 1 covers codes 0-31 on core 1, 32-63 on L and 64-95 on R; pass 2
+# covers 96-127 on core 1 and repeats 0-31 on L and 32-63 on R, whose
+# differences from pass 1 are the clock skews that replica loads must hold.
+lassign [clock_tree_passes {{0 32 64} {96 0 32}}] pass1 pass2
 set period [expr {4 * $ui}]
-set delays {}
-for {set code 0} {$code < 128} {incr code} {
-  lappend delays [expr {fmod([measure $output edge$code], $period)}]
+set delays [concat [dict get $pass1 d0c] [dict get $pass1 lc] [dict get $pass1 rc] [dict get $pass2 d0c]]
+set skew_l 0.0
+set skew_r 0.0
+for {set index 0} {$index < 32} {incr index} {
+  set skew_l [expr {max($skew_l, abs([wrap [expr {[lindex [dict get $pass2 lc] $index] - [lindex [dict get $pass1 d0c] $index]}] $period]))}]
+  set skew_r [expr {max($skew_r, abs([wrap [expr {[lindex [dict get $pass2 rc] $index] - [lindex [dict get $pass1 lc] $index]}] $period]))}]
 }
+puts [format "block.skew_l_to_d_ps = %.2f" [expr {$skew_l * 1e12}]]
+puts [format "block.skew_r_to_l_ps = %.2f" [expr {$skew_r * 1e12}]]
 set steps {}
 for {set code 0} {$code < 128} {incr code} {
   set next [lindex $delays [expr {($code + 1) % 128}]]
