@@ -136,8 +136,8 @@ B 5 117.5 237.5 122.5 242.5 {name=ql dir=out}
 B 5 117.5 257.5 122.5 262.5 {name=qr dir=out}
 B 5 117.5 277.5 122.5 282.5 {name=ck320 dir=out}
 B 5 117.5 297.5 122.5 302.5 {name=ck160 dir=out}
-B 5 -122.5 2177.5 -117.5 2182.5 {name=vdd dir=inout}
-B 5 -122.5 2197.5 -117.5 2202.5 {name=vss dir=inout}
+B 5 -122.5 2177.5 -117.5 2182.5 {name=vdd_rx dir=inout}
+B 5 -122.5 2197.5 -117.5 2202.5 {name=vss_rx dir=inout}
 L 4 -120 0 -100 0 {}
 T {rxpad} -95 -6 0 0 0.2 0.2 {}
 L 4 -120 20 -100 20 {}
@@ -389,8 +389,8 @@ T {ck320} 95 274 0 1 0.2 0.2 {}
 L 4 100 300 120 300 {}
 T {ck160} 95 294 0 1 0.2 0.2 {}
 L 4 -120 2180 -100 2180 {}
-T {vdd} -95 2174 0 0 0.2 0.2 {}
+T {vdd_rx} -95 2174 0 0 0.2 0.2 {}
 L 4 -120 2200 -100 2200 {}
-T {vss} -95 2194 0 0 0.2 0.2 {}
+T {vss_rx} -95 2194 0 0 0.2 0.2 {}
 T {@symname} -95 -40 0 0 0.25 0.25 {}
 T {@name} -95 2245 0 0 0.2 0.2 {}

@@ -84,16 +84,19 @@ whether that test exists now or comes with a later part.
      - high
      - The codes are chosen from the delay of the whole loaded clock path to
        the sampler's decision instant, for every code.
-     - Now: the lane script runs that path for all 128 codes, adds the
-       sampler's decision instant and prints the E balance of the lane. Later:
+     - Now: the lane script runs the whole clock tree of the lane over all 128
+       codes at each corner, adds the sampler's decision instant from its own
+       run and prints the E balance and d0_offset_codes of the lane. Later:
        the model takes the same runs.
    * - R9
      - Unequal clock loads skew D0 against L and R by about 8 ps.
      - medium
      - Every rotator drives four mixer input pairs (replica mixers on L and R),
        every converter output drives one sampler and one clock buffer.
-     - Now: the loads are in the lane top. Later: a clock-path run at every
-       corner with D, L and R at one code, skew 3 ps or less. Not built.
+     - Now: the loads are in the clock tree, and its run at every corner
+       prints the largest L-to-D and R-to-L skew at equal codes
+       (skew_l_to_d_ps, skew_r_to_l_ps). No limit gates them yet; the 3 ps
+       target of the plan is listed as open in signoff/pending.
    * - R10
      - Mismatch skews between phases were not budgeted.
      - medium

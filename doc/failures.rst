@@ -21,14 +21,19 @@ simulates the lane's whole clock tree (cells/clock_tree), with all four
 rotators, eight mixers, six converters and ten sampler clocks, and steps DTL
 core 1, L and R through the codes at once.
 
-2. A deck node named vdd read as 0 V inside the clock tree
-----------------------------------------------------------
+2. A net named vdd read as 0 V at the clock tree's port
+-------------------------------------------------------
 
 A block deck that named its supply node vdd, while the corner header sets the
 parameter vdd, passed that node to the clock tree's vdd port, and every node of
 the tree sat at 0 V in the operating point. The same deck with the supply node
-renamed ran correctly. The block decks of the lane script now name their supply
-node vsup, and the lane deck uses vdd_rx from the bench environment.
+renamed ran correctly. The lane top, whose own supply net was also named vdd,
+did the same to its clock tree once the tree became a level of its own: a
+whole 330-bit CI run at four corners had no clocks, and the measurement failed
+on a flat ck320. The block decks of the lane script now name their supply node
+vsup, and the lane top's supply ports are vdd_rx and vss_rx, the names of the
+bench environment. An operating point of the lane deck showed the clock tree
+biased again (p0 at 0.91 V, vbn at 0.42 V).
 
 3. Standard-cell instances named U
 ----------------------------------
