@@ -160,7 +160,7 @@ Vref   ref 0  {vref}
 Vin    in  0  {vref+0.025}
 
 * run
-.tran 10p {settle+2*period}
+.tran 10p {settle+2.5*period}
 
 * strobe 0-degree crossing after settling
 .meas tran t_strobe  when v(g0)={vdd-0.3} rise=1 from={settle}

@@ -29,12 +29,40 @@ Eye-Tracking Loop for High-Speed Graphic DRAMs", IEEE TCAS-II, 2011).
 
 ## 2 Results
 
-The figures below were made by `signoff run signoff/apaeyetrack.toml` on the schematic
-netlists (no layout is extracted yet), with the D, L and R codes chosen from block runs
-in the lane script, not yet by the logic. Every run is one transient of ngspice, whose
-devices are silent, so a bit count proves no error rate.
+The figures in the following table come from the `lane` bench of the CI run
+(`.ci/run`, `signoff run signoff/apaeyetrack.toml`) on a clean clone of commit aa3fefc,
+on the schematic netlists (no layout is extracted yet). The D, L and R codes were chosen
+from block runs in the lane script, not yet by the logic. The lane carries PRBS7 with both
+neighbours and the 13 aggressors switching. Every run is one transient of ngspice, whose
+devices are silent, so a bit count proves no error rate. A corner marked "not finished"
+was still running when this table was written.
 
-RESULTS_TABLE
+| Figure | Unit | typical | slow | fast | slow, -40 C |
+|---|---|---|---|---|---|
+| PRBS7 bit errors |  | not finished | 0 | not finished | not finished |
+| bits compared |  | not finished | 264 | not finished | not finished |
+| eye width at the sampler input | UI | not finished | 0.884565 | not finished | not finished |
+| eye height about VREF | mV | not finished | 1107.98 | not finished | not finished |
+| energy per bit (receiver and victim driver) | pJ | not finished | 4.8798 | not finished | not finished |
+| D0 offset from the E balance | codes | not finished | 2.30298 | not finished | not finished |
+| E balance, (late - early)/(late + early) |  | not finished | 1 | not finished | not finished |
+| L mismatches against D0 |  | not finished | 0 | not finished | not finished |
+| R mismatches against D0 |  | not finished | 0 | not finished | not finished |
+| held cycles compared |  | not finished | 16 | not finished | not finished |
+| D code from block runs |  | 10 | 98 | 115 | 89 |
+| L offset | codes | -12 | -12 | -13 | -12 |
+| R offset | codes | 12 | 12 | 13 | 12 |
+| data crossing spread, block run | ps | 26.3 | 36.6 | 14.1 | 37.0 |
+| sampler decision after its clock, block run | ps | 19.0 | 28.8 | 9.3 | 48.3 |
+| smallest clock step over 128 codes, block run | ps | 7.80 | 9.30 | 7.10 | 3.70 |
+| largest clock step over 128 codes, block run | ps | 16.00 | 14.90 | 15.90 | 16.20 |
+| L to D skew at equal codes, block run | ps | 3.30 | 2.60 | 3.80 | 4.40 |
+| R to L skew at equal codes, block run | ps | 1.10 | 0.90 | 1.70 | 1.20 |
+
+The channel's |S21| at 1.28 GHz is -1.999 dB by ac and by the FFT of a pulse through the
+same deck (bench/channel_check.py, typical, no corner bears on it). The driver's output
+resistance is 40.3 ohm up and 40.2 ohm down at typical (bench/tx_driver_tb.sp).
+doc/channel_loss.png shows the channel's loss.
 
 ## 3 Set-up
 
