@@ -62,7 +62,7 @@ was still running when this table was written.
 The channel's |S21| at 1.28 GHz is -1.999 dB by ac and by the FFT of a pulse through the
 same deck (bench/channel_check.py, typical, no corner bears on it). The driver's output
 resistance is 40.3 ohm up and 40.2 ohm down at typical (bench/tx_driver_tb.sp).
-doc/channel_loss.png shows the channel's loss.
+doc/channel_loss.png shows the channel's loss. The plot of the typical eye waits for the typical lane of that run.
 
 ## 3 Set-up
 
