@@ -12,7 +12,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.cell)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists schematics lane test clean signoff
+.PHONY: all netlists schematics lane test logic reset-test rotator crossed clean signoff
 .DELETE_ON_ERROR:
 .PRECIOUS: cells/%.sch cells/%.sym
 
@@ -39,10 +39,29 @@ build/netlists/%.spice: cells/%.sch cells/%.sym
 	$(PYTHON) cells/own_subckt.py $* build/xschem/$*.spice >$@
 
 lane: netlists
-	signoff sim signoff/apaeyetrack.toml lane --corner typical
+	signoff sim signoff/apaeyetrack.toml lane --corner typical --at temp=25
 
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+# logic bench around the model, and the reset test on its own
+logic:
+	$(PYTHON) tb/run_bench.py --work build/logic
+
+reset-test:
+	bash tb/reset_test.sh build/reset_test
+
+# L rotator over 128 codes at slow and slow -40 C, outside CI
+rotator: netlists
+	signoff sim bench/rotator/rotator.toml rotator --corner slow
+
+# block benches at the corner crossings, outside CI (doc/crossed_corners.rst)
+crossed: netlists
+	for corner in slow_cold_bcs fast_hot_low fast_wcs slow_bcs; do \
+	  for bench in sampler driver clock_path retimer; do \
+	    signoff sim bench/crossed/crossed.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	  done; \
+	done
 
 signoff: netlists
 	signoff run signoff/apaeyetrack.toml

@@ -3,10 +3,11 @@
 # ============================================================================
 
 # controls of one code
-# Quadrants 0 and 2 fill the thermometer from unit 0 upwards, quadrants 1 and 3
-# empty it from unit 30 downwards, so consecutive codes (127 -> 0 too) move one
-# unit. The signs of a static code are returned as the code's own levels; the
-# two-word sign change of a moving code is the logic's part.
+# Quadrants 0 and 2 fill pair b from unit 0 upwards and quadrants 1 and 3 empty
+# it from unit 0 upwards, so the gaining pair holds units 0..k-1 in every
+# quadrant and consecutive codes (127 -> 0 too) move one unit. The signs of a
+# static code are returned as the code's own levels; the two-word sign change
+# of a moving code is the logic's part.
 proc rotator_controls {code} {
     if {![string is integer -strict $code] || $code < 0 || $code > 127} {
         error "rotator_controls: code $code outside 0..127"
@@ -18,7 +19,7 @@ proc rotator_controls {code} {
         if {$quadrant % 2 == 0} {
             set on [expr {$j < $step}]
         } else {
-            set on [expr {$j < 31 - $step}]
+            set on [expr {$j >= $step}]
         }
         dict set controls t$j $on
     }

@@ -212,8 +212,13 @@ def fold(times, difference, bits, start, ui, phases):
 
 def eye_at_anchor(times, difference, bits, start, ui):
     """Eye width in UI and its middle phase for one placement of the UI grid."""
+    return eye_of_fold(lambda phases: fold(times, difference, bits, start, ui, phases))
+
+
+def eye_of_fold(folding):
+    """Eye width and middle phase from folding(phases) -> (lowest 1, highest 0)."""
     phases = np.linspace(0.0, 1.0, EYE_POINTS + 1)
-    lowest_one, highest_zero = fold(times, difference, bits, start, ui, phases)
+    lowest_one, highest_zero = folding(phases)
     margin = np.minimum(lowest_one, -highest_zero)
     opened = margin > 0
 
@@ -241,22 +246,37 @@ def measure_eye(times, pad, vref, bits, start, ui):
     """Eye width (UI), height (V) and centre (UI after start) at VREF.
 
     bits are the compared sent bits, the first beginning at the pad at start.
-    The UI grid is swept over one UI about start and the widest eye is kept,
-    so an error of up to half a UI in start does not cut the eye.
     """
-    bits = np.asarray(bits, dtype=np.int8)
-    if not (bits == 1).any() or not (bits == 0).any():
-        raise MeasureError("compared bits hold no 1 or no 0, no eye to measure")
-    if start - ui / 2 < times[0] or start + (len(bits) + 0.5) * ui > times[-1]:
-        raise MeasureError(f"compared bits at the pad ({start * 1e9:.3f} to "
-                           f"{(start + len(bits) * ui) * 1e9:.3f} ns) run outside the waveform")
-    difference = pad - vref
+    return measure_eye_segments([(times, pad - vref, bits, start)], ui)
+
+
+def measure_eye_segments(segments, ui):
+    """Eye over several runs, each (times, pad - vref, bits, start).
+
+    The segments share one UI grid, placed at each one's own start, so the
+    centre is given in UI after the start of every segment. The grid is swept
+    over one UI about the starts and the widest eye is kept, so an error of up
+    to half a UI in start does not cut the eye.
+    """
+    checked = []
+    for times, difference, bits, start in segments:
+        bits = np.asarray(bits, dtype=np.int8)
+        if not (bits == 1).any() or not (bits == 0).any():
+            raise MeasureError("compared bits hold no 1 or no 0, no eye to measure")
+        if start - ui / 2 < times[0] or start + (len(bits) + 0.5) * ui > times[-1]:
+            raise MeasureError(f"compared bits at the pad ({start * 1e9:.3f} to "
+                               f"{(start + len(bits) * ui) * 1e9:.3f} ns) run outside the waveform")
+        checked.append((times, difference, bits, start))
+
+    def folded(shift, phases):
+        lows, highs = zip(*(fold(times, difference, bits, start + shift * ui, ui, phases)
+                            for times, difference, bits, start in checked))
+        return np.min(lows, axis=0), np.max(highs, axis=0)
 
     best = None
     for shift in np.arange(ANCHOR_STEPS) / ANCHOR_STEPS - 0.5:
-        anchor = start + shift * ui
-        width, middle = eye_at_anchor(times, difference, bits, anchor, ui)
-        lowest_one, highest_zero = fold(times, difference, bits, anchor, ui, np.array([middle]))
+        width, middle = eye_of_fold(lambda phases: folded(shift, phases))
+        lowest_one, highest_zero = folded(shift, np.array([middle]))
         height = 2 * min(lowest_one[0], -highest_zero[0])
         if best is None or (width, height) > best[:2]:
             best = (width, height, shift + middle)
@@ -411,13 +431,14 @@ def positive(text):
 
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(prog="measure.py", description="Lane figures from a wrdata file.")
-    parser.add_argument("waveforms", help="wrdata file (wr_singlescale, wr_vecnames)")
-    parser.add_argument("--sent", required=True, help="sent bits, 0 and 1, whitespace and # comments")
+    parser.add_argument("waveforms", nargs="+", help="wrdata file of each segment (wr_singlescale, wr_vecnames)")
+    parser.add_argument("--sent", required=True, nargs="+",
+                        help="sent bits of each segment, 0 and 1, whitespace and # comments")
     parser.add_argument("--ui", required=True, type=positive, help="unit interval, s")
     parser.add_argument("--vdd", required=True, type=positive, help="logic supply, V; a 1 is above vdd/2")
     parser.add_argument("--settle-ui", required=True, type=finite, help="words read after this many UI")
-    parser.add_argument("--pad-bit-time", required=True, type=finite,
-                        help="time at which sent bit 0 begins at the sampler input, s")
+    parser.add_argument("--pad-bit-time", required=True, type=finite, nargs="+",
+                        help="time at which sent bit 0 of each segment begins at the sampler input, s")
     parser.add_argument("--pad-node", default="rxpad")
     parser.add_argument("--vref-node", default="vref")
     parser.add_argument("--ck320-node", default="ck320")
@@ -437,6 +458,8 @@ def parse_arguments(argv):
         parser.error(f"--d-nodes needs {WORD_BITS} names")
     if len(arguments.e_nodes) != CYCLE_BITS:
         parser.error(f"--e-nodes needs {CYCLE_BITS} names")
+    if not len(arguments.waveforms) == len(arguments.sent) == len(arguments.pad_bit_time):
+        parser.error("each segment needs its waveforms, --sent file and --pad-bit-time")
     if arguments.settle_ui < 0:
         parser.error("--settle-ui is negative")
     if arguments.min_bits < 1:
@@ -444,13 +467,14 @@ def parse_arguments(argv):
     return arguments
 
 
-def measure(arguments):
-    waves  = read_wrdata(arguments.waveforms)
-    sent   = read_bits(arguments.sent)
+def measure_segment(arguments, waves_path, sent_path, pad_bit_time):
+    """Bits, eye inputs, energy and edge counts of one segment."""
+    waves  = read_wrdata(waves_path)
+    sent   = read_bits(sent_path)
     ui     = arguments.ui
     times  = waves.times
     settle = arguments.settle_ui * ui
-    figures = {}
+    result = {}
 
     # D bits
     d_instants, d_words = recover_words(times, waves.column(arguments.ck320_node),
@@ -459,26 +483,17 @@ def measure(arguments):
     received = d_words.reshape(-1)
 
     # The first received bit must have left the pad before its word is read.
-    latest = int(np.floor((d_instants[0] - arguments.pad_bit_time) / ui)) - 1
+    latest = int(np.floor((d_instants[0] - pad_bit_time) / ui)) - 1
     offset, errors, compared = align(received, sent, arguments.min_bits, latest)
-    figures["bits_compared"] = compared
-    figures["bit_errors"]    = errors
-    figures["bit_offset"]    = offset
-
-    # eye
-    start = arguments.pad_bit_time + offset * ui
-    pad   = waves.column(arguments.pad_node)
-    vref  = waves.column(arguments.vref_node)
-    width, height, centre = measure_eye(times, pad, vref, sent[offset:offset + compared], start, ui)
-    figures["eye_width_ui"]  = width
-    figures["eye_height_mv"] = height * 1e3
-    figures["eye_centre_ui"] = centre
+    start = pad_bit_time + offset * ui
+    result.update(offset=offset, errors=errors, compared=compared, start=start, times=times,
+                  difference=waves.column(arguments.pad_node) - waves.column(arguments.vref_node),
+                  bits=sent[offset:offset + compared])
 
     # energy
     if arguments.supply:
         supplies = [(waves.column(voltage), waves.column(current)) for voltage, current in arguments.supply]
-        figures["energy_pj_per_bit"] = energy_per_bit(times, supplies, start, start + compared * ui,
-                                                      compared) * 1e12
+        result["energy"] = energy_per_bit(times, supplies, start, start + compared * ui, compared) * compared
 
     # edges, L and R
     if arguments.edge_cycle_offset is not None:
@@ -487,18 +502,60 @@ def measure(arguments):
                                                   [waves.column(name) for name in nodes],
                                                   arguments.vdd, settle, 2 * WORD_BITS * ui)
         starts = held_cycle_starts(d_instants, edge_instants, arguments.edge_cycle_offset)
-        statistics = edge_statistics(received, starts, edge_words)
+        result["edges"] = edge_statistics(received, starts, edge_words)
+    return result
 
-        # crossings between the eye centres of the first and last compared bits
-        crossings = zero_crossings(times, pad - vref, start + centre * ui,
-                                   start + (centre + compared - 1) * ui)
-        votes = statistics["late_votes"] + statistics["early_votes"]
-        d0_codes, bounded = d0_offset(crossings, start, centre, ui, statistics["late_votes"] / votes)
-        for name, value in statistics.items():
-            figures[name] = value
-            if name == "e_balance":
-                figures["d0_offset_codes"]   = d0_codes
-                figures["d0_offset_bounded"] = bounded
+
+def measure(arguments):
+    ui = arguments.ui
+    segments = [measure_segment(arguments, *segment)
+                for segment in zip(arguments.waveforms, arguments.sent, arguments.pad_bit_time)]
+    first = segments[0]
+    figures = {}
+
+    # bits
+    figures["bits_compared"] = sum(segment["compared"] for segment in segments)
+    figures["bit_errors"]    = sum(segment["errors"] for segment in segments)
+    figures["bit_offset"]    = first["offset"]
+    for number, segment in enumerate(segments[1:], start=2):
+        figures[f"bit_offset_{number}"] = segment["offset"]
+
+    # eye over every segment
+    width, height, centre = measure_eye_segments(
+        [(segment["times"], segment["difference"], segment["bits"], segment["start"]) for segment in segments], ui)
+    figures["eye_width_ui"]  = width
+    figures["eye_height_mv"] = height * 1e3
+    figures["eye_centre_ui"] = centre
+
+    # energy
+    if arguments.supply:
+        figures["energy_pj_per_bit"] = (sum(segment["energy"] for segment in segments)
+                                        / figures["bits_compared"] * 1e12)
+
+    # edges, L and R
+    if arguments.edge_cycle_offset is not None:
+        statistics = {name: sum(segment["edges"][name] for segment in segments)
+                      for name in ("edge_cycles", "early_votes", "late_votes", "l_mismatches", "r_mismatches")}
+        late, early = statistics["late_votes"], statistics["early_votes"]
+
+        # crossings between the eye centres of the first and last compared bits,
+        # each segment's moved into the first one's frame
+        crossings = []
+        for segment in segments:
+            start = segment["start"]
+            found = zero_crossings(segment["times"], segment["difference"], start + centre * ui,
+                                   start + (centre + segment["compared"] - 1) * ui)
+            crossings.append(found - start + first["start"])
+        d0_codes, bounded = d0_offset(np.concatenate(crossings), first["start"], centre, ui,
+                                      late / (late + early))
+        figures["edge_cycles"]       = statistics["edge_cycles"]
+        figures["early_votes"]       = early
+        figures["late_votes"]        = late
+        figures["e_balance"]         = (late - early) / (late + early)
+        figures["d0_offset_codes"]   = d0_codes
+        figures["d0_offset_bounded"] = bounded
+        figures["l_mismatches"]      = statistics["l_mismatches"]
+        figures["r_mismatches"]      = statistics["r_mismatches"]
     return figures
 
 

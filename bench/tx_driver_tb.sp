@@ -1,19 +1,10 @@
-tx_driver_tb
 * ============================================================================
 * tx_driver_tb.sp : driver output resistance and edge into the channel
 * ============================================================================
 
-* typical corner
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib dio_tt
-.temp 25
-.param vdd=1.2
-
-.include ../build/netlists/tx_driver.spice
-.include channel.sp
-.include pad_esd.sp
+.include $ROOT/bench/channel.sp
+.include $ROOT/bench/pad_esd.sp
+.option klu
 
 * supply
 Vddq     vddq       0         {vdd}

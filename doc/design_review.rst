@@ -30,9 +30,11 @@ whether that test exists now or comes with a later part.
      - high
      - Units sized by the arctangent law (phase_rotator), near-sine clocks from
        the two-pole CML buffers.
-     - Now: the lane's clock-path run prints the delay of every code at each
-       corner. Later: the rotator bench over all 128 codes at slow and slow
-       -40 C, and the model's centring cases at k = 8 and 24.
+     - Now: the clock sweep of the model and lane benches prints the smallest
+       and largest D0 step over 128 codes at each corner, and the rotator bench
+       (make rotator) gives the worst 16-code window at slow and slow -40 C;
+       it runs outside CI for its cost and has no recorded run yet. Not yet:
+       model centring cases at k = 8 and 24.
    * - R2
      - With fast edges the half-weight sum of D0 and D1 sits near zero for about
        300 ps, so E has no defined crossing.
@@ -48,77 +50,186 @@ whether that test exists now or comes with a later part.
      - high
      - Loop logic of each bit on its own recovered clock, three words or less,
        and at most one step per eight words.
-     - Later: the logic bench (clean eye, 2,000 words after lock, D within 4
-       codes peak to peak, vote-to-rotator delay printed). Not built.
+     - Now: the logic bench case 'clean eye' (swing 2 codes peak to peak over
+       2,000 words after lock; vote_to_rot_d_words = 3).
    * - R4
      - Midpoint and width computed on wrapped 7-bit codes wind up the bias.
      - high
      - L and R held as signed offsets from D.
-     - Later: logic cases locked near codes 0 and 127. Not built.
+     - Now: the logic bench case 'wrap' (bits locked at D in 0..15 and
+       112..127).
    * - R5
      - Word assembly that follows the quadrant slips bits when D dithers across
        a quadrant boundary.
      - high
      - Fixed bit order, one word alignment per bit against the group PRBS7
        generator.
-     - Now: the retimers keep one bit order whatever the code, and the lane
-       aligns its words once. Later: logic cases with dither across codes 32
-       and 0. Not built.
+     - Now: the logic bench case 'word alignment' (dither across codes 32 and
+       0, random divider phases).
    * - R6
      - Signs registered one word late glitch the clock on downward quadrant
        crossings.
      - medium
      - A pair changes its sign only in a word where it carries no current.
-     - Later: an RTL test stepping 35 to 28 and 2 to 125, and the transistor
-       rotator stepped 33 to 31 at word rate. Not built.
+     - Now: the logic bench case 'sign sequence' (35 to 28 to 35 and 2 to 125
+       to 2). Not yet: the transistor rotator stepped across 32 at word rate.
    * - R7
      - One-UI retiming hops fail with the kit's flip-flops at slow (690 ps
        needed against 390.6 ps).
      - high
      - Phase i captured on phase i+2, hops of 2 UI or more.
-     - Now: data_retimer and edge_retimer in the transistor lane at every
-       corner. Later: a StrongARM plus retimer bench at +-25 mV.
+     - Now: the sampler bench with +-25 mV and a kit flip-flop as retimer at
+       slow and slow -40 C, whose D, E and L/R margins rows hold at 0 ps or
+       more, and the retimers in the transistor lane at every corner.
    * - R8
      - Run open loop on model codes, the lane samples late by the clock path
        after the rotator (about 100 ps at slow).
      - high
      - The codes are chosen from the delay of the whole loaded clock path to
        the sampler's decision instant, for every code.
-     - Now: the lane script runs the whole clock tree of the lane over all 128
-       codes at each corner, adds the sampler's decision instant from its own
-       run and prints the E balance and d0_offset_codes of the lane. Later:
-       the model takes the same runs.
+     - Now: the clock sweep gives the edge of all ten sampler clocks for every
+       code at each corner, the model takes them with the sampler's decision
+       instant, and the logic on the model chooses the lane's codes. The
+       lane's D0 offset from its E votes is held within 2 codes by the row
+       edge_balance.
    * - R9
      - Unequal clock loads skew D0 against L and R by about 8 ps.
      - medium
      - Every rotator drives four mixer input pairs (replica mixers on L and R),
        every converter output drives one sampler and one clock buffer.
-     - Now: the loads are in the clock tree, and its run at every corner
-       prints the largest L-to-D and R-to-L skew at equal codes
-       (skew_l_to_d_ps, skew_r_to_l_ps). No limit gates them yet; the 3 ps
-       target of the plan is listed as open in signoff/pending.
+     - Now: the loads are in the clock tree, and its sweep at every corner
+       prints the largest L and R offsets from D0 at equal codes
+       (block.l_offset_ps, block.r_offset_ps). No row holds them to the plan's
+       3 ps yet; signoff/pending lists it.
    * - R10
      - Mismatch skews between phases were not budgeted.
      - medium
      - Clock input pairs sized for 3 mV sigma or less, and a +-16 ps line in the
        timing budget.
-     - Later: a fixed-seed 40-sample mismatch run of the clock path at slow.
-       Not built.
+     - Not yet: the fixed-seed 40-sample mismatch run of the clock path. The
+       model takes the budget's allocations from model/data/clock_skew.txt and
+       says so in its output; signoff/pending lists the run.
    * - S1
      - With constant read data the ETL bias is still subtracted every word, so
        D walks one code per eight words off the eye while L and R see no
        mismatches.
      - high
-     - The bias is applied only in words with transitions, and D, the ETL and
-       the bias integrator hold in windows with too few transitions.
-     - Later: a constant-data case in the logic bench. Not built; the rule is
-       part of the logic's description in signoff/pending.
+     - Windows with fewer than 16 transitions on a side hold D, L, R and the
+       vote offset b.
+     - Now: the logic bench case 'constant data' (b not 0 before, 4,000
+       constant words, no code moves, no error after).
    * - S2
      - With two-valued jitter (7/8 of edges on time, 1/8 late by 78 ps) the
        bias and D form two undamped integrators, and D swings about 3 codes
        each way.
      - high
-     - The midpoint error steps the D code directly, once per window, and no
-       slow vote average opposes it.
-     - Later: a two-valued jitter case in the logic bench. Not built; the rule
-       is part of the logic's description in signoff/pending.
+     - The ETL steps D directly, and b is measured over the window after each
+       step instead of integrated from the midpoint error.
+     - Now: the logic bench case 'two-valued jitter' (centre and swing within
+       2 codes over 2,000 words).
+   * - S3
+     - A shifted PRBS7 is still PRBS7, so PRBS7 alone cannot find the 16-bit
+       word boundary.
+     - high
+     - The marker word 16'h00FF, unique under rotation, then the frame word
+       16'hFF00, then PRBS7 from seed b+1.
+     - Now: the logic bench case 'word alignment'.
+   * - S4
+     - Word FIFOs started at each bit's own first word join different words
+       in one rd_data.
+     - high
+     - Read pointers aligned on the frame word in the group clock, checkers at
+       the FIFO outputs.
+     - Now: the logic bench case 'word alignment' (rd_data equals the words
+       sent, one word across the 16 bits).
+   * - N1
+     - The DTL filter moves D in words without a transition, so after centring
+       a vote offset of 0.44 to 0.88 walks D hundreds of codes in constant
+       data, and half the bits drift during the marker.
+     - high
+     - The whole filter holds in a word without a transition, and the loops
+       hold during the marker.
+     - Now: the logic bench cases 'constant data' and 'word alignment'.
+   * - N2
+     - R scored against the transitions before D0 walks to +16 on data 1100,
+       and centring puts D 5 to 6 codes right.
+     - high
+     - T_L counted against the bit before D0, T_R against the bit after, each
+       side validated on its own.
+     - Now: the logic bench case 'sparse sides' (1100 in both phases), and the
+       planted logic fault tests/faults/logic.patch, which counts T_R against
+       the bit before and fails that case.
+   * - N3
+     - An arithmetic mean of codes that dither across 127 and 0 lands 2 UI
+       off.
+     - high
+     - Circular mean of the last 256 D codes.
+     - Now: the unit test of model.codes.circular_mean with the known answer
+       (80 x 126, 80 x 127, 48 x 0, 48 x 1 gives 127).
+   * - N4
+     - A dither of 4 codes peak to peak against swing and centre limits of 2
+       codes fails most seeds.
+     - medium
+     - In tracking the filter drops its integral path and steps at most once
+       per 32 words; the centre error is taken on the mean of 256 words.
+     - Now: the logic bench cases 'asymmetric jitter', 'two-valued jitter' and
+       'clean eye' at the ideal corner, and lock and asymmetric jitter at every
+       corner in the model and lane benches. The centring margin is thin: at
+       slow -40 C one word of the asymmetric case sat 3 codes off in a trial,
+       a listed miss of that run.
+   * - N5
+     - E retimed on D(i+2) leaves 586 ps, so a sampler at its 500 ps limit
+       misses by 104 ps at slow.
+     - high
+     - E on D(i+3), L and R on D3, with a resolve-plus-setup check per
+       sampler clock.
+     - Now: the sampler bench prints the D, E and L/R retiming margins at slow
+       and slow -40 C, each held at 0 ps or more by a row of the project's
+       configuration.
+   * - N6
+     - The timing budget had no L and R terms, and a linear sum needs 284 ps
+       against 234.
+     - medium
+     - L and R terms added, random terms as a root sum of squares, dither cut
+       to 2 codes: 222 ps.
+     - Now: the model prints the timing and voltage budgets with every term
+       and its source at every corner of the model bench.
+   * - N7
+     - The unit sizes were misquoted as 0.034 to 0.047 of full scale.
+     - low
+     - Corrected to 0.025 to 0.047 in phase_rotator.
+     - Now: the rotator bench over 128 codes at slow and slow -40 C.
+   * - N8
+     - On 31 to 32 and 127 to 0 the sign can switch before the last unit
+       leaves, and the clock glitches to the phase of code 33.
+     - high
+     - Entering a boundary code the unit moves first and the sign follows a
+       word later.
+     - Now: the logic bench case 'sign sequence' in both directions. Not yet:
+       the transistor rotator stepped across code 32 at word rate.
+
+2. Departures of the logic from the plan
+----------------------------------------
+
+The logic (rtl/) departs from the plan in the points below. They came out of the
+logic bench's cases, and no second review has read them yet.
+
+- The vote offset b is the mean vote over the 64 words with transitions that
+  follow a centring step, not over a fixed 64-word window, so its division is a
+  shift.
+- The DTL filter runs at its tracking rate from the start of centring, because
+  at the acquisition rate it random-walked through the flat vote region of the
+  two-valued jitter case (a swing of 4 to 5 codes).
+- In tracking a step takes four times the usual units and the accumulator leaks
+  1/128 a word, because the error in b from a single window let the DTL walk D
+  by 2.45 codes at slow in the asymmetric jitter case.
+- A bit counts as centred once one window finds its midpoint within a code, or
+  once its centring steps turn back.
+- Before word alignment the FIFO reader drops a word whenever it holds two, and
+  alignment tolerates one word of frame spread between bits.
+- The PRBS7 error count counts error words, 8 bits, saturating.
+- One override code with a per-bit mask either forces D or sets the start code
+  of training.
+- The filter and the vote run on the falling edge of the word clock, and each
+  decoder selects among precomputed next states, so the loop delay stays at
+  three words with a path that fits the word at slow.

@@ -59,3 +59,74 @@ took about 20 CPU seconds a nanosecond, so the 130 ns of a 330-bit run needed
 close to 45 CPU minutes. Device evaluation is three quarters of that time. The
 lane and clock-tree runs now limit the step to 20 ps, which took a third off
 the run time; the time step is still set by the truncation error at every edge.
+
+6. Singular matrix in the lane's operating point under KLU
+----------------------------------------------------------
+
+With `.option klu` the first 60-bit lane segment at typical stopped the bench on
+"singular matrix: check node xlane.xrt_d.x3.clkneg". The cause is the clock
+converters: cml_to_cmos is AC coupled, so in the operating point every
+self-biased stage sits at its trip point and the kit flip-flops behind it see
+a mid-rail clock, which leaves their inner clock nodes without a defined state.
+ngspice then completes the operating point by dynamic gmin stepping, and the
+transient that follows is unaffected. The log check (bench/spice.tcl) now
+accepts a singular-matrix warning only where gmin stepping completed after it,
+and every other error, a failed transient and a time step too small still fail
+the bench.
+
+7. Clock edges read too soon after a code change
+------------------------------------------------
+
+The first clock sweep held each code for one period and 60 ps and read every
+sampler clock's first rising edge from 400 ps after the change. At typical the
+D0 column then stepped by 23 ps at some codes and by -10 ps at others: an edge
+read within 0.9 ns of its change sat up to 12 ps early, one read later did not.
+The cause is the AC-coupled converter, whose self-bias takes about 1.1 ns to
+follow a step of its input phase. The sweep (bench/clock_sweep.tcl) now reads
+each edge from 1.15 ns after the change and holds every code for one and a half
+periods, which costs half as much time again.
+
+8. A floating reference node under KLU
+--------------------------------------
+
+In block decks without bias_gen, the node iref hangs on the reference current
+source alone. Under KLU the pulse runs found a wrong operating point there
+(VREF at 0 V) and stopped on "Timestep too small" at a pad clamp. A 10 kohm
+resistor now holds iref in those decks, the lane's data-arrival deck among them.
+The pulse runs (bench/pulses.tcl) do not use KLU: with the victim held high it
+took 14 Newton iterations a time point against about 4 on the default solver,
+for waveforms equal within 0.1 mV.
+
+9. Aggressor copies of a quiet victim
+-------------------------------------
+
+The 13 aggressors copy the victim driver's own supply current, so a run with
+the victim held at one level has no aggressors at all, and its supply bounce
+reads low. The pulse runs add a replica of the victim's driver, line and loads
+on an ideal supply, send it the victim's PRBS7 and feed its currents to the
+aggressor copies.
+
+10. Logic under Icarus and at slow
+----------------------------------
+
+An expression in a port connection (the ETL enable) evaluated to X and then 0
+in Icarus, so the ETL never ran; it is now a named signal. A size cast
+`7'(ptr + 1)` is evaluated at 7 bits, so the Gray write pointer of the word
+FIFO went wrong at 7 to 0; a 3-bit next-pointer signal replaces it. The FIFO
+read words 4 words early after reset, because the rotation added a word of
+latency and the reset release order left the fills at 4; the reader now drops a
+word whenever it sees two before alignment. In the two-valued jitter case the
+fast filter random-walked through the flat vote region during centring, a swing
+of 4 to 5 codes; the filter runs at its tracking rate from centring on. In a
+first timing estimate the filter and the decoder formed one 12.9 ns path at slow
+against the 6.25 ns word; the filter now runs on the falling word-clock edge and
+the decoder selects among precomputed next states.
+
+11. Sampler bench
+-----------------
+
+The offset read against the bench's vdd/2 moved by 1 mV between runs, because
+kickback raises VREF by about 1.5 mV over the first cycles; it is now read as
+v(in) - v(ref) just before the clock edge. The setup search stopped its trials
+before the flip-flop output was checked, which voided 3 of 40 mismatch samples;
+the stop time now comes from the measured retimer edge of the first run.

@@ -661,6 +661,64 @@ class CommandTests(unittest.TestCase):
         self.assertEqual(names[names.index("e_balance") + 1:names.index("e_balance") + 3],
                          ["d0_offset_codes", "d0_offset_bounded"])
 
+    def test_two_segments(self):
+        # the same segment twice: counts add, the eye and energy per bit stay
+        single = self.figures(self.run_command())
+        command = [sys.executable, str(SCRIPT), str(self.waves), str(self.waves),
+                   "--sent", str(self.sent), str(self.sent),
+                   "--ui", str(UI), "--vdd", str(VDD), "--settle-ui", str(self.SETTLE_UI),
+                   "--pad-bit-time", str(self.PAD_START + 0.1 * UI), str(self.PAD_START + 0.1 * UI),
+                   "--supply", "vdd_src", "i(vrx)", "--supply", "vddq", "i(vtx)",
+                   "--edge-cycle-offset", str(self.OFFSET_C)]
+        result = subprocess.run(command, capture_output=True, text=True)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        double = self.figures(result)
+        for name in ("bits_compared", "bit_errors", "edge_cycles", "early_votes", "late_votes",
+                     "l_mismatches", "r_mismatches"):
+            self.assertEqual(double[name], 2 * single[name], name)
+        for name in ("eye_width_ui", "eye_height_mv", "eye_centre_ui", "energy_pj_per_bit",
+                     "e_balance", "d0_offset_codes"):
+            self.assertAlmostEqual(double[name], single[name], delta=1e-6, msg=name)
+        self.assertEqual(double["bit_offset_2"], single["bit_offset"])
+
+        # a segment without its sent bits
+        result = subprocess.run(command[:5] + command[6:], capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+
+    def test_worse_segment_sets_the_eye(self):
+        # a second segment whose pad is shifted 0.1 UI late cuts the common eye
+        # from either order
+        shifted = pathlib.Path(self.folder.name) / "shifted.txt"
+        text = self.waves.read_text().splitlines()
+        names = text[0].split()
+        column = names.index("v(rxpad)")
+        rows = [line.split() for line in text[1:]]
+        times = np.array([float(row[0]) for row in rows])
+        pad = np.array([float(row[column]) for row in rows])
+        moved = np.interp(times - 0.1 * UI, times, pad)
+        for row, value in zip(rows, moved):
+            row[column] = f"{value:.9e}"
+        shifted.write_text("\n".join([text[0]] + [" ".join(row) for row in rows]) + "\n")
+        single = self.figures(self.run_command())
+        for order in ((self.waves, shifted), (shifted, self.waves)):
+            with self.subTest(order=[path.name for path in order]):
+                command = [sys.executable, str(SCRIPT), *map(str, order),
+                           "--sent", str(self.sent), str(self.sent),
+                           "--ui", str(UI), "--vdd", str(VDD), "--settle-ui", str(self.SETTLE_UI),
+                           "--pad-bit-time", str(self.PAD_START + 0.1 * UI), str(self.PAD_START + 0.1 * UI)]
+                result = subprocess.run(command, capture_output=True, text=True)
+                self.assertEqual(result.returncode, 0, result.stderr)
+                figures = self.figures(result)
+                self.assertAlmostEqual(figures["eye_width_ui"], single["eye_width_ui"] - 0.1, delta=0.01)
+
+    @staticmethod
+    def figures(result):
+        figures = {}
+        for line in result.stdout.splitlines():
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+        return figures
+
     def test_bad_inputs_fail(self):
         cases = {
             "missing file":    dict(waves=CASES / "no_such_file.txt"),

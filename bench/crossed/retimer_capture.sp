@@ -1,14 +1,9 @@
 Retimer and divider bench
 * ============================================================================
-* retimer_tb.sp : samplers, retimers and divider on a PRBS7 pattern
+* retimer_capture.sp : samplers, retimers and divider on a PRBS7 pattern
 * ============================================================================
 
-.include /work/runs/common/header_typical.spice
-.include ../build/netlists/strongarm.spice
-.include ../build/netlists/data_retimer.spice
-.include ../build/netlists/edge_retimer.spice
-.include ../build/netlists/clock_divider.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.option klu
 
 .param period = 1562.5p
 .param ui     = 390.625p
@@ -113,9 +108,10 @@ Xdivider ck0 ck320 ck160 vdd 0                                               clo
 Clogic1  ck320    0        20f
 Clogic2  ck160    0        20f
 
-.tran 5p {start+41*period}
+.tran 20p {start+41*period} 0 50p
 
 .control
+set pid = $$
 run
 let half     = v(vdd)[0]/2
 let t_period = 1562.5e-12
@@ -178,6 +174,9 @@ meas tran rise0 when v(ck0)=$&half rise=1 td=$&before
 let ck320_delay_ps = 1e12*(rise320 - rise0)
 
 print data_bits data_errors edge_bits edge_errors ck320_delay_ps ck160_skew_ps
+compose schedule values `cat /proc/$pid/schedstat`
+let cpu_s = schedule[0]/1e9
+print cpu_s
 .endc
 
 .end

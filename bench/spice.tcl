@@ -1,0 +1,150 @@
+# ============================================================================
+# spice.tcl : ngspice runs and deck heads of the bench scripts
+# ============================================================================
+
+# ----------------------------------------------------------------------------
+# Run environment
+# ----------------------------------------------------------------------------
+proc signoff_environment {who} {
+  global env
+  foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_TEMP} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+      puts stderr "$who: $name is not set; run this script through signoff"
+      exit 2
+    }
+  }
+}
+
+proc pdk_root {} {
+  global env
+  return [expr {[info exists env(PDK_ROOT)] && $env(PDK_ROOT) ne "" ? $env(PDK_ROOT) : "/opt/pdk"}]
+}
+
+proc write_spiceinit {dir} {
+  set pdk [pdk_root]
+  set fh [open $pdk/ihp-sg13g2/libs.tech/ngspice/.spiceinit]
+  set text [read $fh]
+  close $fh
+  set text [string map [list {$PDK_ROOT/$PDK} $pdk/ihp-sg13g2 {$PDK_ROOT} $pdk] $text]
+  set fh [open [file join $dir .spiceinit] w]
+  puts $fh $text
+  puts $fh "set num_threads=1"
+  close $fh
+}
+
+# Kit cells that only a level above the leaf cells places are not in the
+# cells' own netlist, so they are copied from the kit's.
+proc write_kit_cells {path netlist} {
+  set fh [open $netlist]
+  set known [regexp -all -inline -line {^\.subckt\s+(\S+)} [read $fh]]
+  close $fh
+  set fh [open [pdk_root]/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice]
+  set kit [read $fh]
+  close $fh
+  set out [open $path w]
+  foreach name {sg13g2_buf_2 sg13g2_inv_2 sg13g2_inv_4} {
+    if {[lsearch -exact $known $name] >= 0} continue
+    set start [string first ".subckt $name " $kit]
+    set stop  [string first "\n.ends" $kit $start]
+    if {$start < 0 || $stop < 0} {
+      error "the kit has no $name"
+    }
+    puts $out [string range $kit $start [expr {$stop + 5}]]
+  }
+  close $out
+}
+
+# ----------------------------------------------------------------------------
+# ngspice runs
+# ----------------------------------------------------------------------------
+# A run that errs, stalls or leaves a measure unset fails the bench, since a
+# missing figure must never read as a pass. The AC-coupled clock converters
+# sit at their trip points in the operating point, so the kit flip-flops they
+# clock leave a singular matrix there; that warning passes only where gmin
+# stepping then completed the operating point.
+proc spice_log_check {name log status} {
+  if {![file exists $log]} {
+    error "$name: ngspice left no log"
+  }
+  set fh [open $log]
+  set output [read $fh]
+  close $fh
+  set singular [regexp -all {singular matrix} $output]
+  set resolved [regexp -all {Dynamic gmin stepping completed} $output]
+  if {$singular > $resolved} {
+    error "$name: ngspice reports a singular matrix that gmin stepping did not resolve (see $log)"
+  }
+  if {[string first Error $output] >= 0} {
+    error "$name: ngspice reports an Error (see $log)"
+  }
+  set folded [string tolower $output]
+  foreach bad {{error:} {fatal} {transient solution failed} {aborted} {timestep too small}} {
+    if {[string first $bad $folded] >= 0} {
+      error "$name: ngspice reports '$bad' (see $log)"
+    }
+  }
+  if {$status != 0} {
+    error "$name: ngspice exited with $status (see $log)"
+  }
+  return $output
+}
+
+# Runs decks side by side, one ngspice process each, in the folder dir, and
+# returns their logs in order. Each process is waited for, so its CPU time
+# counts into the bench's own.
+proc run_spice_parallel {dir names texts} {
+  set here [pwd]
+  cd $dir
+  set channels {}
+  foreach name $names text $texts {
+    set fh [open $name.sp w]
+    puts $fh $text
+    close $fh
+    file delete -force $name.log
+    lappend channels [open "|ngspice -b -o $name.log $name.sp 2>@1" r]
+  }
+  set statuses {}
+  foreach channel $channels {
+    read $channel
+    set status 0
+    if {[catch {close $channel} message options]} {
+      set code [dict get $options -errorcode]
+      set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
+    }
+    lappend statuses $status
+  }
+  cd $here
+  set outputs {}
+  foreach name $names status $statuses {
+    lappend outputs [spice_log_check $name [file join $dir $name.log] $status]
+  }
+  return $outputs
+}
+
+proc run_spice {dir name text} {
+  return [lindex [run_spice_parallel $dir [list $name] [list $text]] 0]
+}
+
+proc measure {output name} {
+  if {![regexp -line "^\\s*$name\\s*=\\s*(\[-+0-9.eE\]+)" $output -> value]} {
+    error "measure $name is missing or failed"
+  }
+  return $value
+}
+
+proc wrap {time period} {
+  set folded [expr {fmod($time, $period)}]
+  if {$folded < -$period / 2.0} { set folded [expr {$folded + $period}] }
+  if {$folded >= $period / 2.0} { set folded [expr {$folded - $period}] }
+  return $folded
+}
+
+# ngspice's analysis time of a run from `.option acct` or `rusage`, which is
+# elapsed time, not CPU time
+proc spice_cpu_seconds {output} {
+  set total 0.0
+  foreach {-> seconds} [regexp -all -inline -line {^Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)} $output] {
+    set total [expr {$total + $seconds}]
+  }
+  return $total
+}

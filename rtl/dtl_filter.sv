@@ -1,0 +1,130 @@
+// ============================================================================
+// dtl_filter.sv : second-order bang-bang filter of the data clock
+// ============================================================================
+
+// The filter runs on the falling edge of the word clock, half a word after
+// the vote, and its step is taken by the D decoder at the next rising edge,
+// so a sample reaches rot_d three words after its word. Inputs from the
+// rising-edge logic are registered here first to keep every path a whole
+// word long.
+//
+// The filter works on the vote less the vote offset b, in 1/16 of a vote, and
+// moves only in words that hold a transition. One code step is 128 units, so
+// with the proportional gain at its reset value eight agreeing votes make a
+// step. The integral path adds the integrator of the words before, so it is
+// one word behind the proportional path. Tracking takes four times as many
+// units for a step: where the vote is flat between two groups of edges the
+// filter input is zero-mean noise, and its random walk would otherwise move
+// D several codes between centring steps of the ETL. The tracking
+// accumulator also leaks 1/128 a word, so the error of b measured over one
+// window (about 0.1 vote) cannot walk D away from where the ETL put it,
+// while a drift of a few codes still steps D.
+module dtl_filter (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              clear,
+  input  logic              clear_accumulator,
+  input  logic              active,
+  input  logic              tracking,
+  input  logic signed [1:0] vote,
+  input  logic              transition,
+  input  logic signed [5:0] offset,
+  input  logic [1:0]        gain_p,
+  input  logic [1:0]        gain_i,
+  output logic              step_up,
+  output logic              step_down
+);
+
+  localparam logic signed [10:0] STEP  = 11'sd128;
+  localparam logic signed [10:0] TRACK = 11'sd512;
+  localparam logic signed [11:0] I_MAX = 12'sd2047;
+
+  logic               clear_q;
+  logic               clear_accumulator_q;
+  logic               active_q;
+  logic               tracking_q;
+  logic signed [5:0]  offset_q;
+  logic [1:0]         gain_p_q;
+  logic [1:0]         gain_i_q;
+
+  logic signed [6:0]  error;
+  logic signed [10:0] proportional;
+  logic signed [11:0] integral;
+  logic signed [10:0] integral_term;
+  logic signed [12:0] integral_sum;
+  logic signed [10:0] accumulator;
+  logic signed [10:0] leak;
+  logic signed [11:0] sum;
+  logic signed [11:0] threshold;
+  logic [4:0]         since_step;
+  logic               allowed;
+  logic               update;
+  logic               up;
+  logic               down;
+
+  // inputs from the rising edge
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) begin
+      clear_q             <= 1'b1;
+      clear_accumulator_q <= 1'b0;
+      active_q            <= 1'b0;
+      tracking_q          <= 1'b0;
+      offset_q            <= '0;
+      gain_p_q            <= '0;
+      gain_i_q            <= '0;
+    end else begin
+      clear_q             <= clear;
+      clear_accumulator_q <= clear_accumulator;
+      active_q            <= active;
+      tracking_q          <= tracking;
+      offset_q            <= offset;
+      gain_p_q            <= gain_p;
+      gain_i_q            <= gain_i;
+    end
+
+  // filter input and the step it makes
+  always_comb begin
+    error         = $signed({vote, 4'b0}) - 7'(offset_q);
+    proportional  = 11'(error) <<< gain_p_q;
+    integral_term = tracking_q ? 11'sd0 : 11'(integral >>> (3'(gain_i_q) + 3'd3));
+    leak          = tracking_q ? (accumulator >>> 7) : 11'sd0;
+    sum           = 12'(accumulator) + 12'(proportional) + 12'(integral_term) - 12'(leak);
+    integral_sum  = 13'(integral) + 13'(error);
+    allowed       = tracking_q ? (since_step == 5'd31) : (since_step >= 5'd7);
+    threshold     = tracking_q ? 12'(TRACK) : 12'(STEP);
+    update        = active_q && transition && !clear_q && !clear_accumulator_q;
+    up            = update && allowed && sum >=  threshold;
+    down          = update && allowed && sum <= -threshold;
+  end
+
+  // accumulator; an input that crosses a step while steps are barred is dropped
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n)                                  accumulator <= '0;
+    else if (clear_q || clear_accumulator_q)     accumulator <= '0;
+    else if (up)                                 accumulator <= 11'(sum - threshold);
+    else if (down)                               accumulator <= 11'(sum + threshold);
+    else if (update && sum < threshold && sum > -threshold) accumulator <= 11'(sum);
+
+  // integral path, saturating, dropped while tracking
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n)                      integral <= '0;
+    else if (clear_q)                integral <= '0;
+    else if (update && !tracking_q) begin
+      if (integral_sum[12] != integral_sum[11]) integral <= integral_sum[12] ? -I_MAX - 12'sd1 : I_MAX;
+      else                                      integral <= 12'(integral_sum);
+    end
+
+  // step rate and the registered step
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) begin
+      since_step <= '0;
+      step_up    <= 1'b0;
+      step_down  <= 1'b0;
+    end else begin
+      step_up   <= up;
+      step_down <= down;
+      if (clear_q || up || down)    since_step <= '0;
+      else if (since_step != 5'd31) since_step <= since_step + 5'd1;
+    end
+
+endmodule

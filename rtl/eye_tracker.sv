@@ -1,0 +1,255 @@
+// ============================================================================
+// eye_tracker.sv : eye edges from L and R, centring and vote offset
+// ============================================================================
+
+// L and R are magnitudes of the offsets from D (L sits left of D). Each side
+// keeps a slack of threshold x transitions - 64 x mismatches over a window of
+// 64 words, which is the comparison of its mismatch rate with the threshold
+// in mismatches per 64 transitions without a multiplier. The vote offset b is
+// the mean vote of the 64 words with transitions after a centring step, so
+// the division is a shift; the DTL is held until it is known.
+//
+// A window ends in three words: the side decisions are registered, then the
+// offsets move and the centring step is decided, then D steps and both
+// offsets step back in the same word, so L and R keep their phase.
+module eye_tracker (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              clear,
+  input  logic              active,
+  input  logic              centring,
+  input  logic [5:0]        threshold,
+  input  logic              data0,
+  input  logic              data1,
+  input  logic              bit_before,
+  input  logic              l,
+  input  logic              r,
+  input  logic signed [1:0] vote,
+  input  logic              transition,
+  output logic [4:0]        left,
+  output logic [4:0]        right,
+  output logic              centre_up,
+  output logic              centre_down,
+  output logic              hold_dtl,
+  output logic signed [5:0] offset,
+  output logic              found_left,
+  output logic              found_right,
+  output logic              centred
+);
+
+  logic               left_mismatch;
+  logic               left_transition;
+  logic               right_mismatch;
+  logic               right_transition;
+  logic signed [1:0]  word_vote;
+  logic               word_transition;
+
+  logic [5:0]         window;
+  logic               window_end;
+
+  logic signed [12:0] left_slack;
+  logic signed [12:0] right_slack;
+  logic signed [12:0] left_slack_next;
+  logic signed [12:0] right_slack_next;
+  logic [4:0]         left_count;
+  logic [4:0]         right_count;
+  logic [4:0]         left_count_next;
+  logic [4:0]         right_count_next;
+
+  logic               deciding;
+  logic               left_valid;
+  logic               right_valid;
+  logic               left_out;
+  logic               right_out;
+  logic [4:0]         left_moved;
+  logic [4:0]         right_moved;
+  logic signed [5:0]  midpoint;
+  logic               centre_allowed;
+  logic               step_up;
+  logic               step_down;
+  logic               stepped;
+  logic               last_up;
+
+  logic               measuring;
+  logic signed [7:0]  vote_sum;
+  logic [5:0]         vote_count;
+  logic signed [7:0]  vote_sum_next;
+  logic signed [7:0]  rounded;
+
+  // events of the word
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      left_mismatch    <= 1'b0;
+      left_transition  <= 1'b0;
+      right_mismatch   <= 1'b0;
+      right_transition <= 1'b0;
+      word_vote        <= 2'sd0;
+      word_transition  <= 1'b0;
+    end else begin
+      left_mismatch    <= l ^ data0;
+      left_transition  <= data0 ^ bit_before;
+      right_mismatch   <= r ^ data0;
+      right_transition <= data0 ^ data1;
+      word_vote        <= vote;
+      word_transition  <= transition;
+    end
+
+  // window of 64 words
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)      window <= '0;
+    else if (clear)  window <= '0;
+    else if (active) window <= window + 6'd1;
+
+  assign window_end = active && window == 6'd63;
+
+  // ---------------------------------------------------------------------------
+  // Side scores
+  // ---------------------------------------------------------------------------
+  always_comb begin
+    left_slack_next  = left_slack
+                     + (left_transition  ? 13'(threshold) : 13'sd0)
+                     - (left_mismatch    ? 13'sd64        : 13'sd0);
+    right_slack_next = right_slack
+                     + (right_transition ? 13'(threshold) : 13'sd0)
+                     - (right_mismatch   ? 13'sd64        : 13'sd0);
+    left_count_next  = left_count  + 5'(left_transition  && !left_count[4]);
+    right_count_next = right_count + 5'(right_transition && !right_count[4]);
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      left_slack  <= '0;
+      right_slack <= '0;
+      left_count  <= '0;
+      right_count <= '0;
+      deciding    <= 1'b0;
+      left_valid  <= 1'b0;
+      right_valid <= 1'b0;
+      left_out    <= 1'b0;
+      right_out   <= 1'b0;
+    end else if (clear || window_end) begin
+      left_slack  <= '0;
+      right_slack <= '0;
+      left_count  <= '0;
+      right_count <= '0;
+      deciding    <= window_end && !clear;
+      left_valid  <= left_count_next[4];
+      right_valid <= right_count_next[4];
+      left_out    <= left_slack_next >= 0;
+      right_out   <= right_slack_next >= 0;
+    end else begin
+      deciding <= 1'b0;
+      if (active) begin
+        left_slack  <= left_slack_next;
+        right_slack <= right_slack_next;
+        left_count  <= left_count_next;
+        right_count <= right_count_next;
+      end
+    end
+
+  // ---------------------------------------------------------------------------
+  // Offsets and centring, the two words after a window
+  // ---------------------------------------------------------------------------
+  always_comb begin
+    left_moved = left;
+    if (left_valid) begin
+      if (left_out) left_moved = (left == 5'd16) ? left : left + 5'd1;
+      else          left_moved = (left == 5'd1)  ? left : left - 5'd1;
+    end
+    right_moved = right;
+    if (right_valid) begin
+      if (right_out) right_moved = (right == 5'd16) ? right : right + 5'd1;
+      else           right_moved = (right == 5'd1)  ? right : right - 5'd1;
+    end
+    midpoint       = $signed({1'b0, right_moved}) - $signed({1'b0, left_moved});
+    centre_allowed = centring && left_valid && right_valid && !measuring;
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      left        <= 5'd1;
+      right       <= 5'd1;
+      step_up     <= 1'b0;
+      step_down   <= 1'b0;
+      found_left  <= 1'b0;
+      found_right <= 1'b0;
+      centred     <= 1'b0;
+      stepped     <= 1'b0;
+      last_up     <= 1'b0;
+    end else if (clear) begin
+      left        <= 5'd1;
+      right       <= 5'd1;
+      step_up     <= 1'b0;
+      step_down   <= 1'b0;
+      found_left  <= 1'b0;
+      found_right <= 1'b0;
+      centred     <= 1'b0;
+      stepped     <= 1'b0;
+      last_up     <= 1'b0;
+    end else if (deciding) begin
+      left      <= left_moved;
+      right     <= right_moved;
+      step_up   <= centre_allowed && midpoint >=  6'sd2;
+      step_down <= centre_allowed && midpoint <= -6'sd2;
+      if (left_valid  && !left_out)  found_left  <= 1'b1;
+      if (right_valid && !right_out) found_right <= 1'b1;
+      // Centred once a window finds the midpoint within a code, or once the
+      // centring steps turn back, which they do when the midpoint lies
+      // between two codes.
+      if (centre_allowed && midpoint < 6'sd2 && midpoint > -6'sd2)
+        centred <= 1'b1;
+      if (centre_allowed && (midpoint >= 6'sd2 || midpoint <= -6'sd2)) begin
+        if (stepped && last_up != (midpoint >= 6'sd2)) centred <= 1'b1;
+        stepped <= 1'b1;
+        last_up <= midpoint >= 6'sd2;
+      end
+    end else begin
+      step_up   <= 1'b0;
+      step_down <= 1'b0;
+      if (step_up) begin
+        left  <= left + 5'd1;
+        right <= right - 5'd1;
+      end else if (step_down) begin
+        left  <= left - 5'd1;
+        right <= right + 5'd1;
+      end
+    end
+
+  assign centre_up   = step_up;
+  assign centre_down = step_down;
+
+  // ---------------------------------------------------------------------------
+  // Vote offset measured over the 64 words with transitions after a step
+  // ---------------------------------------------------------------------------
+  always_comb begin
+    vote_sum_next = vote_sum + 8'(word_vote);
+    rounded       = (vote_sum_next + 8'sd2) >>> 2;
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      measuring  <= 1'b0;
+      vote_sum   <= '0;
+      vote_count <= '0;
+      offset     <= '0;
+    end else if (clear) begin
+      measuring  <= 1'b0;
+      vote_sum   <= '0;
+      vote_count <= '0;
+      offset     <= '0;
+    end else if (step_up || step_down) begin
+      measuring  <= 1'b1;
+      vote_sum   <= '0;
+      vote_count <= '0;
+    end else if (measuring && active && word_transition) begin
+      vote_sum   <= vote_sum_next;
+      vote_count <= vote_count + 6'd1;
+      if (vote_count == 6'd63) begin
+        measuring <= 1'b0;
+        offset    <= 6'(rounded);
+      end
+    end
+
+  assign hold_dtl = measuring;
+
+endmodule

@@ -1,0 +1,119 @@
+// ============================================================================
+// training_sequencer.sv : group training states, time-outs and bit flags
+// ============================================================================
+
+// Each state waits for every bit that is not flagged, or for its time-out in
+// word clocks, which flags the bits still waiting. Marker and frame share the
+// alignment time-out.
+module training_sequencer (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        train_enable,
+  input  logic        restart,
+  input  logic [12:0] timeout_acq,
+  input  logic [12:0] timeout_search,
+  input  logic [12:0] timeout_centre,
+  input  logic [12:0] timeout_align,
+  input  logic [15:0] acq_locked,
+  input  logic [15:0] search_done,
+  input  logic [15:0] centred,
+  input  logic [15:0] marker_found,
+  input  logic [15:0] narrow,
+  input  logic [15:0] showing_frame,
+  input  logic        aligned,
+  output logic [2:0]  mode,
+  output logic [2:0]  state,
+  output logic        frame_wait,
+  output logic        train_marker,
+  output logic [15:0] flags,
+  output logic        train_done,
+  output logic        train_fail
+);
+
+  import apaeyetrack_pkg::*;
+
+  localparam logic [2:0] S_RESET  = 3'd0;
+  localparam logic [2:0] S_ACQ    = 3'd1;
+  localparam logic [2:0] S_SEARCH = 3'd2;
+  localparam logic [2:0] S_CENTRE = 3'd3;
+  localparam logic [2:0] S_MARKER = 3'd4;
+  localparam logic [2:0] S_FRAME  = 3'd5;
+  localparam logic [2:0] S_TRACK  = 3'd6;
+
+  logic [12:0] timer;
+  logic [15:0] included;
+  logic [15:0] waiting;
+  logic [12:0] limit;
+  logic        timed_out;
+  logic        all_done;
+  logic        watch_width;
+
+  // bits still waiting in this state
+  always_comb begin
+    included = ~flags;
+    case (state)
+      S_ACQ:    begin waiting = included & ~acq_locked;    limit = timeout_acq;    end
+      S_SEARCH: begin waiting = included & ~search_done;   limit = timeout_search; end
+      S_CENTRE: begin waiting = included & ~centred;       limit = timeout_centre; end
+      S_MARKER: begin waiting = included & ~marker_found;  limit = timeout_align;  end
+      S_FRAME:  begin waiting = included & ~showing_frame; limit = timeout_align;  end
+      default:  begin waiting = '0;                        limit = '1;             end
+    endcase
+    all_done    = waiting == '0;
+    timed_out   = timer >= limit;
+    watch_width = state == S_CENTRE || state == S_MARKER || state == S_FRAME || state == S_TRACK;
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state <= S_RESET;
+      timer <= '0;
+      flags <= '0;
+    end else if (restart) begin
+      state <= S_RESET;
+      timer <= '0;
+      flags <= '0;
+    end else begin
+      if (timer != '1) timer <= timer + 13'd1;
+      if (watch_width) flags <= flags | narrow;
+      case (state)
+        S_RESET:
+          if (timer >= 13'd63 && train_enable) begin
+            state <= S_ACQ;
+            timer <= '0;
+          end
+        S_ACQ, S_SEARCH, S_CENTRE, S_MARKER:
+          if (all_done || timed_out) begin
+            state <= state + 3'd1;
+            if (state != S_MARKER) timer <= '0;
+            flags <= flags | waiting | (watch_width ? narrow : '0);
+          end
+        S_FRAME:
+          if (aligned) begin
+            state <= S_TRACK;
+          end else if (timed_out) begin
+            state <= S_TRACK;
+            flags <= flags | waiting | narrow;
+          end
+        default: ;
+      endcase
+    end
+
+  // mode seen by the bits
+  always_comb begin
+    case (state)
+      S_ACQ:             mode = MODE_ACQ;
+      S_SEARCH:          mode = MODE_SEARCH;
+      S_CENTRE:          mode = MODE_CENTRE;
+      S_MARKER, S_FRAME: mode = MODE_ALIGN;
+      S_TRACK:           mode = MODE_TRACK;
+      default:           mode = MODE_RESET;
+    endcase
+  end
+
+  assign frame_wait   = state == S_FRAME;
+  assign train_marker = state == S_MARKER;
+  assign train_done   = state == S_TRACK;
+  assign train_fail   = train_done && flags != '0;
+
+endmodule

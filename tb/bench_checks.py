@@ -1,0 +1,193 @@
+# ============================================================================
+# bench_checks.py : rotator phase, votes and the checks of the logic bench
+# ============================================================================
+"""Pure functions of the logic bench, so they can be tested without a simulator."""
+
+import math
+
+UNIT_COUNT = 31
+MASK34 = (1 << 34) - 1
+
+
+# ----------------------------------------------------------------------------
+# Rotator controls and their phase
+# ----------------------------------------------------------------------------
+def _unit_weights():
+    def gained(k):
+        t = k * math.pi / 64
+        return math.sin(t) / (math.sin(t) + math.cos(t))
+    units = [gained(j + 1) - gained(j) for j in range(UNIT_COUNT)]
+    return units, units[0]
+
+
+UNITS, PARITY = _unit_weights()
+
+
+def split_controls(word):
+    """{t[30:0], par, sa, sb} as packed by the logic."""
+    if not 0 <= word <= MASK34:
+        raise ValueError(f"controls {word:#x} are not 34 bits")
+    return word >> 3, (word >> 2) & 1, (word >> 1) & 1, word & 1
+
+
+def pair_weights(word):
+    """Weights on pair a and pair b of one control word."""
+    units, parity, _, _ = split_controls(word)
+    on_b = sum(UNITS[j] for j in range(UNIT_COUNT) if (units >> j) & 1)
+    on_a = sum(UNITS[j] for j in range(UNIT_COUNT) if not (units >> j) & 1)
+    if parity:
+        on_b += PARITY
+    else:
+        on_a += PARITY
+    return on_a, on_b
+
+
+def control_phase(word):
+    """Phase of a control word in codes, 0 <= phase < 128."""
+    _, _, sign_a, sign_b = split_controls(word)
+    on_a, on_b = pair_weights(word)
+    angle = math.atan2((1 if sign_b else -1) * on_b, (1 if sign_a else -1) * on_a)
+    return (angle / (2 * math.pi) * 128) % 128
+
+
+def code_controls(code):
+    """Settled controls of a code, the table of the phase codes."""
+    if not 0 <= code < 128:
+        raise ValueError(f"code {code} outside 0..127")
+    quadrant, step = code >> 5, code & 31
+    units = 0
+    for j in range(UNIT_COUNT):
+        on_b = j < step if quadrant % 2 == 0 else j >= step
+        units |= int(on_b) << j
+    parity = quadrant % 2
+    sign_a = int(quadrant in (0, 3))
+    sign_b = int(quadrant in (0, 1))
+    return (units << 3) | (parity << 2) | (sign_a << 1) | sign_b
+
+
+class PhaseCache:
+    """Phase and code of control words, computed once per word."""
+
+    def __init__(self):
+        self.phases = {}
+
+    def phase(self, word):
+        value = self.phases.get(word)
+        if value is None:
+            value = control_phase(word)
+            self.phases[word] = value
+        return value
+
+    def code(self, word):
+        return int(round(self.phase(word))) % 128
+
+
+# ----------------------------------------------------------------------------
+# Codes over words
+# ----------------------------------------------------------------------------
+def wrap_difference(a, b, modulus=128):
+    """a - b folded into -modulus/2 .. modulus/2 - 1."""
+    d = (a - b) % modulus
+    return d - modulus if d >= modulus // 2 else d
+
+
+def unwrap(codes):
+    if not codes:
+        raise ValueError("no codes to unwrap")
+    out = [codes[0]]
+    for c in codes[1:]:
+        out.append(out[-1] + wrap_difference(c, out[-1] % 128))
+    return out
+
+
+def peak_to_peak(codes):
+    values = unwrap(list(codes))
+    return max(values) - min(values)
+
+
+# ----------------------------------------------------------------------------
+# Phase detector of the bench, from the samples the logic gets
+# ----------------------------------------------------------------------------
+def word_vote(data, edges):
+    """Majority vote of one word: +1 early, -1 late, 0 tie; and a transition flag."""
+    early = late = 0
+    for i in range(4):
+        before, after = (data >> i) & 1, (data >> (i + 1)) & 1
+        if before == after:
+            continue
+        if (edges >> i) & 1 == before:
+            early += 1
+        else:
+            late += 1
+    transition = early + late > 0
+    return (early > late) - (late > early), transition
+
+
+def loop_delay(votes, steps, longest=8):
+    """Lag in words from a vote to the rot_d step it causes.
+
+    votes[n] is the vote of the samples of word n, steps[n] the D step seen in
+    the controls of word n. Each step is caused by a vote of its own sign a
+    fixed number of words before it; the lag with the highest agreement wins.
+    Returns (lag, agreement, step count)."""
+    if len(votes) != len(steps):
+        raise ValueError("votes and steps differ in length")
+    moves = [n for n, s in enumerate(steps) if s != 0 and n >= longest]
+    if len(moves) < 10:
+        raise ValueError(f"only {len(moves)} steps to measure the loop delay on")
+    best = None
+    for lag in range(1, longest + 1):
+        agree = sum(1 for n in moves if votes[n - lag] == steps[n]) / len(moves)
+        if best is None or agree > best[1]:
+            best = (lag, agree)
+    return best[0], best[1], len(moves)
+
+
+# ----------------------------------------------------------------------------
+# Sign sequence
+# ----------------------------------------------------------------------------
+def sequence_faults(words, direction):
+    """Faults of a run of control words that should move one way.
+
+    direction is +1 or -1. A word's phase may not step against the direction,
+    at most one unit may move a word, and a pair may change sign only in a word
+    where it carries no current before and after."""
+    if direction not in (1, -1):
+        raise ValueError("direction must be +1 or -1")
+    if len(words) < 2:
+        raise ValueError("a sequence needs two words")
+    faults = []
+    for n in range(1, len(words)):
+        before, after = words[n - 1], words[n]
+        move = wrap_difference(control_phase(after), control_phase(before)) * direction
+        if move < -1e-6:
+            faults.append(f"word {n}: phase moves back by {-move:.3f} codes")
+        units_b, par_b, sa_b, sb_b = split_controls(before)
+        units_a, par_a, sa_a, sb_a = split_controls(after)
+        moved = bin(units_b ^ units_a).count("1") + (par_b != par_a)
+        if moved > 1:
+            faults.append(f"word {n}: {moved} units move")
+        a_before, b_before = pair_weights(before)
+        a_after, b_after = pair_weights(after)
+        if sa_b != sa_a and (a_before > 1e-9 or a_after > 1e-9):
+            faults.append(f"word {n}: sa changes while pair a carries current")
+        if sb_b != sb_a and (b_before > 1e-9 or b_after > 1e-9):
+            faults.append(f"word {n}: sb changes while pair b carries current")
+    return faults
+
+
+# ----------------------------------------------------------------------------
+# PRBS7 words as sent, bit 0 first
+# ----------------------------------------------------------------------------
+def prbs7_words(seed, count):
+    if not 1 <= seed <= 127:
+        raise ValueError(f"seed {seed} outside 1..127")
+    state, words = seed, []
+    for _ in range(count):
+        word = 0
+        for i in range(16):
+            bit = ((state >> 6) ^ (state >> 5)) & 1
+            state = ((state << 1) | bit) & 0x7F
+            word |= bit << i
+        words.append(word)
+    return words

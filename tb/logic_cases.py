@@ -1,0 +1,593 @@
+# ============================================================================
+# logic_cases.py : cocotb cases closing the loops around the link model
+# ============================================================================
+"""One simulation runs one case, named with its settings in LOGIC_CASE (JSON)."""
+
+import json
+import os
+import random
+
+import cocotb
+from cocotb.triggers import RisingEdge
+
+import bench_checks as checks
+import stimulus
+
+SETTINGS = json.loads(os.environ.get("LOGIC_CASE", "{}"))
+BITS = 16
+MASK34 = checks.MASK34
+# Clock-path instants come from simulations to a fraction of a ps; a code
+# error is compared with its limit to a thousandth of a code.
+LIMIT = 2.001
+
+# register map
+A_CTRL = 0x000
+A_LOOP = 0x008
+A_TIMEOUT_SEARCH = 0x010
+A_OVERRIDE = 0x01C
+A_FLAGS = 0x020
+A_BIT_CODES = 0x040
+A_BIT_STATUS = 0x080
+CTRL_RUN = 0x0D
+STATE_NAMES = ["reset", "acquisition", "search", "centring", "marker", "frame", "tracking", "?"]
+TIMEOUTS = {1: 1024, 2: 2048, 3: 1536, 4: 512}
+CTRL_CLEAR_ERRORS = 0x10
+
+
+# ----------------------------------------------------------------------------
+# Bench: one coroutine steps the 16 links every word
+# ----------------------------------------------------------------------------
+class Bench:
+    def __init__(self, dut, links):
+        self.dut = dut
+        self.top = dut.dut
+        self.links = links
+        self.phases = checks.PhaseCache()
+        self.word = 0
+        self.release = None
+        self.done_word = None
+        self.codes = {side: [[] for _ in range(BITS)] for side in "dlr"}
+        self.controls = [[] for _ in range(BITS)]
+        self.keep_controls = False
+        self.votes = [[] for _ in range(BITS)]
+        self.read_words = []
+        self.done = []
+        self.fail = []
+        self.states = []
+
+    async def run(self):
+        dut = self.dut
+        tick = RisingEdge(dut.tick)
+        while True:
+            await tick
+            rot_d = dut.rot_d.value.to_unsigned()
+            rot_l = dut.rot_l.value.to_unsigned()
+            rot_r = dut.rot_r.value.to_unsigned()
+            marker = bool(dut.train_marker.value)
+            stimulus.command_update(self.links, self.word, marker)
+            stage_d = stage_e = stage_l = stage_r = 0
+            for b in range(BITS):
+                shift = 34 * b
+                cd = (rot_d >> shift) & MASK34
+                cl = (rot_l >> shift) & MASK34
+                cr = (rot_r >> shift) & MASK34
+                samples = stimulus.step(self.links[b], cd, cl, cr, marker)
+                data = samples.d_half[0] | (samples.d_half[1] << 8)
+                stage_d |= data << (16 * b)
+                stage_e |= samples.e << (4 * b)
+                stage_l |= samples.l << b
+                stage_r |= samples.r << b
+                self.codes["d"][b].append(self.phases.code(cd))
+                self.codes["l"][b].append(self.phases.code(cl))
+                self.codes["r"][b].append(self.phases.code(cr))
+                self.votes[b].append(checks.word_vote(data & 0x1F, samples.e)[0])
+                if self.keep_controls:
+                    self.controls[b].append((cd, cl, cr))
+            dut.stage_d.value = stage_d
+            dut.stage_e.value = stage_e
+            dut.stage_l.value = stage_l
+            dut.stage_r.value = stage_r
+            state = self.top.u_sequencer.state.value.to_unsigned()
+            if not self.states or self.states[-1][1] != state:
+                flags = self.top.u_sequencer.flags.value.to_unsigned()
+                self.states.append((self.word, state, flags))
+            done = bool(dut.train_done.value)
+            self.done.append(done)
+            self.fail.append(bool(dut.train_fail.value))
+            if done and self.done_word is None:
+                self.done_word = self.word
+            if bool(dut.rd_valid.value):
+                self.read_words.append((self.word, dut.rd_data.value.to_unsigned()))
+            self.word += 1
+
+    async def words(self, count):
+        tick = RisingEdge(self.dut.tick)
+        for _ in range(count):
+            await tick
+
+    async def reset(self, settle=8):
+        self.dut.rst_n.value = 0
+        await self.words(settle)
+        self.dut.rst_n.value = 1
+        self.release = self.word
+
+    async def apb_write(self, address, data):
+        dut = self.dut
+        await self.words(1)
+        dut.psel.value, dut.penable.value, dut.pwrite.value = 1, 0, 1
+        dut.paddr.value, dut.pwdata.value = address, data
+        await self.words(1)
+        dut.penable.value = 1
+        await self.words(1)
+        dut.psel.value, dut.penable.value, dut.pwrite.value = 0, 0, 0
+
+    async def apb_read(self, address):
+        dut = self.dut
+        await self.words(1)
+        dut.psel.value, dut.penable.value, dut.pwrite.value = 1, 0, 0
+        dut.paddr.value = address
+        await self.words(1)
+        dut.penable.value = 1
+        await self.words(1)
+        value = dut.prdata.value.to_unsigned()
+        error = bool(dut.pslverr.value)
+        dut.psel.value, dut.penable.value = 0, 0
+        if error:
+            raise RuntimeError(f"APB read of {address:#05x} ended with pslverr")
+        return value
+
+    async def until_trained(self, limit):
+        while self.done_word is None and self.word - self.release < limit:
+            await self.words(1)
+        if self.done_word is None:
+            return None
+        return self.done_word - self.release
+
+    async def bit_registers(self, bit):
+        codes = await self.apb_read(A_BIT_CODES + 4 * bit)
+        status = await self.apb_read(A_BIT_STATUS + 4 * bit)
+        def signed6(v):
+            return v - 64 if v & 32 else v
+        return {
+            "code": codes & 0x7F,
+            "left": signed6((codes >> 8) & 0x3F),
+            "right": signed6((codes >> 16) & 0x3F),
+            "width": (codes >> 24) & 0x3F,
+            "flag": (status >> 5) & 1,
+            "locked": (status >> 6) & 1,
+            "errors": (status >> 16) & 0xFF,
+        }
+
+    def vote_offset(self, bit):
+        return self.top.g_bit[bit].u_bit.u_etl.offset.value.to_signed()
+
+
+# ----------------------------------------------------------------------------
+# Case plumbing
+# ----------------------------------------------------------------------------
+class Result:
+    def __init__(self, name):
+        self.name = name
+        self.failures = []
+        self.figures = {}
+        self.notes = []
+
+    def check(self, condition, text):
+        if not condition:
+            self.failures.append(text)
+
+    def write(self, bench=None):
+        if bench is not None and bench.release is not None:
+            self.notes.append("states " + ", ".join(
+                f"{STATE_NAMES[s]} at {w - bench.release} flags {f:#06x}" for w, s, f in bench.states))
+        dump = SETTINGS.get("dump")
+        if dump and bench is not None:
+            with open(dump, "w") as handle:
+                json.dump({"release": bench.release, "codes": bench.codes, "votes": bench.votes,
+                           "states": bench.states}, handle)
+        path = SETTINGS.get("result")
+        record = {"case": self.name, "failures": self.failures,
+                  "figures": self.figures, "notes": self.notes}
+        if path:
+            with open(path, "w") as handle:
+                json.dump(record, handle, indent=1)
+        for note in self.notes:
+            cocotb.log.info(note)
+        for failure in self.failures:
+            cocotb.log.error(failure)
+
+
+def centre_targets(links, targets):
+    """Skews that put each bit's eye centre on its target code (mod 32)."""
+    skews = []
+    for link, target in zip(links, targets):
+        base = -link.centre_error_codes([0] * 256)
+        skews.append(((target - base) % 32) / 32.0)
+    return skews
+
+
+def prbs_check(bench, result, first_word, last_word=None):
+    """rd_data against the PRBS7 words, one word index for all 16 bits."""
+    reads = [(w, v) for w, v in bench.read_words
+             if w >= first_word and (last_word is None or w < last_word)]
+    result.check(len(reads) >= 64, f"only {len(reads)} rd_valid words to check")
+    if not reads:
+        return
+    streams = [[(v >> (16 * b)) & 0xFFFF for _, v in reads] for b in range(BITS)]
+    index = None
+    for start in range(127):
+        expected = checks.prbs7_words(1, start + 1)[start]
+        if streams[0][0] == expected:
+            index = start
+            break
+    result.check(index is not None, "bit 0 does not read a PRBS7 word")
+    if index is None:
+        return
+    bad = 0
+    wrong_bits = []
+    for b in range(BITS):
+        expected = checks.prbs7_words(b + 1, index + len(reads))[index:]
+        wrong = sum(1 for got, want in zip(streams[b], expected) if got != want)
+        if wrong:
+            wrong_bits.append(b)
+            first = next(n for n, (got, want) in enumerate(zip(streams[b], expected)) if got != want)
+            result.notes.append(f"bit {b}: {wrong} wrong words, first at read {first}: "
+                                f"{streams[b][first]:04x} against {expected[first]:04x}")
+        bad += wrong
+    result.figures["read_word_errors"] = bad
+    result.check(bad == 0, f"{bad} read words differ from the words sent")
+
+
+async def train(bench, result, setup=(), limit=4096, failing=False):
+    await bench.reset()
+    for address, data in setup:
+        await bench.apb_write(address, data)
+    words = await bench.until_trained(limit)
+    result.check(words is not None, f"training did not end within {limit} words")
+    if words is not None and not failing:
+        await bench.words(2)
+        result.check(not bench.fail[-1], "training ended with train_fail: "
+                     + ", ".join(f"{STATE_NAMES[s]} flags {f:#06x}" for _, s, f in bench.states[-1:]))
+    return words
+
+
+def centre_errors(bench, links, span):
+    return [links[b].centre_error_codes(bench.codes["d"][b][-span:]) for b in range(BITS)]
+
+
+def start_bench(dut, links):
+    bench = Bench(dut, links)
+    cocotb.start_soon(bench.run())
+    return bench
+
+
+def seed():
+    return int(SETTINGS.get("seed", 1))
+
+
+def spread(count, low, high):
+    return [round(low + (high - low) * i / (count - 1)) for i in range(count)]
+
+
+# ----------------------------------------------------------------------------
+# Cases
+# ----------------------------------------------------------------------------
+@cocotb.test()
+async def lock(dut):
+    """Skews over 0.5 UI, centres near codes 127, 0 and 32; bit 0 is the lane's victim at its own skew."""
+    result = Result("lock")
+    links = stimulus.links(SETTINGS, seed())
+    targets = [0] + spread(11, -8, 7) + [30, 31, 33, 34]
+    skews = [0.0] + centre_targets(links, targets)[1:]
+    links = stimulus.links(SETTINGS, seed(), skews=skews)
+    bench = start_bench(dut, links)
+    start_32 = 0xF000 << 16 | 32
+    words = await train(bench, result, setup=[(A_OVERRIDE, start_32)])
+    if words is not None:
+        result.figures["lock_words"] = words
+        result.check(words <= 4096, f"lock took {words} words")
+        result.check(not bench.fail[-1], "train_fail is asserted")
+        await bench.words(256)
+        flags = await bench.apb_read(A_FLAGS)
+        result.check(flags >> 16 == 0xFFFF, f"locked bits {flags >> 16:#06x}, flags {flags & 0xFFFF:#06x}")
+        prbs_check(bench, result, bench.done_word)
+        result.notes.append("lock codes " + " ".join(str(bench.codes["d"][b][-1]) for b in range(BITS)))
+        errors = centre_errors(bench, links, 256)
+        result.figures["centre_error_codes"] = max(abs(e) for e in errors)
+        victim = bench.codes["d"][0][-256:]
+        result.figures["code_d"] = stimulus.circular_mean(victim)
+        registers = await bench.bit_registers(0)
+        result.figures["offset_l"] = registers["left"]
+        result.figures["offset_r"] = registers["right"]
+    result.write(bench)
+
+
+@cocotb.test()
+async def asymmetric_jitter(dut):
+    """Edges delayed by 0.2 UI x u^4; D must sit on the eye centre, not the median edge."""
+    result = Result("asymmetric_jitter")
+    links = stimulus.links(SETTINGS, seed(), jitter="asymmetric")
+    targets = spread(16, -8, 7)
+    links = stimulus.links(SETTINGS, seed(), jitter="asymmetric", skews=centre_targets(links, targets))
+    bench = start_bench(dut, links)
+    words = await train(bench, result)
+    if words is not None:
+        result.figures["lock_words"] = words
+        await bench.words(768)
+        errors = centre_errors(bench, links, 256)
+        worst = max(errors, key=abs)
+        result.figures["centre_error_codes"] = abs(worst)
+        result.check(abs(worst) <= LIMIT, f"centre error {worst} codes")
+        far = 0
+        for b in range(BITS):
+            codes = bench.codes["d"][b][bench.done_word:]
+            far = max(far, max(abs(links[b].centre_error_codes([c])) for c in codes))
+        result.figures["worst_word_codes"] = far
+        result.check(far <= LIMIT, f"a word sits {far} codes off the centre")
+        result.figures["code_d"] = stimulus.circular_mean(bench.codes["d"][0][-256:])
+        registers = await bench.bit_registers(0)
+        result.figures["offset_l"] = registers["left"]
+        result.figures["offset_r"] = registers["right"]
+        result.notes.append("centre errors " + " ".join(f"{e:+.0f}" for e in errors))
+    result.write(bench)
+
+
+@cocotb.test()
+async def two_valued_jitter(dut):
+    """7/8 of the edges on time, 1/8 late by 78 ps: the vote is flat between them."""
+    result = Result("two_valued_jitter")
+    links = stimulus.links(SETTINGS, seed(), jitter="two_valued")
+    bench = start_bench(dut, links)
+    words = await train(bench, result)
+    if words is not None:
+        await bench.words(2000)
+        errors = centre_errors(bench, links, 256)
+        worst = max(errors, key=abs)
+        swing = max(checks.peak_to_peak(bench.codes["d"][b][-2000:]) for b in range(BITS))
+        result.figures["centre_error_codes"] = abs(worst)
+        result.figures["swing_codes"] = swing
+        result.check(abs(worst) <= LIMIT, f"centre error {worst} codes")
+        result.check(swing <= 2, f"swing {swing} codes peak to peak over 2,000 words")
+    result.write(bench)
+
+
+@cocotb.test()
+async def constant_data(dut):
+    """A trained bit with b not 0, then 4,000 constant words, then PRBS7 again."""
+    result = Result("constant_data")
+    start = stimulus.CONSTANT_START
+    links = stimulus.links(SETTINGS, seed(), jitter="asymmetric", constant=(start, 4000))
+    bench = start_bench(dut, links)
+    words = await train(bench, result, limit=start - 300)
+    if words is not None:
+        await bench.words(start - bench.word - 8)
+        offsets = [bench.vote_offset(b) for b in range(BITS)]
+        result.notes.append("vote offsets b (1/16 vote) " + " ".join(str(v) for v in offsets))
+        result.check(all(v != 0 for v in offsets), "a bit enters the constant data with b = 0")
+        first = bench.word + 16
+        await bench.words(4000)
+        last = bench.word - 8
+        moved = 0
+        for side in "dlr":
+            for b in range(BITS):
+                codes = bench.codes[side][b][first:last]
+                moved += len(set(codes)) > 1
+        result.figures["moved_codes"] = moved
+        result.check(moved == 0, f"{moved} of 48 codes moved during constant data")
+        await bench.words(400)
+        await bench.apb_write(A_CTRL, CTRL_RUN | CTRL_CLEAR_ERRORS)
+        checked = bench.word + 4
+        await bench.words(512)
+        prbs_check(bench, result, checked)
+        errors = [(await bench.bit_registers(b))["errors"] for b in range(BITS)]
+        result.figures["prbs_errors"] = sum(errors)
+        result.check(sum(errors) == 0, f"PRBS7 checkers count {sum(errors)} error words after the data returns")
+    result.write(bench)
+
+
+@cocotb.test()
+async def sparse_sides(dut):
+    """Read data 1100 in both phases against D0: each side scored on its own edges."""
+    result = Result("sparse_sides")
+    start = stimulus.SPARSE_START
+    links = stimulus.links(SETTINGS, seed(), sparse=(start, 2000))
+    bench = start_bench(dut, links)
+    words = await train(bench, result, limit=start - 300)
+    if words is not None:
+        await bench.words(start - bench.word + 16)
+        offsets = [[] for _ in range(BITS)]
+        while bench.word < start + 2000:
+            for b in range(BITS):
+                tracker = bench.top.g_bit[b].u_bit.u_etl
+                offsets[b].append((tracker.left.value.to_unsigned(), tracker.right.value.to_unsigned()))
+            await bench.words(16)
+        errors = centre_errors(bench, links, 256)
+        worst = max(errors, key=abs)
+        result.figures["centre_error_codes"] = abs(worst)
+        result.check(abs(worst) <= LIMIT, f"centre error {worst} codes on 1100 data")
+        held = 0
+        for b in range(BITS):
+            left = {pair[0] for pair in offsets[b]}
+            right = {pair[1] for pair in offsets[b]}
+            held += len(left) == 1 or len(right) == 1
+            result.notes.append(f"bit {b}: L offsets {sorted(left)}, R offsets {sorted(right)}")
+        result.figures["sides_held"] = held
+        result.check(held == BITS, f"only {held} bits hold the side without transitions")
+    result.write(bench)
+
+
+@cocotb.test()
+async def clean_eye(dut):
+    """PRBS7 without jitter, 2,000 words after lock."""
+    result = Result("clean_eye")
+    links = stimulus.links(SETTINGS, seed())
+    bench = start_bench(dut, links)
+    words = await train(bench, result)
+    if words is not None:
+        await bench.words(2000)
+        swing = max(checks.peak_to_peak(bench.codes["d"][b][-2000:]) for b in range(BITS))
+        result.figures["swing_codes"] = swing
+        result.check(swing <= 2, f"swing {swing} codes peak to peak")
+        votes, steps = [], []
+        for b in range(BITS):
+            codes = bench.codes["d"][b][bench.release:]
+            votes += bench.votes[b][bench.release:]
+            steps += [0] + [checks.wrap_difference(codes[n], codes[n - 1]) for n in range(1, len(codes))]
+            votes += [0] * 8
+            steps += [0] * 8
+        lag, agree, count = checks.loop_delay(votes, steps)
+        result.figures["vote_to_rot_d_words"] = lag
+        result.notes.append(f"loop delay {lag} words, {agree:.0%} of {count} steps follow a vote of their sign")
+        result.check(lag <= 3, f"vote to rot_d takes {lag} words")
+    result.write(bench)
+
+
+@cocotb.test()
+async def wrap(dut):
+    """Bits locked at D in 0..15 and 112..127."""
+    result = Result("wrap")
+    targets = spread(8, 1, 14) + spread(8, 113, 126)
+    links = stimulus.links(SETTINGS, seed())
+    links = stimulus.links(SETTINGS, seed(), skews=centre_targets(links, targets))
+    bench = start_bench(dut, links)
+    start_120 = 0xFF00 << 16 | 120
+    words = await train(bench, result, setup=[(A_OVERRIDE, start_120)])
+    if words is not None:
+        await bench.words(512)
+        crossing = 0
+        widths = []
+        for b in range(BITS):
+            # registers and controls compared once neither has moved for 8 words
+            for _ in range(6):
+                first = await bench.bit_registers(b)
+                await bench.words(8)
+                registers = await bench.bit_registers(b)
+                recent = [tuple(bench.codes[side][b][-n] for side in "dlr") for n in range(1, 12)]
+                if registers == first and len(set(recent)) == 1:
+                    break
+            code, left, right = registers["code"], registers["left"], registers["right"]
+            code_d, code_l, code_r = recent[0]
+            result.check(code <= 15 or code >= 112, f"bit {b} locked at D = {code}")
+            result.check(code_d == code, f"bit {b}: D code {code_d} in the controls, {code} in the register")
+            result.check(code_l == (code + left) % 128, f"bit {b}: L code {code_l}, D {code} and L offset {left}")
+            result.check(code_r == (code + right) % 128, f"bit {b}: R code {code_r}, D {code} and R offset {right}")
+            result.check(abs(left + right) <= 2, f"bit {b}: midpoint error {(left + right) / 2} codes")
+            result.check(registers["width"] == right - left, f"bit {b}: width {registers['width']} against {right - left}")
+            crossing += (code + left) % 128 > code or (code + right) % 128 < code
+            spans = [checks.wrap_difference(r, l) for l, r in zip(bench.codes["l"][b][-256:], bench.codes["r"][b][-256:])]
+            widths.append(sum(spans) / len(spans))
+        median = sorted(widths)[BITS // 2]
+        result.notes.append("mean widths from the controls " + " ".join(f"{w:.1f}" for w in widths))
+        result.check(all(abs(w - median) <= 2 for w in widths), "a mean eye width is over 2 codes off the median")
+        result.figures["wrap_crossings"] = crossing
+        result.check(crossing >= 2, f"only {crossing} bits have L or R across 127 to 0")
+        errors = centre_errors(bench, links, 256)
+        result.check(max(abs(e) for e in errors) <= LIMIT, f"centre errors {errors}")
+    result.write(bench)
+
+
+@cocotb.test()
+async def word_alignment(dut):
+    """D dithering across codes 32 and 0, random divider phases, bits aligned at different words."""
+    result = Result("word_alignment")
+    targets = [0, 0, 0, 0, 32, 32, 32, 32] + spread(8, -6, 6)
+    links = stimulus.links(SETTINGS, seed())
+    links = stimulus.links(SETTINGS, seed(), skews=centre_targets(links, targets))
+    bench = start_bench(dut, links)
+    found = {}
+    cocotb.start_soon(watch_markers(bench, found))
+    start_32 = 0x00F0 << 16 | 32
+    words = await train(bench, result, setup=[(A_OVERRIDE, start_32)])
+    if words is not None:
+        await bench.words(2000)
+        prbs_check(bench, result, bench.done_word)
+        words_found = sorted(set(found.values()))
+        result.notes.append("marker found at words " + " ".join(str(found.get(b, "-")) for b in range(BITS)))
+        result.check(len(found) == BITS, f"only {len(found)} bits reported the marker")
+        result.check(len(words_found) > 1, "every bit found its marker in the same word")
+        crossed = {0: 0, 32: 0}
+        for b in range(8):
+            codes = set(bench.codes["d"][b][bench.done_word:])
+            boundary = 0 if b < 4 else 32
+            crossed[boundary] += any(wrap_below(c, boundary) for c in codes) and any(not wrap_below(c, boundary) for c in codes)
+        result.figures["bits_dithering_across"] = crossed[0] + crossed[32]
+        result.notes.append(f"after alignment {crossed[0]} of 4 bits dithered across code 0 and {crossed[32]} of 4 across 32")
+        result.check(crossed[0] >= 1 and crossed[32] >= 1, "no bit dithered across code 0 or 32 after alignment")
+        result.notes.append("divider phases " + " ".join(str(p) for p in SETTINGS.get("divider", [])))
+    result.write(bench)
+
+
+async def watch_markers(bench, found):
+    """Word at which each bit's marker_found reaches the group."""
+    flags = bench.top.marker_found
+    tick = RisingEdge(bench.dut.tick)
+    while len(found) < BITS and (bench.done_word is None or bench.word < bench.done_word + 64):
+        await tick
+        value = flags.value.to_unsigned()
+        for b in range(BITS):
+            if (value >> b) & 1 and b not in found:
+                found[b] = bench.word - (bench.release or 0)
+
+
+def wrap_below(code, boundary):
+    return checks.wrap_difference(code, boundary) < 0
+
+
+@cocotb.test()
+async def sign_sequence(dut):
+    """D forced 35 -> 28 -> 35 and 2 -> 125 -> 2 on every bit; controls mapped to phase."""
+    result = Result("sign_sequence")
+    links = stimulus.links(SETTINGS, seed())
+    bench = start_bench(dut, links)
+    await bench.reset()
+    await bench.apb_write(A_CTRL, CTRL_RUN & ~1)
+    legs = [(35, None), (28, -1), (35, 1), (2, None), (125, -1), (2, 1)]
+    faults = 0
+    for target, direction in legs:
+        bench.keep_controls = True
+        bench.controls = [[] for _ in range(BITS)]
+        await bench.apb_write(A_OVERRIDE, 0xFFFF << 16 | 1 << 8 | target)
+        await bench.words(48 if direction is None else 24)
+        bench.keep_controls = False
+        for b in range(BITS):
+            final = bench.codes["d"][b][-1]
+            result.check(final == target, f"bit {b} settled at {final} for {target}")
+            if direction is None:
+                continue
+            for side in range(3):
+                run = [words[side] for words in bench.controls[b]]
+                for fault in checks.sequence_faults(run, direction):
+                    faults += 1
+                    if faults <= 20:
+                        result.failures.append(f"bit {b} {'DLR'[side]} to {target}: {fault}")
+    result.figures["sequence_faults"] = faults
+    result.check(faults == 0, f"{faults} faults in the control sequences")
+    result.write(bench)
+
+
+@cocotb.test()
+async def closed_eye(dut):
+    """The eye of bit 5 is closed: it must time out and be flagged, and training fails."""
+    result = Result("closed_eye")
+    victim = 5
+    links = stimulus.links(SETTINGS, seed(), closed=victim)
+    bench = start_bench(dut, links)
+    words = await train(bench, result, limit=4096 + 4096, failing=True)
+    if words is not None:
+        result.check(bench.fail[-1], "train_fail is not asserted")
+        flags = await bench.apb_read(A_FLAGS)
+        result.check(flags & 0xFFFF == 1 << victim, f"flags {flags & 0xFFFF:#06x}")
+        registers = await bench.bit_registers(victim)
+        result.check(registers["flag"] == 1, "the closed bit's status flag is clear")
+        result.figures["closed_flags"] = flags & 0xFFFF
+        ends = [n for n, (_, _, f) in enumerate(bench.states) if (f >> victim) & 1]
+        result.check(bool(ends) and ends[0] > 0, "the flag was not set at the end of a state")
+        if ends and ends[0] > 0:
+            before = bench.states[ends[0] - 1]
+            lasted = bench.states[ends[0]][0] - before[0]
+            limit = TIMEOUTS.get(before[1])
+            result.notes.append(f"flagged after {lasted} words of {STATE_NAMES[before[1]]}")
+            result.figures["state_words_before_flag"] = lasted
+            result.check(limit is not None and abs(lasted - limit) <= 2,
+                         f"flag set after {lasted} words of {STATE_NAMES[before[1]]}, time-out {limit}")
+    result.write(bench)

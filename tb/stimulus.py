@@ -1,0 +1,115 @@
+# ============================================================================
+# stimulus.py : link model objects for each case of the logic bench
+# ============================================================================
+
+import os
+
+from model.corner import Corner
+from model.link import Link, circular_mean  # noqa: F401  (circular_mean used by the cases)
+from model import jitter as model_jitter
+from model import patterns
+
+BITS = 16
+CONSTANT_START = 3000
+SPARSE_START = 2800
+
+JITTER = {
+    "asymmetric": lambda: model_jitter.Asymmetric(0.2),
+    "two_valued": lambda: model_jitter.TwoValued(78.0, 1 / 8),
+}
+
+
+class Command:
+    """train_marker as the DRAM side sees it: one switch word for every bit.
+
+    The link sends each word when a step first needs it, which is a word
+    earlier for a bit whose divider starts late, so the switch is placed a
+    fixed number of sent words after the step that saw train_marker change."""
+
+    LATENCY = 24
+
+    def __init__(self):
+        self.starts = []
+        self.ends = []
+        self.marker = False
+
+    def update(self, word, marker):
+        if marker and not self.marker:
+            self.starts.append(word + self.LATENCY)
+        if self.marker and not marker:
+            self.ends.append(word + self.LATENCY)
+        self.marker = marker
+
+    def asked(self, sent):
+        for n, start in enumerate(self.starts):
+            end = self.ends[n] if n < len(self.ends) else None
+            if start <= sent and (end is None or sent < end):
+                return True
+        return False
+
+
+class Sent:
+    """Words one bit's DRAM pin sends: training data, the marker and frame on
+    command, and another source in place of the data over a span of words.
+
+    The training PRBS7 runs on under the span, so the words after it are the
+    ones the group checkers expect."""
+
+    def __init__(self, bit, command, source=None, start=0, length=0):
+        self.training = patterns.Training(bit)
+        self.command = command
+        self.source = source
+        self.start = start
+        self.end = start + length
+        self.sent = 0
+
+    def word(self, train_marker=False):
+        index = self.sent
+        self.sent += 1
+        marker = self.command.asked(index)
+        training = self.training.word(marker)
+        if self.source is not None and self.start <= index < self.end and not marker:
+            return self.source.word(False)
+        return training
+
+
+def corner(settings):
+    directory = settings.get("corner_dir")
+    if directory:
+        if not os.path.isdir(directory):
+            raise FileNotFoundError(f"corner folder {directory} does not exist")
+        return Corner.load(directory)
+    return Corner.ideal()
+
+
+def links(settings, seed, skews=None, jitter=None, constant=None, sparse=None, closed=None):
+    """16 links with the case's skews, jitter and data."""
+    where = corner(settings)
+    dividers = settings.get("divider", [0] * BITS)
+    command = Command()
+    made = []
+    for b in range(BITS):
+        pattern = Sent(b, command)
+        edges = JITTER[jitter]() if jitter else None
+        if constant is not None:
+            pattern = Sent(b, command, patterns.Constant(0), *constant)
+        elif sparse is not None:
+            pattern = Sent(b, command, patterns.Repeat([1, 1, 0, 0], phase=b % 2), *sparse)
+        if closed == b:
+            edges = model_jitter.ClosedEye()
+        made.append(Link(where, b, seed, skew_ui=skews[b] if skews else 0.0,
+                         jitter=edges, pattern=pattern, divider_phase=dividers[b]))
+    return made
+
+
+def command_update(links, word, marker):
+    links[0].pattern.command.update(word, marker)
+
+
+def controls(word):
+    """(t, par, sa, sb) of a 34-bit control word {t[30:0], par, sa, sb}."""
+    return word >> 3, (word >> 2) & 1, (word >> 1) & 1, word & 1
+
+
+def step(link, rot_d, rot_l, rot_r, marker):
+    return link.step(controls(rot_d), controls(rot_l), controls(rot_r), train_marker=marker)
