@@ -60,8 +60,8 @@ proc write_kit_cells {path netlist} {
 # A run that errs, stalls or leaves a measure unset fails the bench, since a
 # missing figure must never read as a pass. The AC-coupled clock converters
 # sit at their trip points in the operating point, so the kit flip-flops they
-# clock leave a singular matrix there; that warning passes only where gmin
-# stepping then completed the operating point.
+# clock leave singular-matrix warnings there; they pass only where every one
+# comes before the gmin stepping that completed the operating point.
 proc spice_log_check {name log status} {
   if {![file exists $log]} {
     error "$name: ngspice left no log"
@@ -69,10 +69,10 @@ proc spice_log_check {name log status} {
   set fh [open $log]
   set output [read $fh]
   close $fh
-  set singular [regexp -all {singular matrix} $output]
-  set resolved [regexp -all {Dynamic gmin stepping completed} $output]
-  if {$singular > $resolved} {
-    error "$name: ngspice reports a singular matrix that gmin stepping did not resolve (see $log)"
+  set singular [string last {singular matrix} $output]
+  set resolved [string last {Dynamic gmin stepping completed} $output]
+  if {$singular >= 0 && $singular > $resolved} {
+    error "$name: ngspice reports a singular matrix after the operating point was found (see $log)"
   }
   if {[string first Error $output] >= 0} {
     error "$name: ngspice reports an Error (see $log)"

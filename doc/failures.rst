@@ -130,3 +130,30 @@ kickback raises VREF by about 1.5 mV over the first cycles; it is now read as
 v(in) - v(ref) just before the clock edge. The setup search stopped its trials
 before the flip-flop output was checked, which voided 3 of 40 mismatch samples;
 the stop time now comes from the measured retimer edge of the first run.
+
+12. Settled clock edges over codes
+----------------------------------
+
+A sweep that read every edge one period after its code change was off by up
+to 4.7 ps, alternating in sign from code to code, and codes at a quadrant
+boundary were off by 5 to 27 ps. Two causes add up: the converters' self-bias
+recovers over about 1.3 ns, and at a boundary the idle pair's source nodes
+float and recharge over about 10 periods. The rotator bench's sweep
+(bench/clock_tree.tcl) therefore holds boundary codes for 10 periods and takes
+out the converters' residual with a gain calibrated where one pass ends on the
+next pass's held code. Calibrating at code 0 failed, because the step into it
+is only 2.4 ps, so passes start in mid-quadrant. The lane's own sweep
+(bench/clock_sweep.tcl) has none of this yet and is listed in signoff/pending.
+
+13. E clocks late at the slow corner
+------------------------------------
+
+The E clocks sit 15 to 26 ps late at slow and 67 to 82 ps late at slow -40 C
+against the middle of their D pair, and 48 ps early at fast. The AC-coupled
+converter's delay depends on its input amplitude (355 to 420 ps at slow -40 C
+as the input falls from 0.227 to 0.15 V), the E mixer's output is 0.75 to 0.9
+of the D mixer's, and the E mixer adds about 15 ps of its own. A replica-biased
+converter changed nothing, and four trial circuits (a CML preamplifier in the
+converter, degenerated mixers, E mixers at a larger tail, equal mixer
+amplitudes) each left 20 to 49 ps at some corner. The circuit is not mended;
+the model takes every sampler's own edge from the sweep.

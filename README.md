@@ -52,7 +52,55 @@ margins and the untrimmed offset over 40 fixed-seed mismatch samples.
 
 ## 3 Results
 
-The results of the CI run are given in the following table once it has ended.
+The figures below come from one CI run (`.ci/run` with an empty HOME) on a clean clone of
+commit c34bb06, on the schematic netlists; no layout is extracted yet. Each lane figure is
+from the transistor lane on the codes that the logic found on the model at that corner,
+and each model figure from the Python model on that corner's block runs. The lanes at slow
+and slow -40 C finished their transients, but the bench then stopped on its own log check,
+which counted a second singular-matrix warning inside the operating point's gmin stepping
+as unresolved; their figures were read afterwards from the same run folders by
+bench/measure.py, and that check is corrected in the next commit. That CI run therefore
+ended SIGNOFF FAIL, with its spec check in error, not SIGNOFF OPEN; its two planted faults
+were both caught. It took 3,909 s of wall time on 8 cores, over the 60 minutes allowed,
+while a mismatch run outside CI used two of the cores for its first 35 minutes. Every run is one ngspice transient, whose devices are silent, so a bit count
+proves no error rate.
+
+| Figure | Unit | typical | slow | fast | slow, -40 C |
+|---|---|---|---|---|---|
+| PRBS7 bit errors, lane |  | 0 | 0 | 0 | 0 |
+| bits compared, lane (two segments) |  | 256 | 256 | 272 | 256 |
+| eye width at the sampler input, lane | UI | 0.916 | 0.884 | 0.947 | 0.881 |
+| eye height about VREF, lane | mV | 1159 | 1104 | 1245 | 1114 |
+| energy per bit (receiver and victim driver), lane | pJ | 5.58 | 4.89 | 6.33 | 4.80 |
+| eye width, model | UI | 0.956 | 0.942 | 0.978 | 0.940 |
+| model against lane eye width | % | 4.4 | 6.6 | 3.2 | 6.7 |
+| D0 offset from the E votes, lane | codes | 0.78 | 2.34 (all 29 late) | 0.25 | 1.23 |
+| D, L and R codes from the logic |  | 9, 123, 23 | 1, 115, 17 | 116, 101, 3 | 116, 105, 4 |
+| lock from reset, 16 bits, model and logic | words | 1584 | not locked (2 bits flagged) | not locked | not locked |
+| centre error under asymmetric jitter, model and logic | codes | 2.48 | 2.005 | 3.25 | 5.99 |
+| CPU of the lane bench | s | 4530 | 3681 | 4952 | 4041 |
+
+The sampler bench of the same run gave a resolve time with 25 mV of 343 ps at slow and
+355 ps at slow -40 C, D retiming margins of 244 and 225 ps, and an untrimmed offset sigma of
+4.43 mV over 40 fixed-seed samples at slow (-10.3 to +7.8 mV). The logic bench passed its
+ten cases at the ideal clock path with 0 failures, the delay from vote to rot_d was 3 words,
+and the reset test found 0 unknown outputs.
+
+Lock, centring and the slow corner's E balance miss their limits on the real clock path
+and stand on signoff/pending with the causes found: the E clocks sit 15 to 82 ps late at
+the slow corners against the middle of their D pair, the 3-sigma clock skews of the
+mismatch run are about twice the budget's, and the eye-tracking loop settles each side
+near a 2 % mismatch quantile. The model's budget at slow needs 380 ps of eye against the
+368 ps it finds.
+
+The rotator bench over 128 codes (`make rotator`, bench/rotator.tcl) ran outside CI on
+the working tree before commit c34bb06: at slow 0 reversals, a worst-window mean step of
+12.37 ps and 3.49 ps of INL; at slow -40 C 0 reversals, 10.34 ps and 20.74 ps; the
+largest reversal when stepped across code 32 at word rate was 1.5 and 0.9 ps. The
+channel's |S21| at 1.28 GHz is -1.999 dB (bench/channel_check.py), and the driver's
+output resistance is 40.3 ohm up and 40.2 ohm down at typical (bench/tx_driver_tb.sp).
+The plots doc/channel_loss.png, doc/eye_typical.png and doc/eye_slow.png show the
+channel's loss and the first lane segment's eye at typical and slow from that CI run.
 
 ## 4 Set-up
 
