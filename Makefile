@@ -51,9 +51,9 @@ logic:
 reset-test:
 	bash tb/reset_test.sh build/reset_test
 
-# L rotator over 128 codes at slow and slow -40 C, outside CI
+# L rotator over 128 codes and across code 32 at slow
 rotator: netlists
-	signoff sim bench/rotator/rotator.toml rotator --corner slow
+	signoff sim signoff/apaeyetrack.toml rotator --corner slow
 
 # 40-sample mismatch run of the clock tree at slow, outside CI; its result
 # replaces the budget's allocations in model/data/clock_skew.txt

@@ -417,7 +417,7 @@ def write_skews(path, figures, code):
     lines = [rule,
              "# clock_skew.txt : 3-sigma skews of the clock tree under mismatch",
              rule,
-             f"# Written by bench/clock_skew.tcl (make clock_skew) from {figures['samples']} mismatch",
+             f"# Written by bench/clock_skew.tcl (make clock-skew) from {figures['samples']} mismatch",
              f"# samples of the schematic clock tree at the slow corner, seeds 1 to {figures['samples']},",
              f"# every rotator at code {code}. Each value is three sample standard deviations",
              "# in ps; d_skew covers D1 to D3 against D0 and the duty cycle of D0 to D3,",

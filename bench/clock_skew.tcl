@@ -68,7 +68,8 @@ if {[catch {
       set header [file join $rundir header_$seed.spice]
       mismatch_header $header $seed
       lappend names sample_$seed
-      lappend texts [tree_deck "clock tree at code $code, mismatch seed $seed" $cells $header \
+      lappend texts [tree_deck "clock tree at code $code, mismatch seed $seed" \
+        [list $header $cells [file join $here strobe.sp]] \
         [list $code $code $code] 1.14]
     }
     foreach name $names text [run_spice_parallel $rundir $names $texts] {

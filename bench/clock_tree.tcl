@@ -19,7 +19,9 @@ source [file join $here codes.tcl]
 # clock is read at the same delay after its change: two periods for most
 # codes, whose edges then carry gain x step of the slow recovery, which
 # clock_edges.py takes out, and ten at quadrant boundaries, read as settled.
-# The first code of a pass is held from the start.
+# The first code of a pass is held from the start. Passes start a quarter
+# into a quadrant, where the steps of D and of E, whose quadrants begin half a
+# quadrant later, are large enough to calibrate the gains.
 set ui             390.625e-12
 set period         [expr {4 * $ui}]
 set start_periods  8
@@ -29,8 +31,7 @@ set reach          250e-12
 set margin         60e-12
 set ramp           30e-12
 set max_step       20e-12
-set passes         2
-set first_code     16
+set pass_bounds    {8 40 72 104 136}
 
 set tree_clocks  {d0 d1 d2 d3 e0 e1 e2 e3 l r}
 set tree_nodes   {d0c d1c d2c d3c e0c e1c e2c e3c lc rc}
@@ -39,47 +40,101 @@ set tree_cells   {bias_gen cml_buffer phase_rotator clock_mixer cml_to_cmos stro
 # ----------------------------------------------------------------------------
 # Netlists
 # ----------------------------------------------------------------------------
-# The signoff netlist holds the cells of the calling bench; the other leaf
-# cells, the clock tree level and the kit cells they place are added here.
-proc tree_netlist {path netlist} {
-  global here tree_cells
-  set fh [open $netlist]
+# Subcircuits of a netlist by name, each with its continuation lines joined
+# and its comments dropped; the first definition of a name wins, as in ngspice.
+proc subcircuits {text} {
+  set blocks [dict create]
+  set lines {}
+  foreach line [split $text \n] {
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "*"} continue
+    if {[string index $line 0] eq "+" && [llength $lines] > 0} {
+      lset lines end "[lindex $lines end] [string trim [string range $line 1 end]]"
+    } else {
+      lappend lines [regsub -all {\s+} $line " "]
+    }
+  }
+  set name ""
+  foreach line $lines {
+    if {[regexp {^\.subckt\s+(\S+)} $line -> found]} {
+      set name $found
+      set body [list $line]
+    } elseif {$name ne ""} {
+      lappend body $line
+      if {[string match -nocase ".ends*" $line]} {
+        lset body end ".ends"
+        if {![dict exists $blocks $name]} { dict set blocks $name [join $body \n] }
+        set name ""
+      }
+    }
+  }
+  return $blocks
+}
+
+proc read_text {path} {
+  set fh [open $path]
   set text [read $fh]
   close $fh
-  set known [dict create]
-  foreach {-> name} [regexp -all -inline -line {^\.subckt\s+(\S+)} $text] {
-    dict set known $name 1
+  return $text
+}
+
+# Corner header without its comments, with the temperature as a number, so
+# that benches which write 25 and 25.0 share a sweep
+proc canonical_header {path header} {
+  set lines {}
+  foreach line [split [read_text $header] \n] {
+    set line [string trim $line]
+    if {$line eq "" || [string index $line 0] eq "*"} continue
+    if {[regexp {^\.temp\s+(\S+)$} $line -> value]} {
+      set line [format ".temp %g" $value]
+    }
+    lappend lines [regsub -all {\s+} $line " "]
   }
-  set lines [list ".include $netlist"]
-  set added ""
+  set fh [open $path w]
+  puts $fh [join $lines \n]
+  close $fh
+}
+
+# Hash of the files, in order
+proc sha256_of {paths} {
+  set digest [exec sha256sum {*}$paths]
+  set sums {}
+  foreach line [split $digest \n] { lappend sums [lindex $line 0] }
+  return [lindex [exec sha256sum << [join $sums \n]] 0]
+}
+
+# The tree's cells in a fixed order: each leaf cell from the calling bench's
+# netlist where it has one, else from build/netlists, then the tree level and
+# the kit cells they place. Equal cells give an equal file, whichever bench
+# writes it.
+proc tree_netlist {path netlist} {
+  global here tree_cells
+  set bench [subcircuits [read_text $netlist]]
+  set blocks {}
   foreach cell $tree_cells {
-    if {[dict exists $known $cell]} continue
+    if {$cell ne "clock_tree" && [dict exists $bench $cell]} {
+      lappend blocks [dict get $bench $cell]
+      continue
+    }
     set file [file normalize [file join $here .. build netlists $cell.spice]]
     if {![file exists $file]} {
       error "clock tree: $file is missing; run make netlists"
     }
-    set fh [open $file]
-    append added [read $fh]
-    close $fh
-    lappend lines ".include $file"
-    dict set known $cell 1
+    set own [subcircuits [read_text $file]]
+    if {![dict exists $own $cell]} {
+      error "clock tree: $file holds no subcircuit $cell"
+    }
+    lappend blocks [dict get $own $cell]
   }
-  set fh [open [pdk_root]/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice]
-  set kit [read $fh]
-  close $fh
-  set wanted [lsort -unique [regexp -all -inline {sg13g2_[a-z0-9_]+} "$text\n$added"]]
-  foreach name $wanted {
-    if {[dict exists $known $name]} continue
-    set start [string first ".subckt $name " $kit]
-    set stop  [string first "\n.ends" $kit $start]
-    if {$start < 0 || $stop < 0} {
+  set kit [subcircuits [read_text [pdk_root]/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice]]
+  foreach name [lsort -unique [regexp -all -inline {sg13g2_[a-z0-9_]+} [join $blocks \n]]] {
+    if {![dict exists $kit $name]} {
       error "clock tree: the kit has no $name"
     }
-    lappend lines [string range $kit $start [expr {$stop + 5}]]
-    dict set known $name 1
+    lappend blocks [dict get $kit $name]
   }
   set fh [open $path w]
-  puts $fh [join $lines \n]
+  puts $fh [join $blocks \n]
   close $fh
 }
 
@@ -140,7 +195,7 @@ proc pass_schedule {codes} {
 # margin long, ending where the next change starts to reach the clocks
 proc read_windows {codes} {
   global period margin
-  lassign [pass_schedule $codes] changes ends holds
+  lassign [pass_schedule $codes] changes ends
   set windows {}
   set index 0
   foreach to $ends {
@@ -150,35 +205,22 @@ proc read_windows {codes} {
   return $windows
 }
 
-# codes: one list a rotator (d l r), equally long. For every code and clock the
-# deck reads the first two rising and falling crossings after the start of the
-# code's read window; the last of them inside the window is its edge.
-proc tree_deck {title cells header codes vdd} {
-  global here period reach margin max_step tree_clocks tree_nodes
-  lassign [pass_schedule [lindex $codes 0]] changes ends holds
-  set stop [expr {[lindex $ends end] + $period}]
-
-  set lines [list "* $title" \
-    ".include $header" \
-    ".include $cells" \
+# Supplies, the tree, its samplers and its clock loads, as every tree deck has
+# them. Every sampler sees an open eye's 0.2 V above VREF, so each resolves
+# well inside its cycle, as in a lane at its sampling point; equal inputs
+# would hold every StrongARM at its metastable point. The bias node starts
+# near its operating point: from 0 V the mirror diode is off, the node hangs
+# on the current source alone and KLU stops on a singular matrix before gmin
+# stepping.
+proc tree_body {} {
+  global tree_nodes
+  set lines [list \
     ".param ui=390.625p tstrobe=0 iref_ua=50" \
-    ".option method=trap klu acct" \
-    ".include [file join $here strobe.sp]"]
-
-  # supplies, reference and sampler input
-  # Every sampler sees an open eye's 0.2 V above VREF, so each resolves well
-  # inside its cycle, as in a lane at its sampling point. Equal inputs would
-  # hold every StrongARM at its metastable point.
-  lappend lines \
     "Vsup      vsup      0  {vdd}" \
     "Vref      vref      0  {vdd/2}" \
     "Vdata     data      0  {vdd/2+0.2}" \
-    "Iref      vsup      iref {iref_ua*1u}"
-
-  # The bias node starts near its operating point: from 0 V the mirror diode
-  # is off, the node hangs on the current source alone and KLU stops on a
-  # singular matrix before gmin stepping.
-  lappend lines ".nodeset v(iref)=0.5"
+    "Iref      vsup      iref {iref_ua*1u}" \
+    ".nodeset v(iref)=0.5"]
 
   # tree
   set pins [list s0 s90 s180 s270 iref]
@@ -203,6 +245,21 @@ proc tree_deck {title cells header codes vdd} {
     "Cck1      ck1       0  5f" \
     "Cck2      ck2       0  55f" \
     "Cck3      ck3       0  15f"
+  return $lines
+}
+
+# codes: one list a rotator (d l r), equally long; includes: the corner
+# header, the cells and the strobe. For every code and clock the deck reads
+# the first two rising and falling crossings after the start of the code's
+# read window; the last of them inside the window is its edge.
+proc tree_deck {title includes codes vdd} {
+  global period max_step tree_clocks tree_nodes
+  lassign [pass_schedule [lindex $codes 0]] changes ends
+  set stop [expr {[lindex $ends end] + $period}]
+
+  set lines [list "* $title"]
+  foreach include $includes { lappend lines ".include $include" }
+  lappend lines ".option method=trap klu acct" {*}[tree_body]
 
   # rotator controls
   foreach prefix {d l r} list $codes {
@@ -230,20 +287,11 @@ proc tree_deck {title cells header codes vdd} {
 # ----------------------------------------------------------------------------
 # Pass k runs from its first code, held from the start, to the first code of
 # pass k+1, so every pass boundary is read once held and once at the end of a
-# sweep; the difference calibrates the sweep. L and R follow D at the given offsets. Writes
-# the edges of every pass to raw and returns the ngspice logs.
-proc tree_sweep {rundir header netlist vdd raw {offsets {0 0}}} {
-  global passes tree_clocks
-  set rundir [file normalize $rundir]
-  file mkdir $rundir
-  write_spiceinit $rundir
-  set cells [file join $rundir tree_cells.spice]
-  tree_netlist $cells $netlist
-  global first_code
-  set bounds {}
-  for {set pass 0} {$pass <= $passes} {incr pass} {
-    lappend bounds [expr {$first_code + round(128.0 * $pass / $passes)}]
-  }
+# sweep; the difference calibrates the sweep. L and R follow D at the given
+# offsets. Returns the pass names, deck texts and code lists.
+proc tree_decks {includes vdd {offsets {0 0}}} {
+  global pass_bounds
+  set bounds $pass_bounds
   set names {}
   set texts {}
   set pass_codes {}
@@ -259,10 +307,14 @@ proc tree_sweep {rundir header netlist vdd raw {offsets {0 0}}} {
     lappend pass_codes $codes
     lappend names tree_pass[llength $names]
     lappend texts [tree_deck "clock tree, codes [expr {$first % 128}] to [expr {$last % 128}]" \
-      $cells $header $codes $vdd]
+      $includes $codes $vdd]
   }
-  set outputs [run_spice_parallel $rundir $names $texts]
+  return [list $names $texts $pass_codes]
+}
 
+# Edges of every pass, from the passes' logs, into the raw edge file
+proc tree_raw {raw outputs pass_codes} {
+  global tree_clocks
   set fh [open $raw w]
   puts $fh "pass index code_d code_l code_r hold clock rise_ps fall_ps"
   set pass 0
@@ -280,7 +332,6 @@ proc tree_sweep {rundir header netlist vdd raw {offsets {0 0}}} {
     incr pass
   }
   close $fh
-  return $outputs
 }
 
 # The later of the two crossings read after a window's start that lies inside
@@ -296,32 +347,4 @@ proc window_edge {output kind clock index to} {
 proc python_command {} {
   global env
   return [expr {[info exists env(PYTHON)] && $env(PYTHON) ne "" ? $env(PYTHON) : "python3"}]
-}
-
-# ----------------------------------------------------------------------------
-# Stand-alone run: tclsh bench/clock_tree.tcl CORNER_DIR
-# ----------------------------------------------------------------------------
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-  if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh bench/clock_tree.tcl CORNER_DIR"
-    exit 2
-  }
-  signoff_environment clock_tree
-  set corner_dir [file normalize [lindex $argv 0]]
-  file mkdir $corner_dir
-  set rundir [file join $env(SIGNOFF_DIR) clock_tree]
-  set raw    [file join $corner_dir clock_tree_raw.txt]
-  puts "clock_tree: corner $env(SIGNOFF_CORNER), vdd $env(SIGNOFF_VDD) V,\
-    temperature $env(SIGNOFF_TEMP) C, cells from $env(SIGNOFF_NETLIST)"
-  if {[catch {
-    set outputs [tree_sweep $rundir $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $env(SIGNOFF_VDD) $raw]
-    set seconds 0.0
-    foreach output $outputs { set seconds [expr {$seconds + [spice_cpu_seconds $output]}] }
-    puts [format "clock_tree: ngspice analysis time %.1f s" $seconds]
-    puts [exec [python_command] [file join $here clock_edges.py] tree $raw \
-      --edges [file join $corner_dir clock_edges.txt] 2>@stderr]
-  } message]} {
-    puts stderr "clock_tree: $message"
-    exit 1
-  }
 }

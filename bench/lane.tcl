@@ -128,7 +128,7 @@ puts "lane: corner $corner, vdd $vdd V, temperature $env(SIGNOFF_TEMP) C, schema
 # ----------------------------------------------------------------------------
 # Block runs: clock tree and pulses beside data arrival and sampler
 # ----------------------------------------------------------------------------
-set clock_tree [start_script tclsh [file join $root bench clock_sweep.tcl] $corner_dir]
+set clock_tree [start_script tclsh [file join $root bench tree_sweep.tcl] $corner_dir]
 set pulses     [start_script tclsh [file join $root bench pulses.tcl] $corner_dir]
 
 # ----------------------------------------------------------------------------

@@ -10,6 +10,10 @@ proc lane_deck {title header netlist kit_cells root vdd codes seeds bits data_st
   set edge 30e-12
   lassign $codes code_d code_l code_r
 
+  # Truncation error sets the lane's time step. At trtol 14 the first 25 ns
+  # of the typical lane took 14 % fewer time points than at the default 7,
+  # and moved the pad's crossings of VREF by 0.7 ps and the clock and
+  # retimer edges by 3 ps at most.
   set lines [list "* $title" \
     ".include $header" \
     ".include $netlist" \
@@ -17,7 +21,7 @@ proc lane_deck {title header netlist kit_cells root vdd codes seeds bits data_st
     ".include [file join $root build netlists clock_tree.spice]" \
     ".include [file join $root build netlists lane.spice]" \
     ".param ui=390.625p tstrobe=0 iref_ua=50" \
-    ".option method=trap klu"]
+    ".option method=trap klu trtol=14"]
   foreach file {channel.sp pad_esd.sp environment.sp} {
     lappend lines ".include [file join $root bench $file]"
   }

@@ -46,35 +46,8 @@ proc sign_deck {title cells header vdd} {
   }
   set stop [expr {[lindex $changes end] + ($word_periods + 1) * $period}]
 
-  set lines [list "* $title" \
-    ".include $header" \
-    ".include $cells" \
-    ".param ui=390.625p tstrobe=0 iref_ua=50" \
-    ".option method=trap klu acct" \
-    ".include [file join $here strobe.sp]" \
-    "Vsup      vsup      0  {vdd}" \
-    "Vref      vref      0  {vdd/2}" \
-    "Vdata     data      0  {vdd/2+0.2}" \
-    "Iref      vsup      iref {iref_ua*1u}" \
-    ".nodeset v(iref)=0.5"]
-  set pins [list s0 s90 s180 s270 iref]
-  foreach prefix {d l r} {
-    for {set bit 0} {$bit < 31} {incr bit} { lappend pins ${prefix}t$bit }
-    lappend pins ${prefix}par ${prefix}sa ${prefix}sb
-  }
-  lappend pins {*}$tree_nodes ck0 ck1 ck2 ck3 vsup 0
-  lappend lines "Xclk [join $pins] clock_tree"
-  foreach node $tree_nodes {
-    lappend lines \
-      [format "Xs_%-4s data vref %-4s q_%-4s qb_%-4s vsup 0 strongarm" $node $node $node $node] \
-      [format "Cq_%-4s  q_%-4s  0  2f" $node $node] \
-      [format "Cqb_%-4s qb_%-4s 0  2f" $node $node]
-  }
-  lappend lines \
-    "Cck0      ck0       0  15f" \
-    "Cck1      ck1       0  5f" \
-    "Cck2      ck2       0  55f" \
-    "Cck3      ck3       0  15f"
+  set lines [list "* $title" ".include $header" ".include $cells" \
+    ".include [file join $here strobe.sp]" ".option method=trap klu acct" {*}[tree_body]]
   foreach prefix {d r} {
     lappend lines [rotator_sources $prefix [lindex $sign_codes 0] $vdd]
   }
@@ -135,7 +108,9 @@ puts "rotator: phase_rotator and the cells from $env(SIGNOFF_NETLIST), the other
   the tree level from build/netlists; every figure is from ngspice runs of these netlists"
 
 if {[catch {
-  # the step run goes beside the sweep passes
+  # the shared sweep of all codes beside the step run
+  set sweep [open "|tclsh [file join $here tree_sweep.tcl] [file join $rundir corner] 2>@1" r]
+
   set steprun [file join $rundir steps]
   file mkdir $steprun
   write_spiceinit $steprun
@@ -143,35 +118,18 @@ if {[catch {
   tree_netlist $cells $env(SIGNOFF_NETLIST)
   lassign [sign_deck "L rotator across code 32 at word rate" $cells $env(SIGNOFF_HEADER) $env(SIGNOFF_VDD)] \
     text changes edges
-  set fh [open [file join $steprun steps.sp] w]
-  puts $fh $text
-  close $fh
-  set here_now [pwd]
-  cd $steprun
-  file delete -force steps.log
-  set channel [open "|ngspice -b -o steps.log steps.sp 2>@1" r]
-  cd $here_now
-
-  set raw [file join $rundir clock_tree_raw.txt]
-  set outputs [tree_sweep [file join $rundir tree] $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) \
-    $env(SIGNOFF_VDD) $raw]
-
-  read $channel
-  set status 0
-  if {[catch {close $channel} message options]} {
-    set code [dict get $options -errorcode]
-    set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
-  }
-  set output [spice_log_check steps [file join $steprun steps.log] $status]
+  set output [run_spice $steprun steps $text]
   sign_edges $output $changes $edges [file join $rundir sign_steps.txt]
-  lappend outputs $output
+  puts [format "rotator: step run ngspice analysis time %.1f s" [spice_cpu_seconds $output]]
 
-  set seconds 0.0
-  foreach output $outputs { set seconds [expr {$seconds + [spice_cpu_seconds $output]}] }
-  puts [format "rotator: ngspice analysis time %.1f s" $seconds]
+  set sweep_output [read $sweep]
+  if {[catch {close $sweep} message]} {
+    puts $sweep_output
+    error "clock tree sweep failed: $message"
+  }
+  puts -nonewline $sweep_output
 
-  set edges_file [file join $rundir clock_edges.txt]
-  puts [exec $python [file join $here clock_edges.py] tree $raw --edges $edges_file 2>@stderr]
+  set edges_file [file join $rundir corner clock_edges.txt]
   puts [exec $python [file join $here clock_edges.py] rotator $edges_file --column l 2>@stderr]
   puts [exec $python [file join $here clock_edges.py] steps [file join $rundir sign_steps.txt] 2>@stderr]
 } message]} {

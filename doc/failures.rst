@@ -82,9 +82,9 @@ sampler clock's first rising edge from 400 ps after the change. At typical the
 D0 column then stepped by 23 ps at some codes and by -10 ps at others: an edge
 read within 0.9 ns of its change sat up to 12 ps early, one read later did not.
 The cause is the AC-coupled converter, whose self-bias takes about 1.1 ns to
-follow a step of its input phase. The sweep (bench/clock_sweep.tcl) now reads
-each edge from 1.15 ns after the change and holds every code for one and a half
-periods, which costs half as much time again.
+follow a step of its input phase. That sweep then read each edge from 1.15 ns
+after the change and held every code for one and a half periods, which cost half
+as much time again; notes 12 and 14 say what replaced it.
 
 8. A floating reference node under KLU
 --------------------------------------
@@ -142,8 +142,9 @@ float and recharge over about 10 periods. The rotator bench's sweep
 (bench/clock_tree.tcl) therefore holds boundary codes for 10 periods and takes
 out the converters' residual with a gain calibrated where one pass ends on the
 next pass's held code. Calibrating at code 0 failed, because the step into it
-is only 2.4 ps, so passes start in mid-quadrant. The lane's own sweep
-(bench/clock_sweep.tcl) has none of this yet and is listed in signoff/pending.
+is only 2.4 ps, so passes start in mid-quadrant. The lane's own sweep first had
+none of this; the model and lane benches now read the same settled sweep as the
+rotator bench (note 14).
 
 13. E clocks late at the slow corner
 ------------------------------------
@@ -157,3 +158,32 @@ converter changed nothing, and four trial circuits (a CML preamplifier in the
 converter, degenerated mixers, E mixers at a larger tail, equal mixer
 amplitudes) each left 20 to 49 ps at some corner. The circuit is not mended;
 the model takes every sampler's own edge from the sweep.
+
+14. Three sweeps of the same tree in one CI run
+-----------------------------------------------
+
+The model, lane and rotator benches each swept the loaded clock tree over all
+codes at their corners, nine sweeps of 28 to 42 CPU minutes in one CI run, which
+took 63 minutes against 60. The lane's faster sweep also read quadrant-boundary
+codes up to 27 ps off (note 12). Benches now read one settled sweep a corner
+(bench/tree_sweep.tcl): its decks include only files of their own folder, named by
+a hash of the decks and of every file that they read, and the first bench at a
+corner runs it under a lock while the others wait and read it. A changed cell,
+corner or bench script gives a new folder, so no bench reads a sweep of other
+netlists. The sweep runs in four passes side by side, so that its wall time does
+not lengthen the lane that waits for it. Its first four passes started in
+mid-quadrant, as note 12 asks, and at slow the calibration met a step of 2.8 ps
+into code 80 on E2: the E clocks' quadrants begin half a quadrant after D's, so
+a D mid-quadrant code is an E boundary. Passes now start at codes 8, 40, 72 and
+104, a quarter into a quadrant of both.
+
+15. Codes held for one and a half periods
+-----------------------------------------
+
+A sweep that held most codes for one and a half periods, a fifth less than two,
+read every clock at one of two delays after its change and took out the
+converters' recovery with a gain for each half of the period. At slow its edges
+differed from the two-period sweep's by up to 5 ps, alternating from code to
+code, and its two calibrations of one gain differed by 0.33, against 0.16 for
+the two-period sweep: at a delay of 1 ns the recovery is not one gain times the
+step. The sweep holds codes for two periods again.

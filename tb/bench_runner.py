@@ -3,6 +3,7 @@
 # ============================================================================
 
 import json
+import multiprocessing
 import os
 import random
 import resource
@@ -82,6 +83,23 @@ def run_case(runner, work, case, seed, corner_dir=None):
     record = json.loads(result_file.read_text())
     record["divider"] = divider
     return record
+
+
+# Cases run side by side in forked processes, which inherit the built runner;
+# each simulation has its own folder.
+_shared = {}
+
+
+def _run_shared(case):
+    runner, work, seed, corner_dir = _shared["args"]
+    return run_case(runner, work, case, seed, corner_dir)
+
+
+def run_cases(runner, work, cases, seed, corner_dir=None, workers=4):
+    """Run the cases, up to workers at a time; returns their records in order."""
+    _shared["args"] = (runner, work, seed, corner_dir)
+    with multiprocessing.get_context("fork").Pool(max(1, min(workers, len(cases)))) as pool:
+        return pool.map(_run_shared, cases, chunksize=1)
 
 
 def reset_test(work):

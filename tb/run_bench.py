@@ -35,7 +35,7 @@ def main():
 
     # cases
     runner = bench_runner.build(args.work)
-    records = [bench_runner.run_case(runner, args.work, case, args.seed) for case in cases]
+    records = bench_runner.run_cases(runner, args.work, cases, args.seed)
     for record in records:
         bench_runner.report(record)
 

@@ -27,7 +27,7 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
 
     runner = bench_runner.build(work)
-    records = {case: bench_runner.run_case(runner, work, case, args.seed, corner) for case in CASES}
+    records = dict(zip(CASES, bench_runner.run_cases(runner, work, CASES, args.seed, corner)))
     for record in records.values():
         bench_runner.report(record)
 

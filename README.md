@@ -37,7 +37,12 @@ signoff/apaeyetrack.toml (bench/lane.tcl). Block runs in ngspice give the data a
 the sampler input, the victim and crosstalk pulses and the supply bounce
 (bench/pulses.tcl), the sampler's decision instant, and the edge of every one of the ten
 sampler clocks for all 128 codes of its rotator in the whole loaded clock tree
-(bench/clock_sweep.tcl). The Python model (model/) builds the eye, the peak-distortion eye
+(bench/tree_sweep.tcl). The tree sweep holds most codes for two periods and corrects
+their edges for the converters' slow recovery, and holds quadrant boundaries for ten. It
+costs about 45 CPU minutes a corner, so it runs once a corner for the model, lane and
+rotator benches: its decks read only files of their own folder under build/tree_sweeps,
+named by a hash of the decks and every file that they read, and the first bench runs it
+under a lock while the others wait and read it. The Python model (model/) builds the eye, the peak-distortion eye
 and the timing and voltage budgets from them. The logic then runs in Icarus under cocotb
 with the model closing its loops word by word for the 16 bits (tb/run_corner.py), from
 reset with 0.5 UI of skew and under 0.2 UI of asymmetric jitter. The `lane` bench goes on
@@ -45,7 +50,9 @@ to the whole transistor lane with the D code the logic found (circular mean of i
 256 D codes) and its final L and R offsets. The lane carries PRBS7 in two segments side
 by side, each with its own settling, with both neighbours and the 13 aggressors switching.
 
-The logic bench (tb/run_bench.py) runs the ten cases of the loops around the model at an
+The rotator bench (bench/rotator.tcl) reads the L column of the same sweep for the
+rotator rows over all 128 codes, and steps L across code 32 at word rate in both
+directions in the whole tree. The logic bench (tb/run_bench.py) runs the ten cases of the loops around the model at an
 ideal clock path, and the Icarus reset test (tb/reset_test.sh) counts unknown outputs
 after reset. The sampler bench (bench/sampler.sp) gives the resolve time, the retiming
 margins and the untrimmed offset over 40 fixed-seed mismatch samples.
@@ -118,10 +125,10 @@ code, the model and the logic bench's checks. CI (`.ci/run`) installs what it us
 `make test`, netlists every schematic from its source and runs `signoff run` whole on
 each configuration in signoff/. `make logic` runs the logic bench alone, `make
 reset-test` the reset test, and `make rotator` the rotator bench over 128 codes at slow
-and slow -40 C, which is kept out of CI for its run time.
+and slow -40 C, which CI runs too.
 
 The project needs these tools on the machine: ngspice 45, xschem, tclsh 8.6, Icarus
-Verilog, Python 3 with NumPy, matplotlib and cocotb, GNU make, and `signoff`, the
+Verilog, Python 3 with NumPy, matplotlib and cocotb, GNU make, flock and sha256sum, and `signoff`, the
 sign-off command of this machine, which judges every figure against the locked limits.
 Only the verdict SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN
 means that every failing item is on signoff/pending, the list of the specification's rows
