@@ -30,11 +30,11 @@ whether that test exists now or comes with a later part.
      - high
      - Units sized by the arctangent law (phase_rotator), near-sine clocks from
        the two-pole CML buffers.
-     - Now: the clock sweep of the model and lane benches prints the smallest
-       and largest D0 step over 128 codes at each corner, and the rotator bench
-       (make rotator) gives the worst 16-code window at slow and slow -40 C;
-       it runs outside CI for its cost and has no recorded run yet. Not yet:
-       model centring cases at k = 8 and 24.
+     - Now: the tree sweep that the model, lane and rotator benches share
+       prints the smallest and largest step of every clock over 128 codes at
+       each corner, and the rotator bench in CI holds the worst 16-code window
+       of L to the rotator rows at slow and slow -40 C. Not yet: model
+       centring cases at k = 8 and 24.
    * - R2
      - With fast edges the half-weight sum of D0 and D1 sits near zero for about
        300 ps, so E has no defined crossing.
@@ -72,7 +72,9 @@ whether that test exists now or comes with a later part.
      - medium
      - A pair changes its sign only in a word where it carries no current.
      - Now: the logic bench case 'sign sequence' (35 to 28 to 35 and 2 to 125
-       to 2). Not yet: the transistor rotator stepped across 32 at word rate.
+       to 2), and the rotator bench, which steps the transistor L rotator
+       across code 32 at word rate in both directions in the whole tree at
+       slow and slow -40 C and prints the largest reversal.
    * - R7
      - One-UI retiming hops fail with the kit's flip-flops at slow (690 ps
        needed against 390.6 ps).
@@ -99,16 +101,18 @@ whether that test exists now or comes with a later part.
        every converter output drives one sampler and one clock buffer.
      - Now: the loads are in the clock tree, and its sweep at every corner
        prints the largest L and R offsets from D0 at equal codes
-       (block.l_offset_ps, block.r_offset_ps). No row holds them to the plan's
-       3 ps yet; signoff/pending lists it.
+       (block.skew_l_to_d_ps, block.skew_r_to_d_ps). No row holds them to the
+       plan's 3 ps yet; signoff/pending lists it.
    * - R10
      - Mismatch skews between phases were not budgeted.
      - medium
      - Clock input pairs sized for 3 mV sigma or less, and a +-16 ps line in the
        timing budget.
-     - Not yet: the fixed-seed 40-sample mismatch run of the clock path. The
-       model takes the budget's allocations from model/data/clock_skew.txt and
-       says so in its output; signoff/pending lists the run.
+     - Now: the fixed-seed 40-sample mismatch run of the clock tree at slow
+       (make clock-skew, outside CI), whose 3-sigma skews (29.5 ps for D, 33.0
+       for E, 29.8 for L and 34.4 for R) the model takes from
+       model/data/clock_skew.txt into its timing budget. They are about twice
+       the 16 ps budgeted; signoff/pending lists that.
    * - S1
      - With constant read data the ETL bias is still subtracted every word, so
        D walks one code per eight words off the eye while L and R see no
@@ -198,15 +202,16 @@ whether that test exists now or comes with a later part.
      - The unit sizes were misquoted as 0.034 to 0.047 of full scale.
      - low
      - Corrected to 0.025 to 0.047 in phase_rotator.
-     - Now: the rotator bench over 128 codes at slow and slow -40 C.
+     - Now: the rotator bench over 128 codes at slow and slow -40 C, in CI.
    * - N8
      - On 31 to 32 and 127 to 0 the sign can switch before the last unit
        leaves, and the clock glitches to the phase of code 33.
      - high
      - Entering a boundary code the unit moves first and the sign follows a
        word later.
-     - Now: the logic bench case 'sign sequence' in both directions. Not yet:
-       the transistor rotator stepped across code 32 at word rate.
+     - Now: the logic bench case 'sign sequence' in both directions, and the
+       rotator bench's word-rate steps of the transistor L rotator across code
+       32 in both directions at slow and slow -40 C.
 
 2. Departures of the logic from the plan
 ----------------------------------------
@@ -230,6 +235,15 @@ logic bench's cases, and no second review has read them yet.
 - The PRBS7 error count counts error words, 8 bits, saturating.
 - One override code with a per-bit mask either forces D or sets the start code
   of training.
+- Once an ETL side has moved in, it moves out only after four clean windows in
+  a row, so it settles near a 0.5 % mismatch rate rather than the 2 % that one
+  window of about 28 transitions gives, which on the long tail of asymmetric
+  jitter lay a code or more outside the eye. A side that reaches 16 codes
+  without a mismatch counts as found.
+- Centring averages R - L over about four windows and, below one code of
+  midpoint error, integrates it, so that D alternates between the two codes
+  about the midpoint with a mean that follows the fraction, where the plan's
+  dead band of one code left up to half a code.
 - The filter and the vote run on the falling edge of the word clock, and each
   decoder selects among precomputed next states, so the loop delay stays at
   three words with a path that fits the word at slow.

@@ -98,6 +98,21 @@ Bits   Field        Reset  Description
                            side moves out while its rate is at or below it
 =====  ===========  =====  ============================================================
 
+Each side of the ETL is scored over a window of 64 words, of which the first
+8 are not counted because they still hold samples taken before the last move.
+A side moves in after any window above the threshold. Until it has first moved
+in, it moves out after every window at or below the threshold, and from then
+on only after four such windows in a row, which takes it to about a 0.5 %
+mismatch rate where a single window would leave it near 2 %. A side that
+reaches 16 codes without a mismatch counts as found, so a D clock far off
+centre still leaves the search.
+
+The ETL averages R - L over about four windows. While the averaged midpoint
+error is one code or more, D steps one code towards the midpoint. Below one
+code the error is integrated, and D steps whenever the integral reaches half a
+code window, so D alternates between the two codes about the midpoint and its
+mean follows the fraction.
+
 The DTL works on the majority vote less the vote offset b in steps of 1/16 of
 a vote. In acquisition and search one code step needs an accumulated 8 votes
 at gain_p = 0, and steps are at most one per 8 words. From centring on the
@@ -191,8 +206,10 @@ are given in the following table.
 Bits    Field         Description
 ======  ============  ==================================================================
 0       acq_locked    the DTL step direction has reversed three times in acquisition
-1       search_done   both sides have found an edge and the eye is 8 codes or wider
-2       centred       a centring window found the midpoint within one code
+1       search_done   both sides have found an edge or reached 16 codes, and the
+                      eye is 8 codes or wider
+2       centred       the averaged midpoint error fell below one code, or the
+                      centring steps turned back
 3       marker_found  the word rotation gives the marker 16'h00FF
 4       narrow        the eye width is below 8 codes
 5       flag          the bit is flagged (as in FLAGS)

@@ -9,6 +9,20 @@
 // the mean vote of the 64 words with transitions after a centring step, so
 // the division is a shift; the DTL is held until it is known.
 //
+// Once a side has moved in, it moves out only after four clean windows in a
+// row. A single clean window of about 28 transitions leaves the side near a
+// 2 % mismatch rate, which on the long tail of asymmetric jitter lies a code
+// or more outside the eye's edge; four windows take it to about 0.5 %. A
+// side at 16 that stays clean counts as found, so a clock far off centre
+// still leaves the search and centring brings that side in.
+//
+// The midpoint error is a running average of R - L over about four windows.
+// At a code or more D steps towards it. Below a code the error is
+// integrated, D steps each time the integral reaches half a code window, and
+// a step takes a quarter of a code window off the integral. D then
+// alternates between the two codes about the midpoint and its mean follows
+// the fraction, where a dead band would leave up to half a code.
+//
 // A window ends in three words: the side decisions are registered, then the
 // offsets move and the centring step is decided, then D steps and both
 // offsets step back in the same word, so L and R keep their phase.
@@ -37,6 +51,10 @@ module eye_tracker (
   output logic              centred
 );
 
+  localparam logic        [1:0]  FINE_RUN     = 2'd3;
+  localparam logic        [5:0]  BLANK        = 6'd8;
+  localparam logic signed [10:0] INTEGRAL_MAX = 11'sd32;
+
   logic               left_mismatch;
   logic               left_transition;
   logic               right_mismatch;
@@ -46,6 +64,7 @@ module eye_tracker (
 
   logic [5:0]         window;
   logic               window_end;
+  logic               scored;
 
   logic signed [12:0] left_slack;
   logic signed [12:0] right_slack;
@@ -61,10 +80,28 @@ module eye_tracker (
   logic               right_valid;
   logic               left_out;
   logic               right_out;
+  logic               left_in;
+  logic               right_in;
+  logic               left_grows;
+  logic               right_grows;
+  logic               left_edge;
+  logic               right_edge;
+  logic [1:0]         left_run;
+  logic [1:0]         right_run;
   logic [4:0]         left_moved;
   logic [4:0]         right_moved;
-  logic signed [5:0]  midpoint;
+  logic signed [5:0]  spread;
+  logic signed [9:0]  average;
+  logic signed [9:0]  average_next;
+  logic               both_valid;
+  logic signed [10:0] integral_sum;
+  logic signed [9:0]  integral;
+  logic signed [9:0]  integral_next;
+  logic               far_up;
+  logic               far_down;
   logic               centre_allowed;
+  logic               want_up;
+  logic               want_down;
   logic               step_up;
   logic               step_down;
   logic               stepped;
@@ -105,15 +142,20 @@ module eye_tracker (
   // ---------------------------------------------------------------------------
   // Side scores
   // ---------------------------------------------------------------------------
+  // The first words of a window still hold samples taken before the offsets
+  // and D moved, about seven words through the decoders, the link and the
+  // retimers, so they are not scored. A side that has just moved out would
+  // otherwise be charged with the mismatches of the code it left.
   always_comb begin
+    scored           = window >= BLANK;
     left_slack_next  = left_slack
-                     + (left_transition  ? 13'(threshold) : 13'sd0)
-                     - (left_mismatch    ? 13'sd64        : 13'sd0);
+                     + (scored && left_transition  ? 13'(threshold) : 13'sd0)
+                     - (scored && left_mismatch    ? 13'sd64        : 13'sd0);
     right_slack_next = right_slack
-                     + (right_transition ? 13'(threshold) : 13'sd0)
-                     - (right_mismatch   ? 13'sd64        : 13'sd0);
-    left_count_next  = left_count  + 5'(left_transition  && !left_count[4]);
-    right_count_next = right_count + 5'(right_transition && !right_count[4]);
+                     + (scored && right_transition ? 13'(threshold) : 13'sd0)
+                     - (scored && right_mismatch   ? 13'sd64        : 13'sd0);
+    left_count_next  = left_count  + 5'(scored && left_transition  && !left_count[4]);
+    right_count_next = right_count + 5'(scored && right_transition && !right_count[4]);
   end
 
   always_ff @(posedge clk or negedge rst_n)
@@ -151,24 +193,45 @@ module eye_tracker (
   // Offsets and centring, the two words after a window
   // ---------------------------------------------------------------------------
   always_comb begin
+    left_in     = left_valid  && !left_out;
+    right_in    = right_valid && !right_out;
+    left_grows  = left_valid  && left_out  && (!left_edge  || left_run  == FINE_RUN);
+    right_grows = right_valid && right_out && (!right_edge || right_run == FINE_RUN);
+
     left_moved = left;
-    if (left_valid) begin
-      if (left_out) left_moved = (left == 5'd16) ? left : left + 5'd1;
-      else          left_moved = (left == 5'd1)  ? left : left - 5'd1;
-    end
+    if (left_in)          left_moved = (left == 5'd1)  ? left : left - 5'd1;
+    else if (left_grows)  left_moved = (left == 5'd16) ? left : left + 5'd1;
     right_moved = right;
-    if (right_valid) begin
-      if (right_out) right_moved = (right == 5'd16) ? right : right + 5'd1;
-      else           right_moved = (right == 5'd1)  ? right : right - 5'd1;
-    end
-    midpoint       = $signed({1'b0, right_moved}) - $signed({1'b0, left_moved});
-    centre_allowed = centring && left_valid && right_valid && !measuring;
+    if (right_in)         right_moved = (right == 5'd1)  ? right : right - 5'd1;
+    else if (right_grows) right_moved = (right == 5'd16) ? right : right + 5'd1;
+
+    spread        = $signed({1'b0, right_moved}) - $signed({1'b0, left_moved});
+    average_next  = average + ((($signed(10'(spread)) <<< 4) - average) >>> 2);
+    both_valid    = left_valid && right_valid;
+    integral_sum  = integral + average_next;
+    if (integral_sum > INTEGRAL_MAX)       integral_next =  INTEGRAL_MAX;
+    else if (integral_sum < -INTEGRAL_MAX) integral_next = -INTEGRAL_MAX;
+    else                                   integral_next = 10'(integral_sum);
+
+    far_up         = average_next >=  10'sd32;
+    far_down       = average_next <= -10'sd32;
+    centre_allowed = centring && both_valid && !measuring;
+    want_up        = (far_up   || (!far_down && integral_next >=  10'sd16))
+                     && left_moved  != 5'd16 && right_moved != 5'd1;
+    want_down      = (far_down || (!far_up   && integral_next <= -10'sd16))
+                     && right_moved != 5'd16 && left_moved  != 5'd1;
   end
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       left        <= 5'd1;
       right       <= 5'd1;
+      left_edge   <= 1'b0;
+      right_edge  <= 1'b0;
+      left_run    <= '0;
+      right_run   <= '0;
+      average     <= '0;
+      integral    <= '0;
       step_up     <= 1'b0;
       step_down   <= 1'b0;
       found_left  <= 1'b0;
@@ -179,6 +242,12 @@ module eye_tracker (
     end else if (clear) begin
       left        <= 5'd1;
       right       <= 5'd1;
+      left_edge   <= 1'b0;
+      right_edge  <= 1'b0;
+      left_run    <= '0;
+      right_run   <= '0;
+      average     <= '0;
+      integral    <= '0;
       step_up     <= 1'b0;
       step_down   <= 1'b0;
       found_left  <= 1'b0;
@@ -189,29 +258,49 @@ module eye_tracker (
     end else if (deciding) begin
       left      <= left_moved;
       right     <= right_moved;
-      step_up   <= centre_allowed && midpoint >=  6'sd2;
-      step_down <= centre_allowed && midpoint <= -6'sd2;
-      if (left_valid  && !left_out)  found_left  <= 1'b1;
-      if (right_valid && !right_out) found_right <= 1'b1;
-      // Centred once a window finds the midpoint within a code, or once the
-      // centring steps turn back, which they do when the midpoint lies
-      // between two codes.
-      if (centre_allowed && midpoint < 6'sd2 && midpoint > -6'sd2)
+      average   <= average_next;
+      step_up   <= centre_allowed && want_up;
+      step_down <= centre_allowed && want_down;
+      if (far_up || far_down)
+        integral <= '0;
+      else if (centre_allowed && want_up)
+        integral <= integral_next - 10'sd8;
+      else if (centre_allowed && want_down)
+        integral <= integral_next + 10'sd8;
+      else if (centring && both_valid)
+        integral <= integral_next;
+
+      // clean windows in a row once a side has seen its edge
+      if (left_in)                   left_edge  <= 1'b1;
+      if (right_in)                  right_edge <= 1'b1;
+      if (left_in || left_grows)     left_run   <= '0;
+      else if (left_valid)           left_run   <= left_run + 2'd1;
+      if (right_in || right_grows)   right_run  <= '0;
+      else if (right_valid)          right_run  <= right_run + 2'd1;
+
+      if (left_in  || (left_valid  && left  == 5'd16)) found_left  <= 1'b1;
+      if (right_in || (right_valid && right == 5'd16)) found_right <= 1'b1;
+
+      // Centred once the averaged midpoint error is under a code, or once the
+      // centring steps turn back.
+      if (centre_allowed && !far_up && !far_down)
         centred <= 1'b1;
-      if (centre_allowed && (midpoint >= 6'sd2 || midpoint <= -6'sd2)) begin
-        if (stepped && last_up != (midpoint >= 6'sd2)) centred <= 1'b1;
+      if (centre_allowed && (want_up || want_down)) begin
+        if (stepped && last_up != want_up) centred <= 1'b1;
         stepped <= 1'b1;
-        last_up <= midpoint >= 6'sd2;
+        last_up <= want_up;
       end
     end else begin
       step_up   <= 1'b0;
       step_down <= 1'b0;
       if (step_up) begin
-        left  <= left + 5'd1;
-        right <= right - 5'd1;
+        left    <= left + 5'd1;
+        right   <= right - 5'd1;
+        average <= average - 10'sd32;
       end else if (step_down) begin
-        left  <= left - 5'd1;
-        right <= right + 5'd1;
+        left    <= left - 5'd1;
+        right   <= right + 5'd1;
+        average <= average + 10'sd32;
       end
     end
 
