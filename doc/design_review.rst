@@ -238,7 +238,7 @@ logic bench's cases, and no second review has read them yet.
 - Once an ETL side has moved in, it moves out only after four clean windows in
   a row, so it settles near a 0.5 % mismatch rate rather than the 2 % that one
   window of about 28 transitions gives, which on the long tail of asymmetric
-  jitter lay a code or more outside the eye. A side that reaches 16 codes
+  jitter lay about a code outside the eye. A side that reaches 16 codes
   without a mismatch counts as found.
 - Centring averages R - L over about four windows and, below one code of
   midpoint error, integrates it, so that D alternates between the two codes

@@ -187,3 +187,44 @@ differed from the two-period sweep's by up to 5 ps, alternating from code to
 code, and its two calibrations of one gain differed by 0.33, against 0.16 for
 the two-period sweep: at a delay of 1 ns the recovery is not one gain times the
 step. The sweep holds codes for two periods again.
+
+16. Bits flagged in the search
+------------------------------
+
+At slow (bits 1 and 3) and at fast (all 16 bits) one side of the eye-tracking
+loop reached 16 codes without a mismatch and never counted as found, so the
+search timed out; flagged bits are left out of word alignment, which gave the
+wrong read words. The E clocks sit 15 to 72 ps off the middle of their D pair,
+which puts D 2 to 6 codes off centre at the DTL's lock point against an eye of
+30 to 31 codes, so the far edge lies beyond 16 codes. A side that stays clean at
+16 codes now counts as found, and centring brings it in.
+
+17. Eye edges at a 2 % mismatch rate
+------------------------------------
+
+One clean window of about 28 scored transitions left a side about a code into
+the late tail of the asymmetric jitter. A side that has moved in now moves out
+only after four clean windows in a row. The first 8 words of each window are
+not scored, because they charged a side that had just moved out with mismatches
+from the code it left.
+
+18. Centring dead band
+----------------------
+
+D stepped only at a whole code of midpoint error, and the offsets' dither
+stepped it back and forth. The midpoint error is now averaged over about four
+windows and, below one code, integrated, so that D alternates between two codes
+with a mean that follows the fraction.
+
+19. Centring error from rotator INL
+-----------------------------------
+
+The eye-tracking loop centres D on the code midpoint of L and R. The lane's
+first clock sweep read codes 5 to 27 ps off, and at fast and slow -40 C the
+settled sweep shows a real bow across each quadrant, with steps of 9 to 15 ps
+at fast and from 17 down to 7 ps at slow -40 C. Both move D off the time
+midpoint, the bow by 21 to 27 ps. It is not mended: the bow repeats every
+quadrant as the data edges repeat every UI, so the loops cannot see it. On
+copies of the corner folders with the clock paths made linear, keeping every
+column's offset, the logic centred within 1.0 to 1.75 codes at all four
+corners over four seeds.

@@ -11,8 +11,8 @@
 //
 // Once a side has moved in, it moves out only after four clean windows in a
 // row. A single clean window of about 28 transitions leaves the side near a
-// 2 % mismatch rate, which on the long tail of asymmetric jitter lies a code
-// or more outside the eye's edge; four windows take it to about 0.5 %. A
+// 2 % mismatch rate, which on the long tail of asymmetric jitter lies about a
+// code outside the eye's edge; four windows take it to about 0.5 %. A
 // side at 16 that stays clean counts as found, so a clock far off centre
 // still leaves the search and centring brings that side in.
 //
