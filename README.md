@@ -60,54 +60,58 @@ margins and the untrimmed offset over 40 fixed-seed mismatch samples.
 ## 3 Results
 
 The figures below come from one CI run (`.ci/run` with an empty HOME) on a clean clone of
-commit c34bb06, on the schematic netlists; no layout is extracted yet. Each lane figure is
+commit 181bdbe, on the schematic netlists; no layout is extracted yet. Each lane figure is
 from the transistor lane on the codes that the logic found on the model at that corner,
-and each model figure from the Python model on that corner's block runs. The lanes at slow
-and slow -40 C finished their transients, but the bench then stopped on its own log check,
-which counted a second singular-matrix warning inside the operating point's gmin stepping
-as unresolved; their figures were read afterwards from the same run folders by
-bench/measure.py, and that check is corrected in the next commit. That CI run therefore
-ended SIGNOFF FAIL, with its spec check in error, not SIGNOFF OPEN; its two planted faults
-were both caught. It took 3,909 s of wall time on 8 cores, over the 60 minutes allowed,
-while a mismatch run outside CI used two of the cores for its first 35 minutes. Every run is one ngspice transient, whose devices are silent, so a bit count
-proves no error rate.
+each model figure from the Python model and the logic in Icarus on that corner's block
+runs, and each rotator figure from the settled sweep of the whole loaded tree. The run
+took 3,142 s of wall time on 8 cores, while other runs of this work held two of the
+cores for its first 12 minutes. It ended SIGNOFF FAIL for one reason: lock_time,
+then still on signoff/pending, was met at every corner, and a pending row under which
+nothing fails must go. Commit 7662ef2 removes that row; every other failing item was on
+the pending list, and both planted faults were caught. Every run is one ngspice
+transient, whose devices are silent, so a bit count proves no error rate.
 
 | Figure | Unit | typical | slow | fast | slow, -40 C |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, lane |  | 0 | 0 | 0 | 0 |
 | bits compared, lane (two segments) |  | 256 | 256 | 272 | 256 |
-| eye width at the sampler input, lane | UI | 0.916 | 0.884 | 0.947 | 0.881 |
-| eye height about VREF, lane | mV | 1159 | 1104 | 1245 | 1114 |
-| energy per bit (receiver and victim driver), lane | pJ | 5.58 | 4.89 | 6.33 | 4.80 |
+| eye width at the sampler input, lane | UI | 0.918 | 0.883 | 0.952 | 0.878 |
+| eye height about VREF, lane | mV | 1161 | 1104 | 1243 | 1109 |
+| energy per bit (receiver and victim driver), lane | pJ | 5.58 | 4.89 | 6.34 | 4.80 |
 | eye width, model | UI | 0.956 | 0.942 | 0.978 | 0.940 |
-| model against lane eye width | % | 4.4 | 6.6 | 3.2 | 6.7 |
-| D0 offset from the E votes, lane | codes | 0.78 | 2.34 (all 29 late) | 0.25 | 1.23 |
-| D, L and R codes from the logic |  | 9, 123, 23 | 1, 115, 17 | 116, 101, 3 | 116, 105, 4 |
-| lock from reset, 16 bits, model and logic | words | 1584 | not locked (2 bits flagged) | not locked | not locked |
-| centre error under asymmetric jitter, model and logic | codes | 2.48 | 2.005 | 3.25 | 5.99 |
-| CPU of the lane bench | s | 4530 | 3681 | 4952 | 4041 |
+| model against lane eye width | % | 4.16 | 6.66 | 2.72 | 7.06 |
+| D0 offset from the E votes, lane | codes | 0.75 | 2.35 (29 of 29 late) | -0.49 | 2.60 (29 of 29 late) |
+| D, L and R codes from the logic |  | 9, 122, 23 | 1, 115, 15 | 115, 100, 1 | 120, 105, 8 |
+| lock from reset, 16 bits, model and logic | words | 1686 | 1680 | 1841 | 2215 |
+| centre error under asymmetric jitter, model and logic | codes | 1.519 | 1.429 | 2.177 | 3.000 |
+| E clocks against the middle of their D pair, mean, tree sweep | ps | -0.6 to 1.2 | 20.4 to 22.9 | -38.0 to -36.1 | 68.0 to 70.1 |
+| L against D0 at equal codes, largest, tree sweep | ps | 3.02 | 2.22 | 3.00 | 3.80 |
+| CPU of the lane bench | s | 4800 | 1668 | 5503 | 1840 |
 
-The sampler bench of the same run gave a resolve time with 25 mV of 343 ps at slow and
-355 ps at slow -40 C, D retiming margins of 244 and 225 ps, and an untrimmed offset sigma of
-4.43 mV over 40 fixed-seed samples at slow (-10.3 to +7.8 mV). The logic bench passed its
-ten cases at the ideal clock path with 0 failures, the delay from vote to rot_d was 3 words,
-and the reset test found 0 unknown outputs.
+The lane bench at typical and fast ran the tree sweep of its corner, and at slow and
+slow -40 C the rotator bench ran it, so their CPU figures differ by about 2,900 s; the
+model benches read the sweeps and took 117 to 146 CPU s each. The rotator bench gave 0
+reversals at slow and slow -40 C, worst 16-code windows of 12.44 and 14.10 ps of mean step
+(limits 9.76 and 14.64 ps) and 4.21 and 21.77 ps of INL, and a largest reversal of 1.5 and
+0.9 ps when L stepped across code 32 at word rate. The sampler bench gave a resolve time
+with 25 mV of 343 ps at slow and 355 ps at slow -40 C, D retiming margins of 244 and
+225 ps, E and L/R margins of 439 and 421 ps, and an untrimmed offset sigma of 4.43 mV over
+40 fixed-seed samples at slow. The logic bench passed its ten cases at the ideal clock path
+with 0 failures, and the reset test found 0 unknown outputs. The model took the 3-sigma
+clock skews of the 40-sample mismatch run (model/data/clock_skew.txt), which leave it
+15.1 ps of timing margin at fast, 101.4 ps at slow and 145.2 ps at typical.
 
-Lock, centring and the slow corner's E balance miss their limits on the real clock path
-and stand on signoff/pending with the causes found: the E clocks sit 15 to 82 ps late at
-the slow corners against the middle of their D pair, the 3-sigma clock skews of the
-mismatch run are about twice the budget's, and the eye-tracking loop settles each side
-near a 2 % mismatch quantile. The model's budget at slow needs 380 ps of eye against the
-368 ps it finds.
-
-The rotator bench over 128 codes (`make rotator`, bench/rotator.tcl) ran outside CI on
-the working tree before commit c34bb06: at slow 0 reversals, a worst-window mean step of
-12.37 ps and 3.49 ps of INL; at slow -40 C 0 reversals, 10.34 ps and 20.74 ps; the
-largest reversal when stepped across code 32 at word rate was 1.5 and 0.9 ps. The
-channel's |S21| at 1.28 GHz is -1.999 dB (bench/channel_check.py), and the driver's
-output resistance is 40.3 ohm up and 40.2 ohm down at typical (bench/tx_driver_tb.sp).
-The plots doc/channel_loss.png, doc/eye_typical.png and doc/eye_slow.png show the
-channel's loss and the first lane segment's eye at typical and slow from that CI run.
+Centring at fast and the E balance at slow miss their limits after a second attempt and
+stand on signoff/pending with their records and causes: the rotator's phase bows across
+each quadrant, which moves the code midpoint of L and R off the time midpoint, and the E
+clocks sit 20 to 70 ps late against the middle of their D pair at the slow corners, which
+the vote offset takes out of the loop but not out of the raw E votes. The asymmetric
+jitter case of the logic stays a listed miss at every corner: its check that no word sits
+more than 2 codes off the centre saw 2.0 to 4.0 codes. The plots doc/channel_loss.png,
+doc/eye_typical.png and doc/eye_slow.png show the channel's loss and the first lane
+segment's eye at typical and slow from the CI run of 181bdbe (bench/plot_eye.py); the
+channel's |S21| at 1.28 GHz is -1.999 dB (bench/channel_check.py), and the driver's output
+resistance is 40.3 ohm up and 40.2 ohm down at typical (bench/tx_driver_tb.sp).
 
 ## 4 Set-up
 
@@ -120,12 +124,19 @@ make test
 ```
 
 `make lane` netlists every schematic and runs the `lane` bench through `signoff sim` at
-the typical corner, about 70 CPU minutes. `make test` runs the tests of the measurement
+the typical corner, about 80 CPU minutes. `make test` runs the tests of the measurement
 code, the model and the logic bench's checks. CI (`.ci/run`) installs what it uses, runs
 `make test`, netlists every schematic from its source and runs `signoff run` whole on
 each configuration in signoff/. `make logic` runs the logic bench alone, `make
 reset-test` the reset test, and `make rotator` the rotator bench over 128 codes at slow
 and slow -40 C, which CI runs too.
+
+CI took 3,142 s on 8 cores in the run of section 3. Its CPU goes mostly to four sweeps of
+the clock tree, one a corner, of 2,100 to 2,900 CPU s each against the 8 CPU minutes that
+the plan allows all block runs of a corner, and to eight lane segments of 15 to 25 CPU
+minutes each. The sweeps run first, 16 passes side by side, and the lane segments after
+them, so a machine with half the cores would take about twice as long, near the 120
+minutes that CI allows.
 
 The project needs these tools on the machine: ngspice 45, xschem, tclsh 8.6, Icarus
 Verilog, Python 3 with NumPy, matplotlib and cocotb, GNU make, flock and sha256sum, and `signoff`, the
