@@ -68,7 +68,9 @@ took 3,142 s of wall time on 8 cores, while other runs of this work held two of 
 cores for its first 12 minutes. It ended SIGNOFF FAIL for one reason: lock_time,
 then still on signoff/pending, was met at every corner, and a pending row under which
 nothing fails must go. Commit 7662ef2 removes that row; every other failing item was on
-the pending list, and both planted faults were caught. Every run is one ngspice
+the pending list, and both planted faults were caught. A second CI run, on a clean clone
+of 7662ef2 with no other work on the machine, gave the same figures, ended SIGNOFF OPEN
+and took 2,943 s. Every run is one ngspice
 transient, whose devices are silent, so a bit count proves no error rate.
 
 | Figure | Unit | typical | slow | fast | slow, -40 C |
@@ -131,7 +133,7 @@ each configuration in signoff/. `make logic` runs the logic bench alone, `make
 reset-test` the reset test, and `make rotator` the rotator bench over 128 codes at slow
 and slow -40 C, which CI runs too.
 
-CI took 3,142 s on 8 cores in the run of section 3. Its CPU goes mostly to four sweeps of
+CI took 2,943 s on 8 cores in the run of 7662ef2 (section 3). Its CPU goes mostly to four sweeps of
 the clock tree, one a corner, of 2,100 to 2,900 CPU s each against the 8 CPU minutes that
 the plan allows all block runs of a corner, and to eight lane segments of 15 to 25 CPU
 minutes each. The sweeps run first, 16 passes side by side, and the lane segments after
