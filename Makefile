@@ -27,6 +27,9 @@ cells/%.sch cells/%.sym: cells/%.cell cells/assemble.tcl
 # the lane top places the symbols of every other cell
 cells/lane.sch: $(addprefix cells/,$(addsuffix .sym,$(filter-out lane,$(CELLS))))
 
+# the clock tree places the symbols of its clock cells
+cells/clock_tree.sch: $(addprefix cells/,$(addsuffix .sym,bias_gen cml_buffer phase_rotator clock_mixer edge_mixer cml_to_cmos))
+
 # Netlists come from the schematics, one xschem run at a time, because
 # parallel runs started in the same second can cut a netlist short.
 netlists: $(NETLISTS)

@@ -76,8 +76,8 @@ Cw_crn  crn 0  10f
 * mixers, four input pairs on every rotator
 Xmix_d02 c1p c1n c1p c1n m02p  m02n  vbn vdd_mix 0  clock_mixer
 Xmix_d13 c2p c2n c2p c2n m13p  m13n  vbn vdd_mix 0  clock_mixer
-Xmix_e02 c1p c1n c2p c2n me02p me02n vbn vdd_mix 0  clock_mixer
-Xmix_e13 c2p c2n c1n c1p me13p me13n vbn vdd_mix 0  clock_mixer
+Xmix_e02 c1p c1n c2p c2n me02p me02n vbn vdd_mix 0  edge_mixer
+Xmix_e13 c2p c2n c1n c1p me13p me13n vbn vdd_mix 0  edge_mixer
 Xmix_l   clp cln clp cln mlp   mln   vbn vdd_mix 0  clock_mixer
 Xmix_lx  clp cln clp cln mlxp  mlxn  vbn vdd_mix 0  clock_mixer
 Xmix_r   crp crn crp crn mrp   mrn   vbn vdd_mix 0  clock_mixer

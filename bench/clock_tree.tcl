@@ -35,7 +35,7 @@ set pass_bounds    {8 40 72 104 136}
 
 set tree_clocks  {d0 d1 d2 d3 e0 e1 e2 e3 l r}
 set tree_nodes   {d0c d1c d2c d3c e0c e1c e2c e3c lc rc}
-set tree_cells   {bias_gen cml_buffer phase_rotator clock_mixer cml_to_cmos strongarm clock_tree}
+set tree_cells   {bias_gen cml_buffer phase_rotator clock_mixer edge_mixer cml_to_cmos strongarm clock_tree}
 
 # ----------------------------------------------------------------------------
 # Netlists

@@ -34,16 +34,22 @@ whether that test exists now or comes with a later part.
        prints the smallest and largest step of every clock over 128 codes at
        each corner, and the rotator bench in CI holds the worst 16-code window
        of L to the rotator rows at slow and slow -40 C. Not yet: model
-       centring cases at k = 8 and 24.
+       centring cases at k = 8 and 24. The bow that remains (12 ps at fast)
+       is the rotator's own, not the buffers' harmonic (failure note 21).
    * - R2
      - With fast edges the half-weight sum of D0 and D1 sits near zero for about
        300 ps, so E has no defined crossing.
      - high
      - Near-sine clocks through rotators and mixers, rail-to-rail edges only
-       after cml_to_cmos.
-     - Now: the E samplers run in the transistor lane and their early and late
-       balance is printed. Later: a mixer bench printing the slope at the E
-       crossing at slow.
+       after cml_to_cmos. The E mixers are their own cell, edge_mixer, with
+       tails 1.41 times a D mixer's, because the converters' delay grows as
+       the swing falls and equal tails left E's swing at 0.72 to 0.92 of D's
+       (failure note 20).
+     - Now: the tree sweep prints every E clock's offset from the middle of its
+       D pair at every corner, and the lane bench's edge_balance row holds the
+       E votes' balance at typical, slow and fast. No bench prints the slope
+       at the E crossing; the fixed-code tree runs of failure note 20, which
+       printed E's swing against D's, were run outside the benches.
    * - R3
      - A loop delay of 5 to 9 words makes the bang-bang loop hunt by up to
        +-10 codes against +-2 budgeted.

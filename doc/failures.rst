@@ -228,3 +228,49 @@ quadrant as the data edges repeat every UI, so the loops cannot see it. On
 copies of the corner folders with the clock paths made linear, keeping every
 column's offset, the logic centred within 1.0 to 1.75 codes at all four
 corners over four seeds.
+
+20. E clocks off the middle of their D pair
+-------------------------------------------
+
+The settled tree sweep put the E clocks 20 to 23 ps late against the middle of
+their D pair at slow, 68 to 70 ps late at slow -40 C and 36 to 38 ps early at
+fast, and the lane's E votes were all late at slow (edge_balance). Runs of the
+whole tree (schematic) held at codes 0 and 16, outside the benches, traced it:
+the E mixers' differential outputs cross within 21 ps of the middle of the D
+mixers' crossings, but the self-biased converters take 40 to 370 ps over
+the corners to turn a crossing into an edge, and that delay grows as the
+input's swing falls. An E mixer's two pairs are driven a quadrant apart, so
+each is fully switched for most of the time around E's crossing; with equal
+tails E's swing was 0.72 to 0.92 of D's, and E came out 47 ps early (fast) to
+75 ps late (slow -40 C) at code 0.
+
+Tried and dropped: a replica-biased converter, which put its threshold on the
+input's mean (every E then 23 to 86 ps late); degenerated, linear mixers with
+a sqrt(2) gain for E (E within 13 ps at every corner, but the rotator's swing
+change across a quadrant then reaches the converters, and the mid-quadrant
+delay at slow -40 C grew from 30 to 41 ps, which would cost the cold rotator
+rows about 0.7 ps of worst-window mean step against 0.5 ps of margin); a CML
+pre-amplifier in the converter (no shorter delay); a 200 kohm bias resistor in
+the converter (longer delay).
+
+Fix: E mixers are their own cell, edge_mixer, with tails 1.41 times a D
+mixer's and the same input pairs, so every rotator keeps one load. In the same
+runs E then sat 7 and -7 ps off the middle at typical, 10 and 7 ps at slow, 27
+and 12 ps at slow -40 C and -20 and -20 ps at fast (codes 0 and 16), and the
+D clock's mid-quadrant delay moved by 1.3 ps or less.
+
+21. The bow is the rotator's own
+--------------------------------
+
+The buffers' third harmonic (5 to 7 %) was the suspected cause of the bow of
+failure note 19 at fast. Runs of the whole tree (schematic) held at codes 0,
+8, 24 and 32 at fast, outside the benches, with the two cml_buffers replaced
+by ideal sine sources behind 300 ohm, put D0 18 ps early at code 8 and 8 ps
+late at code 24 against the line through codes 0 and 32, where the buffers
+give 13 ps early and 9 ps late. A rotator alone on ideal sines bows the same
+way at typical and fast (8 and 12 ps early at code 8, 16 and 23 ps late at
+code 20). The bow comes from the rotator, not from the harmonic, and a
+smaller harmonic does not mend it. Its size and shape change between the
+corners (about 3 ps at typical and slow, 12 ps at fast, a single hump of
+30 ps at slow -40 C), so no one trim of the unit sizes flattens it at every
+corner. It is not mended.

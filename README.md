@@ -21,7 +21,7 @@ Eye-Tracking Loop for High-Speed Graphic DRAMs", IEEE TCAS-II, 2011).
  PRBS7 -> tx_driver -> pad == coupled RLGC line == pad -+-> strongarm x4 (D0..D3) -> data_retimer -> q[7:0] @ 320 MHz
         VDDQ/VSSQ bumps and grid,   two driven neighbours +-> strongarm x4 (E0..E3) -+
         13 aggressor currents                              +-> strongarm (L), (R) ----+-> edge_retimer -> qe[3:0], ql, qr @ 160 MHz
- strobe 4 x 640 MHz, 50 ohm -> cml_buffer x2 -+-> phase_rotator, DTL core 1 and 2 -> clock_mixer (D, E) -> cml_to_cmos -> D0..D3, E0..E3
+ strobe 4 x 640 MHz, 50 ohm -> cml_buffer x2 -+-> phase_rotator, DTL core 1 and 2 -> clock_mixer (D), edge_mixer (E) -> cml_to_cmos -> D0..D3, E0..E3
                                               +-> phase_rotator L -> clock_mixer -> cml_to_cmos -> L
                                               +-> phase_rotator R -> clock_mixer -> cml_to_cmos -> R
  bias_gen -> every tail and DAC;  clock_divider: D0 -> 320 and 160 MHz
