@@ -259,6 +259,13 @@ runs E then sat 7 and -7 ps off the middle at typical, 10 and 7 ps at slow, 27
 and 12 ps at slow -40 C and -20 and -20 ps at fast (codes 0 and 16), and the
 D clock's mid-quadrant delay moved by 1.3 ps or less.
 
+In the lane bench's runs of this fix (signoff sim, schematic) the tree sweep
+put the E clocks a mean of +4 to +7 ps off the middle of their D pair at slow,
++18 ps at slow -40 C and -17 to -21 ps at fast; the lane's E votes balanced to
+0.82 codes at slow (2.35 before), 1.78 at slow -40 C and 0.29 at fast, and the
+model's centring went from 1.43 to 1.31 codes at slow and from 2.18 to 1.64 at
+fast, with no change but the E mixers.
+
 21. The bow is the rotator's own
 --------------------------------
 
