@@ -60,60 +60,60 @@ margins and the untrimmed offset over 40 fixed-seed mismatch samples.
 ## 3 Results
 
 The figures below come from one CI run (`.ci/run` with an empty HOME) on a clean clone of
-commit 181bdbe, on the schematic netlists; no layout is extracted yet. Each lane figure is
+commit 2430640, on the schematic netlists; no layout is extracted yet. Each lane figure is
 from the transistor lane on the codes that the logic found on the model at that corner,
 each model figure from the Python model and the logic in Icarus on that corner's block
 runs, and each rotator figure from the settled sweep of the whole loaded tree. The run
-took 3,142 s of wall time on 8 cores, while other runs of this work held two of the
-cores for its first 12 minutes. It ended SIGNOFF FAIL for one reason: lock_time,
-then still on signoff/pending, was met at every corner, and a pending row under which
-nothing fails must go. Commit 7662ef2 removes that row; every other failing item was on
-the pending list, and both planted faults were caught. A second CI run, on a clean clone
-of 7662ef2 with no other work on the machine, gave the same figures, ended SIGNOFF OPEN
-and took 2,943 s. Every run is one ngspice
-transient, whose devices are silent, so a bit count proves no error rate.
+ended SIGNOFF OPEN (31 of 39 specification items met, the rest on signoff/pending) and
+took 3,830 s of wall time on 8 cores, over the hour that the project holds CI to (see
+section 4 and the ci_time row of signoff/pending). Every run is one ngspice transient,
+whose devices are silent, so a bit count proves no error rate.
 
 | Figure | Unit | typical | slow | fast | slow, -40 C |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, lane |  | 0 | 0 | 0 | 0 |
 | bits compared, lane (two segments) |  | 256 | 256 | 272 | 256 |
-| eye width at the sampler input, lane | UI | 0.918 | 0.883 | 0.952 | 0.878 |
-| eye height about VREF, lane | mV | 1161 | 1104 | 1243 | 1109 |
-| energy per bit (receiver and victim driver), lane | pJ | 5.58 | 4.89 | 6.34 | 4.80 |
+| eye width at the sampler input, lane | UI | 0.918 | 0.883 | 0.953 | 0.879 |
+| eye height about VREF, lane | mV | 1164 | 1105 | 1244 | 1108 |
+| energy per bit (receiver and victim driver), lane | pJ | 5.85 | 5.12 | 6.64 | 5.07 |
 | eye width, model | UI | 0.956 | 0.942 | 0.978 | 0.940 |
-| model against lane eye width | % | 4.16 | 6.66 | 2.72 | 7.06 |
-| D0 offset from the E votes, lane | codes | 0.75 | 2.35 (29 of 29 late) | -0.49 | 2.60 (29 of 29 late) |
-| D, L and R codes from the logic |  | 9, 122, 23 | 1, 115, 15 | 115, 100, 1 | 120, 105, 8 |
-| lock from reset, 16 bits, model and logic | words | 1686 | 1680 | 1841 | 2215 |
-| centre error under asymmetric jitter, model and logic | codes | 1.519 | 1.429 | 2.177 | 3.000 |
-| E clocks against the middle of their D pair, mean, tree sweep | ps | -0.6 to 1.2 | 20.4 to 22.9 | -38.0 to -36.1 | 68.0 to 70.1 |
-| L against D0 at equal codes, largest, tree sweep | ps | 3.02 | 2.22 | 3.00 | 3.80 |
-| CPU of the lane bench | s | 4800 | 1668 | 5503 | 1840 |
+| model against lane eye width | % | 4.12 | 6.62 | 2.59 | 6.92 |
+| D0 offset from the E votes, lane | codes | 0.76 | 0.82 | 0.29 | 1.78 |
+| D code and L, R offsets from the logic |  | 9, -15, +15 | 1, -15, +14 | 115, -15, +14 | 121, -15, +15 |
+| lock from reset, 16 bits, model and logic | words | 1522 | 1445 | 1597 | 1757 |
+| centre error under asymmetric jitter, model and logic | codes | 1.512 | 1.309 | 1.639 | 2.977 |
+| timing margin, model | ps | 136.4 | 131.7 | 48.7 | 15.2 |
+| CPU of the lane bench | s | 5801 | 5060 | 6478 | 2346 |
 
-The lane bench at typical and fast ran the tree sweep of its corner, and at slow and
-slow -40 C the rotator bench ran it, so their CPU figures differ by about 2,900 s; the
-model benches read the sweeps and took 117 to 146 CPU s each. The rotator bench gave 0
-reversals at slow and slow -40 C, worst 16-code windows of 12.44 and 14.10 ps of mean step
-(limits 9.76 and 14.64 ps) and 4.21 and 21.77 ps of INL, and a largest reversal of 1.5 and
-0.9 ps when L stepped across code 32 at word rate. The sampler bench gave a resolve time
-with 25 mV of 343 ps at slow and 355 ps at slow -40 C, D retiming margins of 244 and
-225 ps, E and L/R margins of 439 and 421 ps, and an untrimmed offset sigma of 4.43 mV over
-40 fixed-seed samples at slow. The logic bench passed its ten cases at the ideal clock path
-with 0 failures, and the reset test found 0 unknown outputs. The model took the 3-sigma
-clock skews of the 40-sample mismatch run (model/data/clock_skew.txt), which leave it
-15.1 ps of timing margin at fast, 101.4 ps at slow and 145.2 ps at typical.
+The lane bench at typical, slow and fast ran the tree sweep of its corner, and at slow
+-40 C the rotator bench ran it (3,404 CPU s); the model benches read the sweeps and took
+172 to 182 CPU s each. In the sweeps of the same commit, run through `signoff sim` outside
+CI, the E clocks sat a mean of +4 to +7 ps off the middle of their D pair at slow, +18 ps
+at slow -40 C and -17 to -21 ps at fast, where the CI run of 181bdbe had +20 to +23, +68
+to +70 and -36 to -38 ps: the E mixers are now their own cell, edge_mixer, with tails
+sqrt(2) times a D mixer's (doc/failures.rst, note 20). The rotator bench gave 0 reversals
+at slow and slow -40 C, worst 16-code windows of 12.44 and 14.11 ps of mean step (limits
+9.76 and 14.64 ps; the window means run from 12.04 and 10.38 ps) and 4.15 and 21.87 ps of INL, and a largest reversal of 1.5 and 0.9 ps
+when L stepped across code 32 at word rate. The sampler bench gave a resolve time with
+25 mV of 343 ps at slow and 355 ps at slow -40 C and an untrimmed offset sigma of 4.43 mV
+over 40 fixed-seed samples at slow. The logic bench passed its ten cases at the ideal
+clock path, the reset test found 0 unknown outputs, and both faults that CI plants (a
+long StrongARM latch, a logic slip) were caught. Two more faults run only with
+`--release`, each needing tree sweeps of its own: a rotator unit on the wrong pair and a
+typed wire load of 80 fF for 8 fF on a D mixer output; each was run once by hand on a
+patched copy through `signoff sim`, outside the fault check, and missed its row (one
+reversal at slow and slow -40 C; centring 3.546 codes at typical), as signoff/pending
+records.
 
-Centring at fast and the E balance at slow miss their limits after a second attempt and
-stand on signoff/pending with their records and causes: the rotator's phase bows across
-each quadrant, which moves the code midpoint of L and R off the time midpoint, and the E
-clocks sit 20 to 70 ps late against the middle of their D pair at the slow corners, which
-the vote offset takes out of the loop but not out of the raw E votes. The asymmetric
-jitter case of the logic stays a listed miss at every corner: its check that no word sits
-more than 2 codes off the centre saw 2.0 to 4.0 codes. The plots doc/channel_loss.png,
-doc/eye_typical.png and doc/eye_slow.png show the channel's loss and the first lane
-segment's eye at typical and slow from the CI run of 181bdbe (bench/plot_eye.py); the
-channel's |S21| at 1.28 GHz is -1.999 dB (bench/channel_check.py), and the driver's output
-resistance is 40.3 ohm up and 40.2 ohm down at typical (bench/tx_driver_tb.sp).
+The asymmetric jitter case of the logic stays a listed miss at typical, fast and slow
+-40 C (its check that no word sits more than 2 codes off the centre); at slow it passed.
+The model took the 3-sigma clock skews of the 40-sample mismatch run
+(model/data/clock_skew.txt), made before the E mixers changed. The plots
+doc/channel_loss.png, doc/eye_typical.png and doc/eye_slow.png show the channel's loss and
+the first lane segment's eye at typical and slow from the CI run of 181bdbe
+(bench/plot_eye.py), before the E mixers changed; the channel's |S21| at 1.28 GHz is
+-1.999 dB (bench/channel_check.py), and the driver's output resistance is 40.3 ohm up and
+40.2 ohm down at typical (bench/tx_driver_tb.sp).
 
 ## 4 Set-up
 
@@ -133,9 +133,13 @@ each configuration in signoff/. `make logic` runs the logic bench alone, `make
 reset-test` the reset test, and `make rotator` the rotator bench over 128 codes at slow
 and slow -40 C, which CI runs too.
 
-CI took 2,943 s on 8 cores in the run of 7662ef2 (section 3). Its CPU goes mostly to four sweeps of
-the clock tree, one a corner, of 2,100 to 2,900 CPU s each against the 8 CPU minutes that
-the plan allows all block runs of a corner, and to eight lane segments of 15 to 25 CPU
+CI took 2,943 s on 8 cores in the run of 7662ef2 and 3,830 s in the run of 2430640
+(section 3), whose tree sweeps at typical and fast ran 35,755 and 36,943 time points
+against 35,784 and 36,837 in sweeps before the E mixers changed, while the lane
+benches' CPU seconds at typical and fast rose by 21 and 18 % against the run of 181bdbe;
+why was not found. Its CPU goes mostly to four sweeps of
+the clock tree, one a corner, of 2,100 to 3,400 CPU s each against the 8 CPU minutes that
+the plan allows all block runs of a corner, and to eight lane segments of 15 to 26 CPU
 minutes each. The sweeps run first, 16 passes side by side, and the lane segments after
 them, so a machine with half the cores would take about twice as long, near the 120
 minutes that CI allows.
