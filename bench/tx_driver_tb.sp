@@ -32,7 +32,9 @@ Xline    txpad_left txpad txpad_right rxpad_left rxpad rxpad_right 0  channel
 Xpad4    rxpad_left  0  pad_esd
 Xpad5    rxpad       0  pad_esd
 Xpad6    rxpad_right 0  pad_esd
-Crx      rxpad      0         30f                 $ receiver input stand-in
+Vref     vref       0         {vdd/2}
+Xload    rxpad vref 0 load_q load_qb vddq 0  strongarm  m=10   $ ten sampler inputs, clocks low
+Cw_rx    rxpad      0         20f                 $ wire load estimate, pad to the samplers
 
 .control
 op
