@@ -20,8 +20,7 @@ Vdd_cv    vdd_cv    0  {vdd}
 Vdd_load  vdd       0  {vdd}
 
 * strobe generator, 50 ohm legs
-* The legs start at their crossing level, so the operating point is balanced
-* and the AC-coupled converters start centred.
+* The legs start at their crossing level, so the operating point is balanced.
 .param high = {vdd-0.1}
 .param low  = {vdd-0.5}
 .param mid  = {vdd-0.3}
@@ -100,12 +99,12 @@ Cw_mrxp  mrxp  0  8f
 Cw_mrxn  mrxn  0  8f
 
 * converters
-Xcv_d02 m02p  m02n  d0c d2c vdd_cv 0  cml_to_cmos
-Xcv_d13 m13p  m13n  d1c d3c vdd_cv 0  cml_to_cmos
-Xcv_e02 me02p me02n e0c e2c vdd_cv 0  cml_to_cmos
-Xcv_e13 me13p me13n e1c e3c vdd_cv 0  cml_to_cmos
-Xcv_l   mlp   mln   lc  lcx vdd_cv 0  cml_to_cmos
-Xcv_r   mrp   mrn   rc  rcx vdd_cv 0  cml_to_cmos
+Xcv_d02 m02p  m02n  d0c d2c vbn vdd_cv 0  cml_to_cmos
+Xcv_d13 m13p  m13n  d1c d3c vbn vdd_cv 0  cml_to_cmos
+Xcv_e02 me02p me02n e0c e2c vbn vdd_cv 0  cml_to_cmos
+Xcv_e13 me13p me13n e1c e3c vbn vdd_cv 0  cml_to_cmos
+Xcv_l   mlp   mln   lc  lcx vbn vdd_cv 0  cml_to_cmos
+Xcv_r   mrp   mrn   rc  rcx vbn vdd_cv 0  cml_to_cmos
 
 * sampler clock loads: sampler, clock tap and wire on every output
 Xs_d0 in ref d0c sd0 sd0b vdd 0  strongarm
@@ -140,8 +139,8 @@ Cw_e2c e2c 0  10f
 Cw_e3c e3c 0  10f
 Cw_lc  lc  0  10f
 Cw_rc  rc  0  10f
-Cw_lcx lcx 0  16f
-Cw_rcx rcx 0  16f
+Cw_lcx lcx 0  20.4f
+Cw_rcx rcx 0  20.4f
 Ct_ck0   ck0   0  15f
 Ct_ck1   ck1   0  15f
 Ct_ck2   ck2   0  15f
