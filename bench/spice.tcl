@@ -58,10 +58,11 @@ proc write_kit_cells {path netlist} {
 # ngspice runs
 # ----------------------------------------------------------------------------
 # A run that errs, stalls or leaves a measure unset fails the bench, since a
-# missing figure must never read as a pass. The AC-coupled clock converters
-# sit at their trip points in the operating point, so the kit flip-flops they
-# clock leave singular-matrix warnings there; they pass only where every one
-# comes before the gmin stepping that completed the operating point.
+# missing figure must never read as a pass. The clock converters see balanced
+# inputs in the operating point, so their output inverters and the kit
+# flip-flops they clock sit at their trip points and can leave singular-matrix
+# warnings there; they pass only where every one comes before the gmin
+# stepping that completed the operating point.
 proc spice_log_check {name log status} {
   if {![file exists $log]} {
     error "$name: ngspice left no log"
