@@ -24,10 +24,6 @@ schematics: $(addprefix cells/,$(addsuffix .sch,$(CELLS)))
 cells/%.sch cells/%.sym: cells/%.cell cells/assemble.tcl
 	tclsh cells/assemble.tcl $<
 
-# the rotator's list of 32 units is written by its own script
-cells/phase_rotator.cell: cells/phase_rotator.tcl
-	tclsh $< >$@
-
 # the lane top places the symbols of every other cell
 cells/lane.sch: $(addprefix cells/,$(addsuffix .sym,$(filter-out lane,$(CELLS))))
 
