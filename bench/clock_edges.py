@@ -2,6 +2,13 @@
 # ============================================================================
 # clock_edges.py : sampler clock edges, skews and rotator figures
 # ============================================================================
+"""Edges of the loaded clock tree, read one settled edge a code.
+
+The edge table holds t_c(p) for p = 0..127, measured where the sweep read p
+and elsewhere t_c(p) = sum_i t_c(p_i) prod_(j != i) (p - p_j) / (p_i - p_j)
+over four read codes p_i of p's quadrant (interpolate). Offsets, windows and
+spreads are plain differences of these edges, each given in its function.
+"""
 
 import argparse
 import math
@@ -12,8 +19,8 @@ UI_PS     = PERIOD_PS / 4
 CODES     = 128
 CODE_PS   = PERIOD_PS / CODES
 CLOCKS    = ("d0", "d1", "d2", "d3", "e0", "e1", "e2", "e3", "l", "r")
-RAW_HEAD  = ("pass", "index", "code_d", "code_l", "code_r", "hold", "clock", "rise_ps", "fall_ps")
-HELD      = 8
+QUADRANT  = CODES // 4
+RAW_HEAD  = ("pass", "index", "code_d", "code_l", "code_r", "clock", "rise_ps", "fall_ps")
 WINDOW    = 16
 
 
@@ -51,6 +58,9 @@ def table_lines(path):
 # ============================================================================
 # Raw edges of the sweep passes
 # ============================================================================
+# Each row is one clock's first rising and falling edge after its code has
+# settled. Index 0 of a pass is held from the start of the run; a code read
+# again at the end of another pass shows how well the swept codes settled.
 
 def read_raw(path):
     """Rows of a sweep's raw edge file, as dicts, checked field by field."""
@@ -63,7 +73,7 @@ def read_raw(path):
         if len(fields) != len(RAW_HEAD):
             raise EdgeError(f"{where}: {len(fields)} fields, not {len(RAW_HEAD)}")
         row = dict(zip(RAW_HEAD, fields))
-        for name in ("pass", "index", "code_d", "code_l", "code_r", "hold"):
+        for name in ("pass", "index", "code_d", "code_l", "code_r"):
             if not row[name].isdigit():
                 raise EdgeError(f"{where}: {name} '{row[name]}' is not a whole number")
             row[name] = int(row[name])
@@ -85,99 +95,153 @@ def column_code(row):
     return row["code_l"] if row["clock"] == "l" else row["code_r"] if row["clock"] == "r" else row["code_d"]
 
 
-def pass_sequences(rows):
-    """pass -> clock -> list of (code, rise, fall) in index order."""
-    sequences = {}
+def measured_edges(rows):
+    """clock -> {code: (rise, fall)}, and the largest difference in ps between
+    a code read at the end of one pass and the same code held at the start of
+    another (0 where no code is read twice)."""
+    passes = {}
     for row in rows:
-        sequences.setdefault(row["pass"], {}).setdefault(row["clock"], []).append(row)
-    for number_, clocks in sequences.items():
+        passes.setdefault(row["pass"], {}).setdefault(row["clock"], []).append(row)
+    readings = {clock: {} for clock in CLOCKS}
+    for number_, clocks in sorted(passes.items()):
         if set(clocks) != set(CLOCKS):
             raise EdgeError(f"pass {number_} lacks clocks {sorted(set(CLOCKS) - set(clocks))}")
         for clock, entries in clocks.items():
             entries.sort(key=lambda row: row["index"])
             if [row["index"] for row in entries] != list(range(len(entries))):
                 raise EdgeError(f"pass {number_}, clock {clock}: indices are not 0, 1, 2, ...")
-            if len(entries) < 2:
-                raise EdgeError(f"pass {number_}, clock {clock}: a pass needs two codes or more")
-            if entries[0]["hold"] < HELD:
-                raise EdgeError(f"pass {number_}, clock {clock}: the first code is held "
-                                f"{entries[0]['hold']} periods, fewer than {HELD}")
-            clocks[clock] = [(column_code(row), row["rise_ps"], row["fall_ps"], row["hold"] >= HELD)
-                             for row in entries]
-    return sequences
+            for row in entries:
+                readings[clock].setdefault(column_code(row), []).append(
+                    (row["index"] == 0, row["rise_ps"], row["fall_ps"]))
+    edges = {clock: {} for clock in CLOCKS}
+    settle = 0.0
+    for clock in CLOCKS:
+        for code, found in readings[clock].items():
+            held = [reading for reading in found if reading[0]]
+            if len(found) > 1 and len(held) != 1:
+                raise EdgeError(f"clock {clock}: code {code} is read {len(found)} times, "
+                                f"{len(held)} of them held from the start")
+            _, rise, fall = held[0] if held else found[0]
+            for _, other, _ in found:
+                settle = max(settle, abs(wrap(other - rise)))
+            edges[clock][code] = (rise, fall)
+    return edges, settle
 
 
 # ============================================================================
-# Sweep edges with the slow recovery taken out
+# Coarse schedule and its interpolation
 # ============================================================================
-# A code step shifts the converters' self-bias for a few nanoseconds. Most
-# codes are held for the same time and each clock is read at the same delay
-# after its change, so such an edge carries gain x step of its own step, with
-# one gain a clock. Codes held for HELD periods or more are read as settled.
-# The gains come from the pass boundaries, where a code is read held (first
-# code of a pass) and at the end of another pass.
+# Within a quadrant the edge moves smoothly with the code; at a boundary a
+# sign turns and the parity unit moves, so the slope may break there. The
+# coarse schedule reads every fourth code and both neighbours of each
+# boundary, and interpolates each quadrant on its own.
 
-def corrected(entries, gain):
-    """Settled-value estimates of one pass: m_i = s_i + gain * (s_i - s_i-1)
-    for swept codes, m_i = s_i for held ones."""
-    values = [entries[0][1]]
-    for code, rise, _, held in entries[1:]:
-        measured = values[-1] + wrap(rise - values[-1])
-        values.append(measured if held else (measured + gain * values[-1]) / (1 + gain))
-    return values
+def coarse_codes():
+    """Codes of the model and lane benches' sweep, in order."""
+    codes = set(range(0, CODES, 4))
+    for boundary in range(0, CODES, QUADRANT):
+        codes.update({(boundary - 1) % CODES, boundary + 1})
+    return sorted(codes)
 
 
-def sweep_edges(rows, iterations=10):
-    """clock -> list of 128 rising edges (ps modulo the period), and details."""
-    sequences = pass_sequences(rows)
-    truth = {}
-    for clocks in sequences.values():
-        code, rise, _, _ = clocks[CLOCKS[0]][0]
-        for clock, entries in clocks.items():
-            truth[(clock, entries[0][0])] = entries[0][1]
+def continuous(points):
+    """{code: edge modulo the period} -> sorted codes and edges made
+    continuous, each step taken as the wrapped difference."""
+    codes = sorted(points)
+    values = [points[codes[0]]]
+    for before, after in zip(codes, codes[1:]):
+        step = wrap(points[after] - points[before])
+        if abs(step) > PERIOD_PS / 8:
+            raise EdgeError(f"the edge jumps {step:.1f} ps from code {before} to {after}")
+        values.append(values[-1] + step)
+    return codes, values
 
-    # gain of each clock, refined on the corrected step into each boundary
-    gains = {}
+
+def closed_turn(codes, values):
+    """Codes 0..127 of a whole column with code 128 added one period after
+    code 0; fails unless the column turns exactly once."""
+    if codes[0] != 0:
+        raise EdgeError(f"a whole column must start at code 0, not {codes[0]}")
+    last = values[-1] + wrap(values[0] - values[-1])
+    turn = last - values[0]
+    if abs(turn - PERIOD_PS) > 1e-6:
+        raise EdgeError(f"the column turns {turn:.3f} ps over {CODES} codes, not one period")
+    return codes + [CODES], values + [values[0] + PERIOD_PS]
+
+
+def lagrange(nodes, values, code):
+    """Polynomial through (nodes, values), evaluated at code."""
+    total = 0.0
+    for i, (node, value) in enumerate(zip(nodes, values)):
+        weight = 1.0
+        for j, other in enumerate(nodes):
+            if j != i:
+                weight *= (code - other) / (node - other)
+        total += weight * value
+    return total
+
+
+def interpolate(codes, values, wanted):
+    """{code: value} at every wanted code, from continuous values at codes.
+
+    A measured code keeps its value. Any other code c in quadrant
+    [32q, 32q + 32] takes the cubic y(c) = sum_i y_i prod_(j != i)
+    (c - c_j) / (c_i - c_j) through four measured codes c_i of that quadrant,
+    two on each side of c where the quadrant has them, else more on the other
+    side (fewer than four where the quadrant holds fewer)."""
+    known = dict(zip(codes, values))
+    result = {}
+    for code in wanted:
+        if code in known:
+            result[code] = known[code]
+            continue
+        low = QUADRANT * (code // QUADRANT)
+        high = low + QUADRANT
+        if low not in known or high not in known:
+            raise EdgeError(f"code {code}: quadrant boundary {low} or {high} was not read")
+        inside = [c for c in codes if low <= c <= high]
+        below = [c for c in inside if c < code]
+        above = [c for c in inside if c > code]
+        take_below = min(len(below), max(2, 4 - len(above)))
+        take_above = min(len(above), 4 - take_below)
+        nodes = below[len(below) - take_below:] + above[:take_above]
+        result[code] = lagrange(nodes, [known[c] for c in nodes], code)
+    return result
+
+
+def edge_table(measured):
+    """clock -> 128 rising edges modulo the period, interpolated from the
+    measured codes, and clock -> duty error in % at each measured code."""
+    edges, duty = {}, {}
     for clock in CLOCKS:
-        ends = [clocks[clock] for clocks in sequences.values()
-                if (clock, clocks[clock][-1][0]) in truth and not clocks[clock][-1][3]]
-        if not ends:
-            raise EdgeError(f"clock {clock}: no pass ends swept on a held code, so the sweep can't be calibrated")
-        estimates = [0.0] * len(ends)
-        for _ in range(iterations):
-            gain = sum(estimates) / len(estimates)
-            for number_, entries in enumerate(ends):
-                values = corrected(entries, gain)
-                held = truth[(clock, entries[-1][0])]
-                step = wrap(held - values[-2])
-                if abs(step) < CODE_PS / 4:
-                    raise EdgeError(f"clock {clock}: step into code {entries[-1][0]} is {step:.2f} ps, "
-                                    "too small to calibrate")
-                estimates[number_] = wrap(entries[-1][1] - held) / step
-        gains[clock] = estimates
+        points = {code: rise for code, (rise, _) in measured[clock].items()}
+        codes, values = closed_turn(*continuous(points))
+        found = interpolate(codes, values, range(CODES))
+        edges[clock] = [found[code] % PERIOD_PS for code in range(CODES)]
+        duty[clock] = [((fall - rise) % PERIOD_PS) / PERIOD_PS * 100 - 50
+                       for rise, fall in measured[clock].values()]
+    return edges, duty
 
-    found = {clock: [[] for _ in range(CODES)] for clock in CLOCKS}
-    correction = {clock: [0.0] * CODES for clock in CLOCKS}
-    for clocks in sequences.values():
-        for clock, entries in clocks.items():
-            gain = sum(gains[clock]) / len(gains[clock])
-            for (code, rise, fall, held), value in zip(entries, corrected(entries, gain)):
-                found[clock][code].append((held, value, rise, fall))
-    edges = {clock: [None] * CODES for clock in CLOCKS}
-    duty = {clock: [None] * CODES for clock in CLOCKS}
+
+def interpolation_error(measured, span):
+    """Largest |full - interpolated| in ps over every clock and every code in
+    span, where the interpolation takes only the coarse schedule's codes of
+    the full sweep; returns it with its clock and code."""
+    worst = (0.0, None, None)
     for clock in CLOCKS:
-        for code, readings in enumerate(found[clock]):
-            if not readings:
-                raise EdgeError(f"clock {clock}: code {code} is not in the sweep")
-            held = [reading for reading in readings if reading[0]]
-            if len(readings) - len(held) > 1 and not held:
-                raise EdgeError(f"clock {clock}: code {code} is swept twice and never held")
-            _, value, rise, fall = held[0] if held else readings[0]
-            correction[clock][code] = wrap(rise - value)
-            edges[clock][code] = value % PERIOD_PS
-            duty[clock][code] = ((fall - rise) % PERIOD_PS) / PERIOD_PS * 100
-    details = {"gains": gains, "correction": correction, "duty": duty}
-    return edges, details
+        points = {code: rise for code, (rise, _) in measured[clock].items()}
+        missing = [code for code in span if code not in points]
+        if missing:
+            raise EdgeError(f"clock {clock}: codes {missing[:4]} of the full sweep were not read")
+        codes, values = continuous({code: points[code] for code in span})
+        full = dict(zip(codes, values))
+        coarse = [code for code in coarse_codes() if code in full]
+        found = interpolate(coarse, [full[code] for code in coarse], span)
+        for code in span:
+            error = abs(found[code] - full[code])
+            if error > worst[0] or worst[1] is None:
+                worst = (error, clock, code)
+    return worst
 
 
 # ============================================================================
@@ -191,27 +255,6 @@ def write_edges(path, edges):
             handle.write(f"{code}" + "".join(f" {edges[clock][code]:.3f}" for clock in CLOCKS) + "\n")
 
 
-def read_edges(path):
-    lines = table_lines(path)
-    if tuple(lines[0][1]) != ("code",) + CLOCKS:
-        raise EdgeError(f"{path}: header must be 'code {' '.join(CLOCKS)}'")
-    if len(lines) != CODES + 1:
-        raise EdgeError(f"{path}: {len(lines) - 1} rows, not {CODES}")
-    edges = {clock: [] for clock in CLOCKS}
-    for expected, (line, fields) in enumerate(lines[1:]):
-        where = f"{path} line {line}"
-        if len(fields) != len(CLOCKS) + 1:
-            raise EdgeError(f"{where}: {len(fields)} fields, not {len(CLOCKS) + 1}")
-        if fields[0] != str(expected):
-            raise EdgeError(f"{where}: code '{fields[0]}' where {expected} belongs")
-        for clock, field in zip(CLOCKS, fields[1:]):
-            value = number(field, where)
-            if not 0 <= value < PERIOD_PS:
-                raise EdgeError(f"{where}: {clock} = {value} is outside one period")
-            edges[clock].append(value)
-    return edges
-
-
 # ============================================================================
 # Figures of the tree
 # ============================================================================
@@ -220,7 +263,11 @@ def signed_extreme(values):
     return max(values, key=abs)
 
 
-def tree_figures(edges, details=None):
+def tree_figures(edges, duty=None):
+    """Skews and offsets over the 128 codes of an edge table. The systematic
+    offsets are the means over codes of D_k - D0 - k UI and of E_k less the
+    middle of D_k and D_(k+1); d_offset_ps and e_offset_ps are the largest of
+    their magnitudes."""
     figures = {}
     d = [edges[f"d{k}"] for k in range(4)]
     e = [edges[f"e{k}"] for k in range(4)]
@@ -252,48 +299,35 @@ def tree_figures(edges, details=None):
     figures["clock_step_min_ps"] = min(steps)
     figures["clock_step_max_ps"] = max(steps)
 
-    if details is not None:
-        duty = [value - 50 for clock in CLOCKS for value in details["duty"][clock]]
-        figures["duty_error_pct"] = signed_extreme(duty)
-        figures["sweep_correction_max_ps"] = max(abs(value) for clock in CLOCKS
-                                                 for value in details["correction"][clock])
-        figures["sweep_gain_max"] = max(abs(g) for values in details["gains"].values() for g in values)
-        figures["sweep_gain_spread"] = max(max(values) - min(values) for values in details["gains"].values())
-    return figures
+    if duty is not None:
+        figures["duty_error_pct"] = signed_extreme([value for clock in CLOCKS for value in duty[clock]])
+
+    systematic = {
+        "d_offset_ps": max(abs(figures[f"d{k}_offset_mean_ps"]) for k in (1, 2, 3)),
+        "e_offset_ps": max(abs(figures[f"e{k}_offset_mean_ps"]) for k in range(4)),
+    }
+    return figures, systematic
 
 
 # ============================================================================
 # Rotator over its worst 16-code window
 # ============================================================================
 
-def unwrapped(column):
-    """A column of 128 edges made continuous, 129 points ending a period on."""
-    if len(column) != CODES:
-        raise EdgeError(f"a rotator column needs {CODES} codes, not {len(column)}")
-    points = [column[0]]
-    for code in range(1, CODES + 1):
-        points.append(points[-1] + wrap(column[code % CODES] - column[code - 1]))
-    turn = points[-1] - points[0]
-    if abs(turn - PERIOD_PS) > 1e-6:
-        raise EdgeError(f"the column turns {turn:.3f} ps over {CODES} codes, not one period")
-    return points
-
-
-def window_figures(column, width=WINDOW):
-    """Reversals, mean step and end-point INL of every window; each figure's worst."""
-    points = unwrapped(column)
-    extended = points + [value + PERIOD_PS for value in points[1:]]
+def window_figures(points, width=WINDOW):
+    """Reversals, mean step and end-point INL of every window of width codes
+    within continuous edges of consecutive codes; each figure's worst."""
+    if len(points) < width + 1:
+        raise EdgeError(f"{len(points)} codes hold no window of {width} steps")
     reversals, means, inls = [], [], []
-    for start in range(CODES):
-        window = extended[start:start + width + 1]
+    for start in range(len(points) - width):
+        window = points[start:start + width + 1]
         steps = [b - a for a, b in zip(window, window[1:])]
         reversals.append(sum(1 for step in steps if step < 0))
         slope = (window[-1] - window[0]) / width
         means.append(slope)
         inls.append(max(abs(value - (window[0] + slope * i)) for i, value in enumerate(window)))
-    nominal = PERIOD_PS / CODES
-    worst_mean = max(range(CODES), key=lambda start: abs(means[start] - nominal))
-    worst_inl = max(range(CODES), key=lambda start: inls[start])
+    worst_mean = max(range(len(means)), key=lambda start: abs(means[start] - CODE_PS))
+    worst_inl = max(range(len(inls)), key=lambda start: inls[start])
     return {
         "reversals":        max(reversals),
         "mean_step_ps":     means[worst_mean],
@@ -306,6 +340,29 @@ def window_figures(column, width=WINDOW):
     }
 
 
+def end_point_inl(points):
+    """Largest |p_i - (p_0 + (p_n - p_0) i / n)| over continuous edges p_0..p_n."""
+    slope = (points[-1] - points[0]) / (len(points) - 1)
+    return max(abs(value - (points[0] + slope * i)) for i, value in enumerate(points))
+
+
+def rotator_figures(measured, settle, column="l", span=range(2 * QUADRANT + 1)):
+    """Figures of a sweep of every code in span: the column's worst window,
+    its INL over the span and the coarse schedule's interpolation error."""
+    points = {code: rise for code, (rise, _) in measured[column].items()}
+    missing = [code for code in span if code not in points]
+    if missing:
+        raise EdgeError(f"clock {column}: codes {missing[:4]} were not read")
+    codes, values = continuous({code: points[code] for code in span})
+    if codes != list(span):
+        raise EdgeError(f"clock {column}: the sweep reads codes outside {span.start}..{span.stop - 1}")
+    figures = window_figures(values)
+    figures["inl_two_quadrants_ps"] = end_point_inl(values)
+    error, clock, code = interpolation_error(measured, span)
+    figures["interp_error_ps"] = error
+    figures["interp_error_code"] = code
+    figures["sweep_settle_ps"] = settle
+    return figures, clock
 # ============================================================================
 # Rotator stepped across a quadrant boundary at word rate
 # ============================================================================
@@ -431,6 +488,74 @@ def write_skews(path, figures, code):
 
 
 # ============================================================================
+# Rotator gates against the strobe buffer
+# ============================================================================
+# One row a pair and code: the buffer leg's and the pair gate's smaller
+# single-ended swing, and the differential rising crossings of both, with the
+# falling one of the buffer where the sign selection crosses the pair.
+
+GATE_HEAD  = ("code", "pair", "sign", "buffer_swing_v", "gate_swing_v",
+              "buffer_rise_ps", "buffer_fall_ps", "gate_rise_ps")
+DRAIN_HEAD = ("node", "min_v")
+
+
+def read_gates(path):
+    lines = table_lines(path)
+    if tuple(lines[0][1]) != GATE_HEAD:
+        raise EdgeError(f"{path}: header must be '{' '.join(GATE_HEAD)}'")
+    rows = []
+    for line, fields in lines[1:]:
+        where = f"{path} line {line}"
+        if len(fields) != len(GATE_HEAD):
+            raise EdgeError(f"{where}: {len(fields)} fields, not {len(GATE_HEAD)}")
+        if fields[1] not in ("a", "b"):
+            raise EdgeError(f"{where}: pair must be a or b")
+        if fields[2] not in ("-1", "1"):
+            raise EdgeError(f"{where}: sign must be -1 or 1")
+        row = {"code": fields[0], "pair": fields[1], "sign": int(fields[2])}
+        for name, field in zip(GATE_HEAD[3:], fields[3:]):
+            row[name] = number(field, where)
+        if row["buffer_swing_v"] <= 0:
+            raise EdgeError(f"{where}: the buffer has no swing")
+        rows.append(row)
+    if not rows:
+        raise EdgeError(f"{path} holds no gates")
+    return rows
+
+
+def read_drains(path):
+    lines = table_lines(path)
+    if tuple(lines[0][1]) != DRAIN_HEAD:
+        raise EdgeError(f"{path}: header must be '{' '.join(DRAIN_HEAD)}'")
+    drains = {}
+    for line, fields in lines[1:]:
+        where = f"{path} line {line}"
+        if len(fields) != 2:
+            raise EdgeError(f"{where}: {len(fields)} fields, not 2")
+        drains[fields[0]] = number(fields[1], where)
+    if not drains:
+        raise EdgeError(f"{path} holds no drains")
+    return drains
+
+
+def gate_figures(rows, drains):
+    """Smallest buffer swing, smallest gate-to-buffer swing ratio, the lag of
+    largest magnitude, lag = wrap(gate_rise - buffer crossing of the same
+    sense), and the lowest unit source drain voltage."""
+    lags = []
+    for row in rows:
+        source = row["buffer_rise_ps"] if row["sign"] > 0 else row["buffer_fall_ps"]
+        lags.append(wrap(row["gate_rise_ps"] - source))
+    lowest = min(drains, key=lambda node: drains[node])
+    return {
+        "strobe_swing_v":   min(row["buffer_swing_v"] for row in rows),
+        "gate_swing_ratio": min(row["gate_swing_v"] / row["buffer_swing_v"] for row in rows),
+        "gate_lag_ps":      signed_extreme(lags),
+        "unit_drain_min_v": drains[lowest],
+    }, lowest
+
+
+# ============================================================================
 # Command line
 # ============================================================================
 
@@ -442,12 +567,14 @@ def print_figures(prefix, figures):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="clock edges of the loaded tree and rotator figures")
     commands = parser.add_subparsers(dest="command", required=True)
-    tree = commands.add_parser("tree", help="edge table and skews from a sweep's raw edges")
+    tree = commands.add_parser("tree", help="edge table and skews from the coarse sweep's raw edges")
     tree.add_argument("raw")
     tree.add_argument("--edges", required=True)
-    rotator = commands.add_parser("rotator", help="worst 16-code window of one column")
-    rotator.add_argument("edges")
-    rotator.add_argument("--column", default="l", choices=CLOCKS)
+    rotator = commands.add_parser("rotator", help="L rotator figures from a sweep of codes 0 to 64")
+    rotator.add_argument("raw")
+    gates = commands.add_parser("gates", help="gate swing against the buffer, and unit drains")
+    gates.add_argument("gates")
+    gates.add_argument("--drains", required=True)
     steps = commands.add_parser("steps", help="largest reversal of a word-rate step run")
     steps.add_argument("steps")
     skew = commands.add_parser("skew", help="3-sigma skews of a mismatch run")
@@ -458,12 +585,22 @@ def main(argv=None):
 
     try:
         if arguments.command == "tree":
-            edges, details = sweep_edges(read_raw(arguments.raw))
+            measured, settle = measured_edges(read_raw(arguments.raw))
+            edges, duty = edge_table(measured)
+            figures, systematic = tree_figures(edges, duty)
+            figures["sweep_codes"] = len(measured["d0"])
+            figures["sweep_settle_ps"] = settle
             write_edges(arguments.edges, edges)
-            print_figures("block.", tree_figures(edges, details))
+            print_figures("block.", figures)
+            print_figures("", systematic)
         elif arguments.command == "rotator":
-            column = read_edges(arguments.edges)[arguments.column]
-            print_figures("", window_figures(column))
+            figures, clock = rotator_figures(*measured_edges(read_raw(arguments.raw)))
+            print(f"rotator: largest interpolation error on clock {clock} at code {figures['interp_error_code']}")
+            print_figures("", figures)
+        elif arguments.command == "gates":
+            figures, node = gate_figures(read_gates(arguments.gates), read_drains(arguments.drains))
+            print(f"rotator: lowest unit source drain {node}")
+            print_figures("", figures)
         elif arguments.command == "steps":
             print(f"sign_step_reversal_ps = {largest_reversal(read_steps(arguments.steps)):.3f}")
         else:

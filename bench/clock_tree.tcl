@@ -10,28 +10,20 @@ source [file join $here codes.tcl]
 # ----------------------------------------------------------------------------
 # Timing of the code sweep
 # ----------------------------------------------------------------------------
-# A code change starts to move the sampler clocks about 250 ps later, and
-# they have settled about 1 ns after it but for two slow parts: the converters'
-# self-bias recovers over a few nanoseconds, and where a quadrant boundary
-# moves the parity unit and flips a sign, the idle pair's floating source
-# nodes recharge for ten periods. Each code is held for a whole number of
-# periods and a code step, so the change times follow the clocks and every
-# clock is read at the same delay after its change: two periods for most
-# codes, whose edges then carry gain x step of the slow recovery, which
-# clock_edges.py takes out, and ten at quadrant boundaries, read as settled.
-# The first code of a pass is held from the start. Passes start a quarter
-# into a quadrant, where the steps of D and of E, whose quadrants begin half a
-# quadrant later, are large enough to calibrate the gains.
+# A code change starts to move the sampler clocks about 250 ps later, and the
+# converters settle within 0.5 ns of the phase step at their inputs. Each
+# clock is read at its first edge a settling time after the change has
+# reached it, and the next change reaches the clocks only after that edge, so
+# a code is held one period and the settling time. The first code of a pass
+# is held from the start.
 set ui             390.625e-12
 set period         [expr {4 * $ui}]
-set start_periods  8
-set sweep_periods  2
-set corner_periods 10
+set start_periods  4
 set reach          250e-12
-set margin         60e-12
+set settle         400e-12
 set ramp           30e-12
 set max_step       20e-12
-set pass_bounds    {8 40 72 104 136}
+set coarse_passes  2
 
 set tree_clocks  {d0 d1 d2 d3 e0 e1 e2 e3 l r}
 set tree_nodes   {d0c d1c d2c d3c e0c e1c e2c e3c lc rc}
@@ -78,35 +70,9 @@ proc read_text {path} {
   return $text
 }
 
-# Corner header without its comments, with the temperature as a number, so
-# that benches which write 25 and 25.0 share a sweep
-proc canonical_header {path header} {
-  set lines {}
-  foreach line [split [read_text $header] \n] {
-    set line [string trim $line]
-    if {$line eq "" || [string index $line 0] eq "*"} continue
-    if {[regexp {^\.temp\s+(\S+)$} $line -> value]} {
-      set line [format ".temp %g" $value]
-    }
-    lappend lines [regsub -all {\s+} $line " "]
-  }
-  set fh [open $path w]
-  puts $fh [join $lines \n]
-  close $fh
-}
-
-# Hash of the files, in order
-proc sha256_of {paths} {
-  set digest [exec sha256sum {*}$paths]
-  set sums {}
-  foreach line [split $digest \n] { lappend sums [lindex $line 0] }
-  return [lindex [exec sha256sum << [join $sums \n]] 0]
-}
-
-# The tree's cells in a fixed order: each leaf cell from the calling bench's
-# netlist where it has one, else from build/netlists, then the tree level and
-# the kit cells they place. Equal cells give an equal file, whichever bench
-# writes it.
+# The tree's cells: each leaf cell from the calling bench's netlist where it
+# has one, else from build/netlists, then the tree level and the kit cells
+# they place.
 proc tree_netlist {path netlist} {
   global here tree_cells
   set bench [subcircuits [read_text $netlist]]
@@ -166,40 +132,36 @@ proc control_sources {prefix codes changes vdd} {
   return [join $lines \n]
 }
 
-# Schedule of a pass over the DTL code list: each code's change time, the end
-# of its read window and the periods it has been held when read
+# Schedule of a pass over the DTL code list: each code's change time and the
+# time from which its edges are read
 proc pass_schedule {codes} {
-  global period start_periods sweep_periods corner_periods reach
+  global period start_periods reach settle
   set changes {}
-  set holds {}
-  set time 0.0
+  set froms {}
   foreach code $codes {
     if {[llength $changes] == 0} {
-      set periods $start_periods
-    } elseif {$code % 32 == 0} {
-      set periods $corner_periods
+      lappend changes 0.0
+      lappend froms [expr {$start_periods * $period}]
     } else {
-      set periods $sweep_periods
+      set change [expr {[lindex $froms end] + $period - $reach}]
+      lappend changes $change
+      lappend froms [expr {$change + $reach + $settle}]
     }
-    lappend changes $time
-    lappend holds $periods
-    set time [expr {[llength $changes] == 1 ? $periods * $period : $time + ($periods + 1 / 128.0) * $period}]
   }
-  set ends {}
-  foreach change [lrange $changes 1 end] { lappend ends [expr {$change + $reach}] }
-  lappend ends [expr {$time + $reach}]
-  return [list $changes $ends $holds]
+  return [list $changes $froms]
 }
 
-# Read windows of a pass: index, start and end of each, one period and a
-# margin long, ending where the next change starts to reach the clocks
+# Read windows of a pass: index, start and end of each; a window ends where
+# the next change reaches the clocks, the last one a period after its start
 proc read_windows {codes} {
-  global period margin
-  lassign [pass_schedule $codes] changes ends
+  global period reach
+  lassign [pass_schedule $codes] changes froms
   set windows {}
   set index 0
-  foreach to $ends {
-    lappend windows $index [expr {$to - $period - $margin}] $to
+  foreach from $froms {
+    set next [lindex $changes [expr {$index + 1}]]
+    set to [expr {$next eq "" ? $from + $period : $next + $reach}]
+    lappend windows $index $from $to
     incr index
   }
   return $windows
@@ -249,13 +211,14 @@ proc tree_body {} {
 }
 
 # codes: one list a rotator (d l r), equally long; includes: the corner
-# header, the cells and the strobe. For every code and clock the deck reads
-# the first two rising and falling crossings after the start of the code's
-# read window; the last of them inside the window is its edge.
-proc tree_deck {title includes codes vdd} {
+# header, the cells and the strobe; extra: further measures. For every code
+# and clock the deck reads the first rising and falling crossings after the
+# start of the code's read window.
+proc tree_deck {title includes codes vdd {extra {}}} {
   global period max_step tree_clocks tree_nodes
-  lassign [pass_schedule [lindex $codes 0]] changes ends
-  set stop [expr {[lindex $ends end] + $period}]
+  lassign [pass_schedule [lindex $codes 0]] changes
+  set windows [read_windows [lindex $codes 0]]
+  set stop [expr {[lindex $windows end] + 100e-12}]
 
   set lines [list "* $title"]
   foreach include $includes { lappend lines ".include $include" }
@@ -267,47 +230,71 @@ proc tree_deck {title includes codes vdd} {
   }
 
   # edges
-  foreach {index from to} [read_windows [lindex $codes 0]] {
+  foreach {index from to} $windows {
     foreach clock $tree_clocks node $tree_nodes {
       foreach edge {rise fall} {
-        foreach nth {1 2} {
-          lappend lines [format ".meas tran %s%d_%s_%d when v(%s)='vdd/2' %s=%d from=%.4fp" \
-            [string index $edge 0] $nth $clock $index $node $edge $nth [expr {$from * 1e12}]]
-        }
+        lappend lines [format ".meas tran %s_%s_%d when v(%s)='vdd/2' %s=1 from=%.4fp" \
+          [string index $edge 0] $clock $index $node $edge [expr {$from * 1e12}]]
       }
     }
   }
+  lappend lines {*}$extra
   lappend lines [format ".tran 20p %.4fp 0 %.0fp" [expr {$stop * 1e12}] [expr {$max_step * 1e12}]]
   lappend lines ".end"
   return [join $lines \n]
 }
 
 # ----------------------------------------------------------------------------
-# Sweep over all codes
+# Sweeps
 # ----------------------------------------------------------------------------
-# Pass k runs from its first code, held from the start, to the first code of
-# pass k+1, so every pass boundary is read once held and once at the end of a
-# sweep; the difference calibrates the sweep. L and R follow D at the given
-# offsets. Returns the pass names, deck texts and code lists.
-proc tree_decks {includes vdd {offsets {0 0}}} {
-  global pass_bounds
-  set bounds $pass_bounds
+# Codes of the model and lane benches' sweep: every fourth code and both
+# neighbours of each quadrant boundary, which clock_edges.py interpolates
+# quadrant by quadrant
+proc coarse_codes {} {
+  set codes {}
+  for {set code 0} {$code < 128} {incr code} {
+    if {$code % 4 == 0 || ($code + 1) % 32 == 0 || ($code - 1) % 32 == 0} {
+      lappend codes $code
+    }
+  }
+  return $codes
+}
+
+# The coarse codes in passes of equal length. Each pass ends on the first
+# code of the next, where that code is read once swept and once held, which
+# shows how well the swept codes settle.
+proc coarse_passes {} {
+  global coarse_passes
+  set codes [coarse_codes]
+  set size [expr {[llength $codes] / $coarse_passes}]
+  set passes {}
+  for {set pass 0} {$pass < $coarse_passes} {incr pass} {
+    set first [expr {$pass * $size}]
+    set last [expr {$pass == $coarse_passes - 1 ? [llength $codes] - 1 : $first + $size - 1}]
+    set list [lrange $codes $first $last]
+    lappend list [lindex $codes [expr {($last + 1) % [llength $codes]}]]
+    lappend passes $list
+  }
+  return $passes
+}
+
+# One deck a pass over DTL code lists; L and R follow D at the given offsets,
+# and extra gives each pass's further measures. Returns the pass names, deck
+# texts and code lists.
+proc tree_decks {includes vdd passes {offsets {0 0}} {extra {}}} {
   set names {}
   set texts {}
   set pass_codes {}
-  foreach first [lrange $bounds 0 end-1] last [lrange $bounds 1 end] {
-    set codes {}
-    foreach offset [concat 0 $offsets] {
-      set list {}
-      for {set code $first} {$code <= $last} {incr code} {
-        lappend list [expr {($code + $offset + 128) % 128}]
-      }
-      lappend codes $list
+  foreach list_d $passes {
+    set codes [list $list_d]
+    foreach offset $offsets {
+      lappend codes [lmap code $list_d {expr {($code + $offset + 128) % 128}}]
     }
+    set probes [lindex $extra [llength $names]]
     lappend pass_codes $codes
     lappend names tree_pass[llength $names]
-    lappend texts [tree_deck "clock tree, codes [expr {$first % 128}] to [expr {$last % 128}]" \
-      $includes $codes $vdd]
+    lappend texts [tree_deck "clock tree, codes [lindex $list_d 0] to [lindex $list_d end]" \
+      $includes $codes $vdd $probes]
   }
   return [list $names $texts $pass_codes]
 }
@@ -316,17 +303,16 @@ proc tree_decks {includes vdd {offsets {0 0}}} {
 proc tree_raw {raw outputs pass_codes} {
   global tree_clocks
   set fh [open $raw w]
-  puts $fh "pass index code_d code_l code_r hold clock rise_ps fall_ps"
+  puts $fh "pass index code_d code_l code_r clock rise_ps fall_ps"
   set pass 0
   foreach output $outputs codes $pass_codes {
     lassign $codes list_d list_l list_r
-    set holds [lindex [pass_schedule $list_d] 2]
     foreach {index from to} [read_windows $list_d] {
       foreach clock $tree_clocks {
         set rise [window_edge $output r $clock $index $to]
         set fall [window_edge $output f $clock $index $to]
-        puts $fh [format "%d %d %d %d %d %d %s %.4f %.4f" $pass $index [lindex $list_d $index] \
-          [lindex $list_l $index] [lindex $list_r $index] [lindex $holds $index] $clock $rise $fall]
+        puts $fh [format "%d %d %d %d %d %s %.4f %.4f" $pass $index [lindex $list_d $index] \
+          [lindex $list_l $index] [lindex $list_r $index] $clock $rise $fall]
       }
     }
     incr pass
@@ -334,14 +320,21 @@ proc tree_raw {raw outputs pass_codes} {
   close $fh
 }
 
-# The later of the two crossings read after a window's start that lies inside
-# it, in ps
+# The first crossing after a window's start, in ps; it must come before the
+# next change reaches the clocks
 proc window_edge {output kind clock index to} {
-  set first  [measure $output ${kind}1_${clock}_$index]
-  set second [measure $output ${kind}2_${clock}_$index]
-  if {$second <= $to} { return [expr {$second * 1e12}] }
-  if {$first <= $to}  { return [expr {$first * 1e12}] }
-  error "clock $clock has no [expr {$kind eq "r" ? "rising" : "falling"}] edge in the read window of code index $index"
+  set time [measure $output ${kind}_${clock}_$index]
+  if {$time > $to} {
+    error "clock $clock has no [expr {$kind eq "r" ? "rising" : "falling"}] edge in the read window of code index $index"
+  }
+  return [expr {$time * 1e12}]
+}
+
+# Seconds of ngspice analysis over several runs
+proc spice_seconds {outputs} {
+  set seconds 0.0
+  foreach output $outputs { set seconds [expr {$seconds + [spice_cpu_seconds $output]}] }
+  return $seconds
 }
 
 proc python_command {} {

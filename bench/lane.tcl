@@ -105,19 +105,51 @@ proc environment_includes {} {
 }
 
 # A helper script runs beside the block decks, in its own process, and its
-# figures are printed once it has ended.
+# figures are printed once it has ended. A bench that fails ends the helpers
+# still running, and their ngspice runs with them, on its way out.
+set helpers {}
+
 proc start_script {args} {
-  return [open "|$args 2>@1" r]
+  global helpers
+  set channel [open "|$args 2>@1" r]
+  lappend helpers $channel
+  return $channel
 }
 
 proc finish_script {channel who} {
+  global helpers
   set output [read $channel]
+  set helpers [lsearch -all -inline -not -exact $helpers $channel]
   if {[catch {close $channel} message]} {
     puts $output
     error "$who failed: $message"
   }
   return $output
 }
+
+# every process below the given ones, deepest first
+proc descendants {pids} {
+  set children [dict create]
+  foreach {pid parent} [exec ps -e -o pid= -o ppid=] { dict lappend children $parent $pid }
+  set found {}
+  foreach pid $pids {
+    if {[dict exists $children $pid]} {
+      set found [concat [descendants [dict get $children $pid]] $found]
+    }
+  }
+  return [concat $found $pids]
+}
+
+proc stop_scripts {args} {
+  global helpers
+  set pids {}
+  foreach channel $helpers { lappend pids {*}[pid $channel] }
+  set helpers {}
+  if {[llength $pids] > 0} {
+    catch {exec kill -TERM {*}[descendants $pids]}
+  }
+}
+trace add execution exit enter stop_scripts
 
 write_spiceinit $rundir
 write_kit_cells [file join $rundir kit_cells.spice] $cells
@@ -128,7 +160,7 @@ puts "lane: corner $corner, vdd $vdd V, temperature $env(SIGNOFF_TEMP) C, schema
 # ----------------------------------------------------------------------------
 # Block runs: clock tree and pulses beside data arrival and sampler
 # ----------------------------------------------------------------------------
-set clock_tree [start_script tclsh [file join $root bench tree_sweep.tcl] $corner_dir]
+set clock_tree [start_script bash [file join $root bench cpu.sh] tclsh [file join $root bench tree_sweep.tcl] $corner_dir]
 set pulses     [start_script tclsh [file join $root bench pulses.tcl] $corner_dir]
 
 # ----------------------------------------------------------------------------
@@ -214,7 +246,9 @@ lassign [decision_turn $output $fine_start 2e-12] turn clk_mid
 set aperture [expr {$turn + 1e-12 - $clk_mid}]
 puts [format "block.aperture_ps = %.1f" [expr {$aperture * 1e12}]]
 
-puts -nonewline [finish_script $clock_tree "clock tree"]
+# The sweep's own CPU seconds are printed under another name, since the
+# bench prints its whole cost as cpu_s.
+puts -nonewline [regsub -line -all {^cpu_s =} [finish_script $clock_tree "clock tree"] {block.tree_cpu_s =}]
 puts -nonewline [finish_script $pulses "pulse runs"]
 
 # ----------------------------------------------------------------------------

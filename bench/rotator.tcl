@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ============================================================================
-# rotator.tcl : L rotator over all codes and across a quadrant
+# rotator.tcl : L rotator over two quadrants and across one
 # ============================================================================
 
 set here [file dirname [file normalize [info script]]]
@@ -98,6 +98,103 @@ proc sign_edges {output changes edges path} {
 }
 
 # ----------------------------------------------------------------------------
+# Sweep of quadrants 0 and 1
+# ----------------------------------------------------------------------------
+# Quadrants 2 and 3 repeat the rows of 0 and 1 with both signs flipped. Two
+# passes side by side, D and R with L; code 32 is read at the end of the
+# first and held at the start of the second. The gates are read at the middle
+# code of each quadrant, where both pairs carry current.
+set sweep_passes {}
+foreach first {0 32} {
+  set list {}
+  for {set code $first} {$code <= $first + 32} {incr code} { lappend list $code }
+  lappend sweep_passes $list
+}
+set gate_codes {16 48}
+
+# Unit source drains of phase_rotator: c0 to c30 and the parity unit's
+proc unit_drains {cells} {
+  set blocks [subcircuits [read_text $cells]]
+  if {![dict exists $blocks phase_rotator]} {
+    error "$cells holds no phase_rotator"
+  }
+  set nodes {}
+  foreach line [split [dict get $blocks phase_rotator] \n] {
+    if {![string match -nocase {[xm]*} $line]} continue
+    foreach node [lrange $line 1 4] {
+      if {[regexp {^c(\d+|p|par)$} $node] && $node ni $nodes} { lappend nodes $node }
+    }
+  }
+  if {[llength $nodes] != 32} {
+    error "phase_rotator has [llength $nodes] unit source drains, not 32: $nodes"
+  }
+  return $nodes
+}
+
+# Gate and drain measures of one pass: buffer and gate swings and crossings
+# over a period at each gate code in the pass, and the lowest voltage of
+# every unit source drain from the first read on
+proc probe_lines {list_d drains} {
+  global period gate_codes
+  set windows [read_windows $list_d]
+  set lines {}
+  foreach code $gate_codes {
+    set index [lsearch -exact -integer $list_d $code]
+    if {$index < 0} continue
+    set from [expr {[lindex $windows [expr {3 * $index + 1}]] * 1e12}]
+    set to   [expr {$from + $period * 1e12}]
+    foreach node {p0 n0 p90 n90 xrot_l.gap xrot_l.gan xrot_l.gbp xrot_l.gbn} {
+      lappend lines [format ".meas tran swing_%s_%d pp v(xclk.%s) from=%.4fp to=%.4fp" \
+        [string map {xrot_l. ""} $node] $code $node $from $to]
+    }
+    foreach {name plus minus} {a p0 n0 b p90 n90} {
+      foreach edge {rise fall} {
+        lappend lines [format ".meas tran buffer_%s_%s_%d when v(xclk.%s)=v(xclk.%s) %s=1 from=%.4fp" \
+          $name $edge $code $plus $minus $edge $from]
+      }
+      lappend lines [format ".meas tran gate_%s_rise_%d when v(xclk.xrot_l.g%sp)=v(xclk.xrot_l.g%sn) rise=1 from=%.4fp" \
+        $name $code $name $name $from]
+    }
+  }
+  set first [expr {[lindex $windows 1] * 1e12}]
+  set last  [expr {[lindex $windows end] * 1e12}]
+  foreach node $drains {
+    lappend lines [format ".meas tran drain_%s min v(xclk.xrot_l.%s) from=%.4fp to=%.4fp" $node $node $first $last]
+  }
+  return $lines
+}
+
+# Gate table and drain table from the passes' logs
+proc probe_tables {outputs passes drains gates_path drains_path} {
+  global gate_codes
+  set fh [open $gates_path w]
+  puts $fh "code pair sign buffer_swing_v gate_swing_v buffer_rise_ps buffer_fall_ps gate_rise_ps"
+  foreach output $outputs list_d $passes {
+    foreach code $gate_codes {
+      if {[lsearch -exact -integer $list_d $code] < 0} continue
+      set controls [rotator_controls $code]
+      foreach {pair plus minus sign} [list a p0 n0 [dict get $controls sa] b p90 n90 [dict get $controls sb]] {
+        set buffer [expr {min([measure $output swing_${plus}_$code], [measure $output swing_${minus}_$code])}]
+        set gate   [expr {min([measure $output swing_g${pair}p_$code], [measure $output swing_g${pair}n_$code])}]
+        puts $fh [format "%d %s %d %.5f %.5f %.4f %.4f %.4f" $code $pair [expr {$sign ? 1 : -1}] $buffer $gate \
+          [expr {[measure $output buffer_${pair}_rise_$code] * 1e12}] \
+          [expr {[measure $output buffer_${pair}_fall_$code] * 1e12}] \
+          [expr {[measure $output gate_${pair}_rise_$code] * 1e12}]]
+      }
+    }
+  }
+  close $fh
+  set fh [open $drains_path w]
+  puts $fh "node min_v"
+  foreach node $drains {
+    set lowest {}
+    foreach output $outputs { lappend lowest [measure $output drain_$node] }
+    puts $fh [format "%s %.5f" $node [tcl::mathfunc::min {*}$lowest]]
+  }
+  close $fh
+}
+
+# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 signoff_environment rotator
@@ -108,29 +205,34 @@ puts "rotator: phase_rotator and the cells from $env(SIGNOFF_NETLIST), the other
   the tree level from build/netlists; every figure is from ngspice runs of these netlists"
 
 if {[catch {
-  # the shared sweep of all codes beside the step run
-  set sweep [open "|tclsh [file join $here tree_sweep.tcl] [file join $rundir corner] 2>@1" r]
-
-  set steprun [file join $rundir steps]
-  file mkdir $steprun
-  write_spiceinit $steprun
-  set cells [file join $steprun tree_cells.spice]
+  set sweep [file join $rundir sweep]
+  file mkdir $sweep
+  write_spiceinit $sweep
+  set cells [file join $sweep tree_cells.spice]
   tree_netlist $cells $env(SIGNOFF_NETLIST)
+  set drains [unit_drains $cells]
+
+  # both sweep passes and the step run side by side
+  set extra [lmap list_d $sweep_passes {probe_lines $list_d $drains}]
+  lassign [tree_decks [list $env(SIGNOFF_HEADER) $cells [file join $here strobe.sp]] \
+    $env(SIGNOFF_VDD) $sweep_passes {0 0} $extra] names texts pass_codes
   lassign [sign_deck "L rotator across code 32 at word rate" $cells $env(SIGNOFF_HEADER) $env(SIGNOFF_VDD)] \
     text changes edges
-  set output [run_spice $steprun steps $text]
-  sign_edges $output $changes $edges [file join $rundir sign_steps.txt]
-  puts [format "rotator: step run ngspice analysis time %.1f s" [spice_cpu_seconds $output]]
+  set outputs [run_spice_parallel $sweep [concat $names steps] [concat $texts [list $text]]]
+  set step_output [lindex $outputs end]
+  set outputs [lrange $outputs 0 end-1]
+  puts [format "rotator: sweep of codes 0 to 64, ngspice analysis time %.1f s" [spice_seconds $outputs]]
+  puts [format "rotator: step run, ngspice analysis time %.1f s" [spice_cpu_seconds $step_output]]
 
-  set sweep_output [read $sweep]
-  if {[catch {close $sweep} message]} {
-    puts $sweep_output
-    error "clock tree sweep failed: $message"
-  }
-  puts -nonewline $sweep_output
-
-  set edges_file [file join $rundir corner clock_edges.txt]
-  puts [exec $python [file join $here clock_edges.py] rotator $edges_file --column l 2>@stderr]
+  # figures
+  set raw [file join $rundir clock_tree_raw.txt]
+  tree_raw $raw $outputs $pass_codes
+  puts [string trim [exec $python [file join $here clock_edges.py] rotator $raw 2>@stderr]]
+  set gates [file join $rundir gate_swing.txt]
+  set lowest [file join $rundir unit_drains.txt]
+  probe_tables $outputs $sweep_passes $drains $gates $lowest
+  puts [string trim [exec $python [file join $here clock_edges.py] gates $gates --drains $lowest 2>@stderr]]
+  sign_edges $step_output $changes $edges [file join $rundir sign_steps.txt]
   puts [exec $python [file join $here clock_edges.py] steps [file join $rundir sign_steps.txt] 2>@stderr]
 } message]} {
   puts stderr "rotator: $message"

@@ -30,23 +30,22 @@ def ideal(clock, code):
     return (OFFSET[clock] + code * STEP) % ce.PERIOD_PS
 
 
-def raw_rows(static, gains, bounds=(16, 80, 144), periods=8):
-    """Raw rows of a sweep whose swept edges carry gain x step; quadrant
-    boundaries and the first code of a pass are held."""
+COARSE_PASSES = ([0, 1, 4, 8, 12, 16, 20, 24, 28, 31, 32, 33, 36, 40, 44, 48, 52, 56, 60, 63, 64],
+                 [64, 65, 68, 72, 76, 80, 84, 88, 92, 95, 96, 97, 100, 104, 108, 112, 116, 120, 124, 127, 0])
+FULL_PASSES   = (list(range(0, 33)), list(range(32, 65)))
+
+
+def raw_rows(static, passes=COARSE_PASSES, periods=4, late=None):
+    """Raw rows of passes whose edges are static(clock, code) a whole number
+    of periods on; late maps (pass, index) to a shift of every clock there."""
     rows = []
-    for number, (first, last) in enumerate(zip(bounds, bounds[1:])):
-        codes = [code % ce.CODES for code in range(first, last + 1)]
-        for clock in ce.CLOCKS:
-            previous = None
-            for index, code in enumerate(codes):
-                hold = 8 if index == 0 else 10 if code % 32 == 0 else 2
-                value = static(clock, code)
-                if hold < 8:
-                    value += gains[clock] * ce.wrap(value - previous)
-                previous = static(clock, code)
-                time = value + (periods + index) * ce.PERIOD_PS
+    for number, codes in enumerate(passes):
+        for index, code in enumerate(codes):
+            for clock in ce.CLOCKS:
+                time = static(clock, code) + (periods + index) * ce.PERIOD_PS
+                time += (late or {}).get((number, index), 0.0)
                 rows.append({"pass": number, "index": index, "code_d": code, "code_l": code,
-                             "code_r": code, "hold": hold, "clock": clock, "rise_ps": time,
+                             "code_r": code, "clock": clock, "rise_ps": time,
                              "fall_ps": time + ce.PERIOD_PS / 2})
     return rows
 
@@ -70,69 +69,141 @@ def edges_of(function):
 
 
 # ============================================================================
-# Sweep calibration
+# Coarse schedule and interpolation
 # ============================================================================
 
-class SweepEdges(unittest.TestCase):
+def bowed(clock, code):
+    return (ideal(clock, code) + 6 * math.sin(2 * math.pi * code / 32)) % ce.PERIOD_PS
 
-    def test_planted_gains_come_out(self):
-        gains = {clock: 0.02 * (i - 4) for i, clock in enumerate(ce.CLOCKS)}
-        edges, details = ce.sweep_edges(raw_rows(ideal, gains))
-        for clock in ce.CLOCKS:
-            for value in details["gains"][clock]:
-                self.assertAlmostEqual(value, gains[clock], places=9)
-            for code in range(ce.CODES):
-                self.assertAlmostEqual(edges[clock][code], ideal(clock, code), places=6)
 
-    def test_uneven_steps_within_a_tenth_ps(self):
-        def bowed(clock, code):
-            return (ideal(clock, code) + 6 * math.sin(2 * math.pi * code / 32)) % ce.PERIOD_PS
-        gains = {clock: 0.15 if clock < "e" else -0.1 for clock in ce.CLOCKS}
-        edges, _ = ce.sweep_edges(raw_rows(bowed, gains))
-        for clock in ce.CLOCKS:
-            for code in range(ce.CODES):
-                self.assertLess(abs(ce.wrap(edges[clock][code] - bowed(clock, code))), 0.1)
+class Interpolation(unittest.TestCase):
 
-    def test_uncorrected_sweep_would_be_off(self):
-        gains = {clock: 0.1 for clock in ce.CLOCKS}
-        rows = raw_rows(ideal, gains)
-        swept = [row for row in rows if row["clock"] == "d0" and row["code_d"] == 10][0]
-        self.assertAlmostEqual(ce.wrap(swept["rise_ps"] - ideal("d0", 10)), 0.1 * STEP, places=6)
+    def test_coarse_codes(self):
+        codes = ce.coarse_codes()
+        self.assertEqual(len(codes), 40)
+        self.assertEqual(codes[:12], [0, 1, 4, 8, 12, 16, 20, 24, 28, 31, 32, 33])
+        self.assertEqual(codes[-3:], [120, 124, 127])
 
-    def test_three_passes_calibrate(self):
-        gains = {clock: -0.12 for clock in ce.CLOCKS}
-        edges, details = ce.sweep_edges(raw_rows(ideal, gains, bounds=(0, 43, 85, 128)))
-        self.assertEqual(len(details["gains"]["e3"]), 2)
-        self.assertAlmostEqual(edges["e3"][100], ideal("e3", 100), places=6)
+    def test_straight_line_is_exact(self):
+        codes = [0, 1, 4, 8, 12, 16, 20, 24, 28, 31, 32]
+        found = ce.interpolate(codes, [7 + 3.5 * code for code in codes], range(33))
+        for code in range(33):
+            self.assertAlmostEqual(found[code], 7 + 3.5 * code, places=9)
 
-    def test_held_boundaries_take_no_correction(self):
-        gains = {clock: 0.2 for clock in ce.CLOCKS}
-        rows = raw_rows(ideal, gains)
-        held = [row for row in rows if row["clock"] == "l" and row["code_d"] == 64][0]
-        self.assertEqual(held["hold"], 10)
-        edges, details = ce.sweep_edges(rows)
-        self.assertAlmostEqual(edges["l"][64], ideal("l", 64), places=6)
-        self.assertAlmostEqual(edges["l"][65], ideal("l", 65), places=6)
-        self.assertAlmostEqual(details["correction"]["l"][64], 0.0, places=9)
+    def test_cubic_within_a_quadrant_is_exact(self):
+        def cubic(code):
+            return 0.01 * code ** 3 - 0.3 * code ** 2 + 2 * code + 5
+        codes = [32, 33, 36, 40, 44, 48, 52, 56, 60, 63, 64]
+        found = ce.interpolate(codes, [cubic(code) for code in codes], range(32, 65))
+        for code in range(32, 65):
+            self.assertAlmostEqual(found[code], cubic(code), places=9)
 
-    def test_first_code_not_held_fails(self):
-        rows = raw_rows(ideal, {c: 0.0 for c in ce.CLOCKS})
-        for row in rows:
-            if row["index"] == 0:
-                row["hold"] = 2
+    def test_quadrants_are_not_mixed(self):
+        # a kink at code 32: each side is a straight line of its own
+        def kinked(code):
+            return 10.0 * code if code <= 32 else 320 + 14.0 * (code - 32)
+        codes = [0, 1, 4, 8, 12, 16, 20, 24, 28, 31, 32, 33, 36, 40, 44, 48, 52, 56, 60, 63, 64]
+        found = ce.interpolate(codes, [kinked(code) for code in codes], range(65))
+        self.assertAlmostEqual(found[30], 300.0, places=9)
+        self.assertAlmostEqual(found[34], 348.0, places=9)
+
+    def test_sine_bow_within_a_tenth_ps(self):
+        # a 6 ps bow of one quadrant's period, read every fourth code: linear
+        # interpolation would miss by 0.46 ps, the cubics by under 0.06
+        codes = ce.coarse_codes()
+        codes = codes + [128]
+        values = [6 * math.sin(2 * math.pi * code / 32) for code in codes]
+        found = ce.interpolate(codes, values, range(129))
+        errors = [abs(found[code] - 6 * math.sin(2 * math.pi * code / 32)) for code in range(129)]
+        self.assertLess(max(errors), 0.06)
+        self.assertGreater(max(errors), 0.001)
+
+    def test_missing_boundary_fails(self):
         with self.assertRaises(ce.EdgeError):
-            ce.sweep_edges(rows)
+            ce.interpolate([0, 4, 8, 12, 16, 20, 24, 28], [0.0] * 8, range(32))
 
-    def test_no_held_boundary_fails(self):
-        rows = [row for row in raw_rows(ideal, {c: 0.0 for c in ce.CLOCKS}) if row["pass"] == 0]
-        with self.assertRaises(ce.EdgeError):
-            ce.sweep_edges(rows)
+    def test_edge_table_of_a_bowed_tree(self):
+        measured, settle = ce.measured_edges(raw_rows(bowed))
+        self.assertAlmostEqual(settle, 0.0, places=9)
+        edges, duty = ce.edge_table(measured)
+        for clock in ce.CLOCKS:
+            for code in range(ce.CODES):
+                self.assertLess(abs(ce.wrap(edges[clock][code] - bowed(clock, code))), 0.06)
+            self.assertAlmostEqual(max(abs(value) for value in duty[clock]), 0.0, places=9)
+
+    def test_settle_shows_a_late_pass_end(self):
+        # code 64 read 0.7 ps late at the end of pass 0, held at the start of pass 1
+        measured, settle = ce.measured_edges(raw_rows(ideal, late={(0, 20): 0.7}))
+        self.assertAlmostEqual(settle, 0.7, places=9)
+        self.assertAlmostEqual(measured["d0"][64][0] % ce.PERIOD_PS, ideal("d0", 64), places=6)
 
     def test_missing_code_fails(self):
-        rows = raw_rows(ideal, {c: 0.0 for c in ce.CLOCKS}, bounds=(0, 32, 65, 96, 128))
-        rows = [row for row in rows if not (row["pass"] == 1 and 40 <= row["code_d"] <= 50)]
+        passes = (COARSE_PASSES[0], [code for code in COARSE_PASSES[1] if code != 96])
+        rows = raw_rows(ideal, passes=passes)
+        measured, _ = ce.measured_edges(rows)
         with self.assertRaises(ce.EdgeError):
-            ce.sweep_edges(rows)
+            ce.edge_table(measured)
+
+    def test_gap_in_indices_fails(self):
+        rows = [row for row in raw_rows(ideal) if not (row["pass"] == 0 and row["index"] == 5)]
+        with self.assertRaises(ce.EdgeError):
+            ce.measured_edges(rows)
+
+    def test_code_read_twice_unheld_fails(self):
+        passes = ([0, 4, 8], [4, 8, 12])
+        rows = raw_rows(ideal, passes=passes)
+        with self.assertRaises(ce.EdgeError):
+            ce.measured_edges(rows)
+
+
+# ============================================================================
+# Rotator over two quadrants
+# ============================================================================
+
+class TwoQuadrants(unittest.TestCase):
+
+    def test_ideal_sweep(self):
+        figures, _ = ce.rotator_figures(*ce.measured_edges(raw_rows(ideal, passes=FULL_PASSES)))
+        self.assertEqual(figures["reversals"], 0)
+        self.assertAlmostEqual(figures["mean_step_ps"], STEP, places=9)
+        self.assertAlmostEqual(figures["inl_ps"], 0.0, places=9)
+        self.assertAlmostEqual(figures["inl_two_quadrants_ps"], 0.0, places=9)
+        self.assertAlmostEqual(figures["interp_error_ps"], 0.0, places=9)
+
+    def test_two_quadrant_inl_of_a_bow(self):
+        # a bow of 9 ps peak at code 32 over codes 0..64
+        def arched(clock, code):
+            return (ideal(clock, code) + 9 * math.sin(math.pi * code / 64)) % ce.PERIOD_PS
+        figures, _ = ce.rotator_figures(*ce.measured_edges(raw_rows(arched, passes=FULL_PASSES)))
+        self.assertAlmostEqual(figures["inl_two_quadrants_ps"], 9.0, places=6)
+        self.assertLess(figures["inl_ps"], 9.0 * 0.2)
+
+    def test_interpolation_error_worst_in_both_orders(self):
+        for first, second in ((10, 50), (50, 10)):
+            def bumped(clock, code):
+                value = ideal(clock, code)
+                if clock == "e2" and code == first:
+                    value += 0.8
+                if clock == "l" and code == second:
+                    value -= 1.3
+                return value % ce.PERIOD_PS
+            figures, clock = ce.rotator_figures(*ce.measured_edges(raw_rows(bumped, passes=FULL_PASSES)))
+            self.assertAlmostEqual(figures["interp_error_ps"], 1.3, places=6)
+            self.assertEqual((clock, figures["interp_error_code"]), ("l", second))
+
+    def test_reversal_in_the_sweep(self):
+        def swapped(clock, code):
+            value = ideal(clock, code)
+            if clock == "l" and code in (40, 41):
+                value += STEP if code == 40 else -STEP
+            return value % ce.PERIOD_PS
+        figures, _ = ce.rotator_figures(*ce.measured_edges(raw_rows(swapped, passes=FULL_PASSES)))
+        self.assertEqual(figures["reversals"], 1)
+
+    def test_short_sweep_fails(self):
+        measured, settle = ce.measured_edges(raw_rows(ideal, passes=(list(range(0, 40)),)))
+        with self.assertRaises(ce.EdgeError):
+            ce.rotator_figures(measured, settle)
 
 
 # ============================================================================
@@ -142,12 +213,14 @@ class SweepEdges(unittest.TestCase):
 class TreeFigures(unittest.TestCase):
 
     def test_ideal_tree(self):
-        figures = ce.tree_figures(edges_of(ideal))
+        figures, systematic = ce.tree_figures(edges_of(ideal))
         self.assertAlmostEqual(figures["skew_l_to_d_ps"], 0.0, places=9)
         self.assertAlmostEqual(figures["d1_offset_ps"], 0.0, places=9)
         self.assertAlmostEqual(figures["e3_offset_ps"], 0.0, places=9)
         self.assertAlmostEqual(figures["clock_step_min_ps"], STEP, places=9)
         self.assertAlmostEqual(figures["clock_step_max_ps"], STEP, places=9)
+        self.assertAlmostEqual(systematic["d_offset_ps"], 0.0, places=9)
+        self.assertAlmostEqual(systematic["e_offset_ps"], 0.0, places=9)
 
     def test_planted_skews_both_orders(self):
         for early, late in ((10, 90), (90, 10)):
@@ -160,7 +233,7 @@ class TreeFigures(unittest.TestCase):
                 if clock == "r" and code == late:
                     value += 1.0
                 return value % ce.PERIOD_PS
-            figures = ce.tree_figures(edges_of(planted))
+            figures, _ = ce.tree_figures(edges_of(planted))
             self.assertAlmostEqual(figures["skew_l_to_d_ps"], 4.0, places=9)
             self.assertAlmostEqual(figures["skew_r_to_l_ps"], 5.0, places=9)
             self.assertAlmostEqual(figures["skew_r_to_d_ps"], 1.0, places=9)
@@ -176,11 +249,33 @@ class TreeFigures(unittest.TestCase):
                 if clock == "e2" and code == large:
                     value += 6.0
                 return value % ce.PERIOD_PS
-            figures = ce.tree_figures(edges_of(planted))
+            figures, _ = ce.tree_figures(edges_of(planted))
             self.assertAlmostEqual(figures["d1_offset_ps"], -7.0, places=9)
             self.assertAlmostEqual(figures["e2_offset_ps"], 6.0, places=9)
             # E0 sits between D0 and D1, so D1 moved by -7 puts E0 3.5 late
             self.assertAlmostEqual(figures["e0_offset_ps"], 3.5, places=9)
+
+    def test_d_offset_is_the_largest_mean_magnitude(self):
+        # one D clock 4 ps late at every code, another 10 ps early over half
+        # the codes (mean -5), in both orders
+        for late, early in (("d2", "d3"), ("d3", "d2")):
+            def planted(clock, code):
+                value = ideal(clock, code)
+                if clock == late:
+                    value += 4.0
+                if clock == early and code < 64:
+                    value -= 10.0
+                return value % ce.PERIOD_PS
+            _, systematic = ce.tree_figures(edges_of(planted))
+            self.assertAlmostEqual(systematic["d_offset_ps"], 5.0, places=9)
+
+    def test_e_offset_is_the_largest_mean_magnitude(self):
+        for e3, e1 in ((-12.0, 2.0), (-2.0, 12.0)):
+            def planted(clock, code):
+                return (ideal(clock, code) + {"e3": e3, "e1": e1}.get(clock, 0.0)) % ce.PERIOD_PS
+            figures, systematic = ce.tree_figures(edges_of(planted))
+            self.assertAlmostEqual(figures["e3_offset_mean_ps"], e3, places=9)
+            self.assertAlmostEqual(systematic["e_offset_ps"], 12.0, places=9)
 
 
 # ============================================================================
@@ -189,51 +284,49 @@ class TreeFigures(unittest.TestCase):
 
 class RotatorWindows(unittest.TestCase):
 
-    def column(self, function):
-        return [function(code) % ce.PERIOD_PS for code in range(ce.CODES)]
-
-    def test_ideal_column(self):
-        figures = ce.window_figures(self.column(lambda c: 40 + c * STEP))
+    def test_ideal_points(self):
+        figures = ce.window_figures([40 + c * STEP for c in range(65)])
         self.assertEqual(figures["reversals"], 0)
         self.assertAlmostEqual(figures["mean_step_ps"], STEP, places=9)
         self.assertAlmostEqual(figures["inl_ps"], 0.0, places=9)
 
     def test_reversal_in_both_orders(self):
-        for code in (3, 125):
-            edges = [40 + c * STEP for c in range(ce.CODES)]
-            edges[code], edges[code + 1] = edges[code + 1], edges[code]
-            figures = ce.window_figures([value % ce.PERIOD_PS for value in edges])
-            self.assertEqual(figures["reversals"], 1)
+        for code in (3, 60):
+            points = [40 + c * STEP for c in range(65)]
+            points[code], points[code + 1] = points[code + 1], points[code]
+            self.assertEqual(ce.window_figures(points)["reversals"], 1)
 
     def test_worst_inl_and_mean_both_orders(self):
-        for first, second in ((10, 80), (80, 10)):
-            def bowed(code):
+        for first, second in ((10, 40), (40, 10)):
+            def bowed_at(code):
                 value = 40 + code * STEP
                 for start, depth in ((first, 5.0), (second, 9.0)):
                     if start <= code <= start + 16:
                         value += depth * math.sin(math.pi * (code - start) / 16)
                 return value
-            figures = ce.window_figures(self.column(bowed))
+            figures = ce.window_figures([bowed_at(c) for c in range(65)])
             self.assertAlmostEqual(figures["inl_ps"], 9.0, places=6)
             self.assertEqual(figures["inl_window_start"], second)
 
     def test_mean_step_of_a_slow_stretch(self):
-        steps = [10.0 if 20 <= c < 36 else None for c in range(ce.CODES)]
-        slow = sum(1 for s in steps if s) * 10.0
-        fast = (ce.PERIOD_PS - slow) / (ce.CODES - 16)
         points, value = [], 40.0
-        for step in steps:
+        for code in range(65):
             points.append(value)
-            value += step if step else fast
-        figures = ce.window_figures([p % ce.PERIOD_PS for p in points])
+            value += 10.0 if 20 <= code < 36 else STEP
+        figures = ce.window_figures(points)
         self.assertAlmostEqual(figures["mean_step_ps"], 10.0, places=9)
         self.assertAlmostEqual(figures["mean_step_min_ps"], 10.0, places=9)
 
+    def test_too_few_codes_fail(self):
+        with self.assertRaises(ce.EdgeError):
+            ce.window_figures([40 + c * STEP for c in range(16)])
+
     def test_column_that_does_not_turn_once_fails(self):
+        codes = list(range(ce.CODES))
         with self.assertRaises(ce.EdgeError):
-            ce.window_figures([(40 + c * STEP / 2) % ce.PERIOD_PS for c in range(ce.CODES)])
+            ce.closed_turn(*ce.continuous({c: (40 + c * STEP / 2) % ce.PERIOD_PS for c in codes}))
         with self.assertRaises(ce.EdgeError):
-            ce.window_figures([40.0] * 100)
+            ce.continuous({0: 40.0, 4: 40.0 + ce.PERIOD_PS / 4})
 
 
 # ============================================================================
@@ -306,28 +399,57 @@ class Skews(unittest.TestCase):
 
 class Files(unittest.TestCase):
 
-    def test_tree_command_writes_a_readable_table(self):
-        raw = written(raw_text(raw_rows(ideal, {c: 0.05 for c in ce.CLOCKS})))
+    def test_tree_command_writes_a_table_the_model_reads(self):
+        sys.path.insert(0, str(HERE.parent))
+        from model.clock import ClockPath
+        raw = written(raw_text(raw_rows(bowed)))
         table = raw + ".edges"
         out = io.StringIO()
         with redirect_stdout(out):
             status = ce.main(["tree", raw, "--edges", table])
         self.assertEqual(status, 0)
         self.assertIn("block.skew_l_to_d_ps = 0.000", out.getvalue())
-        edges = ce.read_edges(table)
-        self.assertAlmostEqual(edges["e1"][77], ideal("e1", 77), places=3)
-        with redirect_stdout(io.StringIO()):
-            self.assertEqual(ce.main(["rotator", table]), 0)
+        self.assertIn("block.sweep_codes = 40", out.getvalue())
+        self.assertIn("d_offset_ps = 0.000", out.getvalue())
+        path = ClockPath.load(table)
+        self.assertLess(abs(ce.wrap(path.instant("e1", 77) - bowed("e1", 77))), 0.06)
+
+    def test_rotator_command(self):
+        raw = written(raw_text(raw_rows(ideal, passes=FULL_PASSES)))
+        out = io.StringIO()
+        with redirect_stdout(out):
+            self.assertEqual(ce.main(["rotator", raw]), 0)
+        self.assertIn("reversals = 0", out.getvalue())
+        self.assertIn("interp_error_ps = 0.000", out.getvalue())
+
+    def test_gate_figures(self):
+        rows = ce.read_gates(CASES / "gate_swing_good.txt")
+        rows.append({"code": "48", "pair": "a", "sign": -1, "buffer_swing_v": 0.40, "gate_swing_v": 0.30,
+                     "buffer_rise_ps": 100.0, "buffer_fall_ps": 881.0, "gate_rise_ps": 875.0})
+        figures, node = ce.gate_figures(rows, ce.read_drains(CASES / "unit_drains_good.txt"))
+        self.assertAlmostEqual(figures["strobe_swing_v"], 0.40, places=9)
+        self.assertAlmostEqual(figures["gate_swing_ratio"], 0.75, places=9)
+        # the crossed pair's gate rises with the buffer's fall: 6 ps early
+        self.assertAlmostEqual(figures["gate_lag_ps"], -6.0, places=9)
+        self.assertAlmostEqual(figures["unit_drain_min_v"], 0.19, places=9)
+        self.assertEqual(node, "cp")
+        rows[1]["gate_rise_ps"] = 881.0 + 57.0
+        self.assertAlmostEqual(ce.gate_figures(rows, {"c0": 0.3})[0]["gate_lag_ps"], 57.0, places=9)
 
     def test_garbled_files_fail(self):
         for name, command in (("clock_raw_header.txt", "tree"), ("clock_raw_text.txt", "tree"),
                               ("clock_raw_nan.txt", "tree"), ("clock_raw_short_row.txt", "tree"),
-                              ("clock_edges_short.txt", "rotator"), ("clock_edges_range.txt", "rotator"),
-                              ("clock_edges_order.txt", "rotator"), ("sign_steps_direction.txt", "steps"),
-                              ("missing_file.txt", "steps")):
+                              ("clock_raw_text.txt", "rotator"), ("missing_file.txt", "rotator"),
+                              ("gate_swing_pair.txt", "gates"), ("gate_swing_short_row.txt", "gates"),
+                              ("unit_drains_garbled.txt", "drains"),
+                              ("sign_steps_direction.txt", "steps"), ("missing_file.txt", "steps")):
             arguments = [command, str(CASES / name)]
             if command == "tree":
                 arguments += ["--edges", str(CASES / "unused_edges.txt")]
+            if command == "gates":
+                arguments += ["--drains", str(CASES / "unit_drains_good.txt")]
+            if command == "drains":
+                arguments = ["gates", str(CASES / "gate_swing_good.txt"), "--drains", str(CASES / name)]
             with self.subTest(case=name), redirect_stderr(io.StringIO()), redirect_stdout(io.StringIO()):
                 self.assertEqual(ce.main(arguments), 1)
             self.assertFalse((CASES / "unused_edges.txt").exists())

@@ -1,9 +1,10 @@
 # ============================================================================
-# test_tree_sweep.py : netlist and header forms that key the shared sweep
+# test_tree_sweep.py : netlists and schedule of the clock-tree sweeps
 # ============================================================================
 
 import pathlib
 import subprocess
+import sys
 import tempfile
 import unittest
 
@@ -65,32 +66,72 @@ puts [expr {{$a eq $b}}]
         self.assertEqual(result.stdout.split(), ["0"])
 
 
-class Headers(unittest.TestCase):
-    def keys(self, first, second):
-        with tempfile.TemporaryDirectory() as folder:
-            folder = pathlib.Path(folder)
-            (folder / "one.spice").write_text(first)
-            (folder / "two.spice").write_text(second)
-            result = tcl(f"""
-canonical_header {folder / 'a.spice'} {folder / 'one.spice'}
-canonical_header {folder / 'b.spice'} {folder / 'two.spice'}
-puts [sha256_of [list {folder / 'a.spice'}]]
-puts [sha256_of [list {folder / 'b.spice'}]]
-""")
+class Schedule(unittest.TestCase):
+
+    def values(self, body):
+        result = tcl(body)
         self.assertEqual(result.returncode, 0, result.stderr)
         return result.stdout.split()
 
-    def test_title_and_temperature_form_do_not_count(self):
-        first, second = self.keys("* typical temp=25.0\n.temp 25.0\n.param vdd=1.2\n",
-                                  "* typical\n.temp 25\n.param vdd=1.2\n")
-        self.assertEqual(first, second)
+    def test_every_code_is_read_settled_and_before_the_next_reaches(self):
+        numbers = [float(value) for value in self.values("""
+lassign [pass_schedule {0 1 4 8 12}] changes froms
+foreach {index from to} [read_windows {0 1 4 8 12}] {
+  puts "[lindex $changes $index] $from $to"
+}
+puts "$period $reach $settle $start_periods"
+""")]
+        period, reach, settle, start = numbers[-4:]
+        rows = [numbers[i:i + 3] for i in range(0, 15, 3)]
+        self.assertAlmostEqual(rows[0][1], start * period, places=15)
+        for (change, start_, end), (following, _, _) in zip(rows, rows[1:]):
+            # the first edge after the window's start comes within a period
+            # and must come before the next change reaches the clocks
+            self.assertAlmostEqual(end, start_ + period, places=15)
+            self.assertAlmostEqual(following - change, period + settle if change > 0
+                                   else start * period + period - reach, places=15)
+        for change, start_, _ in rows[1:]:
+            self.assertAlmostEqual(start_ - change, reach + settle, places=15)
+        self.assertGreaterEqual(settle + reach, 0.5e-9)
 
-    def test_other_temperature_counts(self):
-        first, second = self.keys(".temp 25\n.param vdd=1.2\n", ".temp -40\n.param vdd=1.2\n")
-        self.assertNotEqual(first, second)
+    def test_coarse_codes_match_the_interpolation(self):
+        sys.path.insert(0, str(HERE.parent / "bench"))
+        import clock_edges
+        codes = [int(value) for value in self.values("puts [coarse_codes]")]
+        self.assertEqual(codes, clock_edges.coarse_codes())
 
-    def test_missing_header_fails(self):
-        result = tcl("canonical_header /nonexistent/a.spice /nonexistent/b.spice\n")
+    def test_coarse_passes_cover_every_code_and_overlap(self):
+        result = tcl("foreach pass [coarse_passes] { puts $pass }")
+        passes = [[int(v) for v in line.split()] for line in result.stdout.splitlines()]
+        self.assertEqual(len(passes), 2)
+        self.assertEqual(passes[0][-1], passes[1][0])
+        self.assertEqual(passes[1][-1], passes[0][0])
+        self.assertEqual(sorted(set(passes[0] + passes[1])), [int(v) for v in self.values("puts [coarse_codes]")])
+
+    def test_deck_measures_one_edge_a_clock_and_code(self):
+        result = tcl("""
+lassign [tree_decks {h.spice c.spice s.sp} 1.2 {{0 4 8}} {32 -32} {{{* extra probe}}}] names texts codes
+puts [lindex $codes 0]
+puts [regexp -all -line {^\.meas tran r_} [lindex $texts 0]]
+puts [regexp -all -line {^\.meas tran f_l_2 } [lindex $texts 0]]
+puts [regexp -all -line {^\* extra probe$} [lindex $texts 0]]
+""")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        lines = result.stdout.splitlines()
+        self.assertEqual(lines[0], "{0 4 8} {32 36 40} {96 100 104}")
+        self.assertEqual(lines[1:], ["30", "1", "1"])
+
+    def test_late_edge_fails(self):
+        result = tcl("""
+puts [window_edge "r_d0_3 = 1.0e-9" r d0 3 2e-9]
+window_edge "r_d0_3 = 2.5e-9" r d0 3 2e-9
+""")
+        self.assertAlmostEqual(float(result.stdout.split()[0]), 1000.0, places=9)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("no rising edge", result.stderr)
+
+    def test_missing_edge_fails(self):
+        result = tcl('window_edge "r_d0_4 = 1.0e-9" r d0 3 2e-9\n')
         self.assertNotEqual(result.returncode, 0)
 
 
