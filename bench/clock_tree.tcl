@@ -13,14 +13,16 @@ source [file join $here codes.tcl]
 # A code change starts to move the sampler clocks about 250 ps later, and the
 # converters settle within 0.5 ns of the phase step at their inputs. Each
 # clock is read at its first edge a settling time after the change has
-# reached it, and the next change reaches the clocks only after that edge, so
-# a code is held one period and the settling time. The first code of a pass
-# is held from the start.
+# reached it, and the next change reaches the clocks a margin after the
+# period in which that edge lies, because a moving code can put the edge a
+# few picoseconds past it. A code is thus held a period, the settling time
+# and the margin. The first code of a pass is held from the start.
 set ui             390.625e-12
 set period         [expr {4 * $ui}]
 set start_periods  4
 set reach          250e-12
 set settle         400e-12
+set margin         30e-12
 set ramp           30e-12
 set max_step       20e-12
 set coarse_passes  2
@@ -135,7 +137,7 @@ proc control_sources {prefix codes changes vdd} {
 # Schedule of a pass over the DTL code list: each code's change time and the
 # time from which its edges are read
 proc pass_schedule {codes} {
-  global period start_periods reach settle
+  global period start_periods reach settle margin
   set changes {}
   set froms {}
   foreach code $codes {
@@ -143,7 +145,7 @@ proc pass_schedule {codes} {
       lappend changes 0.0
       lappend froms [expr {$start_periods * $period}]
     } else {
-      set change [expr {[lindex $froms end] + $period - $reach}]
+      set change [expr {[lindex $froms end] + $period + $margin - $reach}]
       lappend changes $change
       lappend froms [expr {$change + $reach + $settle}]
     }
@@ -152,15 +154,15 @@ proc pass_schedule {codes} {
 }
 
 # Read windows of a pass: index, start and end of each; a window ends where
-# the next change reaches the clocks, the last one a period after its start
+# the next change reaches the clocks, the last one as long as the others
 proc read_windows {codes} {
-  global period reach
+  global period reach margin
   lassign [pass_schedule $codes] changes froms
   set windows {}
   set index 0
   foreach from $froms {
     set next [lindex $changes [expr {$index + 1}]]
-    set to [expr {$next eq "" ? $from + $period : $next + $reach}]
+    set to [expr {$next eq "" ? $from + $period + $margin : $next + $reach}]
     lappend windows $index $from $to
     incr index
   }

@@ -79,17 +79,18 @@ lassign [pass_schedule {0 1 4 8 12}] changes froms
 foreach {index from to} [read_windows {0 1 4 8 12}] {
   puts "[lindex $changes $index] $from $to"
 }
-puts "$period $reach $settle $start_periods"
+puts "$period $reach $settle $margin $start_periods"
 """)]
-        period, reach, settle, start = numbers[-4:]
+        period, reach, settle, margin, start = numbers[-5:]
         rows = [numbers[i:i + 3] for i in range(0, 15, 3)]
         self.assertAlmostEqual(rows[0][1], start * period, places=15)
         for (change, start_, end), (following, _, _) in zip(rows, rows[1:]):
             # the first edge after the window's start comes within a period
-            # and must come before the next change reaches the clocks
-            self.assertAlmostEqual(end, start_ + period, places=15)
-            self.assertAlmostEqual(following - change, period + settle if change > 0
-                                   else start * period + period - reach, places=15)
+            # and the margin, before the next change reaches the clocks
+            self.assertAlmostEqual(end, start_ + period + margin, places=15)
+            self.assertAlmostEqual(following + reach, end, places=15)
+            self.assertAlmostEqual(following - change, period + settle + margin if change > 0
+                                   else (start + 1) * period + margin - reach, places=15)
         for change, start_, _ in rows[1:]:
             self.assertAlmostEqual(start_ - change, reach + settle, places=15)
         self.assertGreaterEqual(settle + reach, 0.5e-9)
