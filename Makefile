@@ -54,7 +54,7 @@ logic:
 reset-test:
 	bash tb/reset_test.sh build/reset_test
 
-# L rotator over 128 codes and across code 32 at slow
+# L rotator over codes 0 to 64 and across code 32 at slow
 rotator: netlists
 	signoff sim signoff/apaeyetrack.toml rotator --corner slow
 

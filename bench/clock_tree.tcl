@@ -16,7 +16,10 @@ source [file join $here codes.tcl]
 # reached it, and the next change reaches the clocks a margin after the
 # period in which that edge lies, because a moving code can put the edge a
 # few picoseconds past it. A code is thus held a period, the settling time
-# and the margin. The first code of a pass is held from the start.
+# and the margin. The first code of a pass is held from the start. A clock's
+# read edge comes between the settling time and a period more after its
+# change, varying from code to code, so an edge that has not settled shows
+# as a ripple over about four codes in the rotator bench's full sweep.
 set ui             390.625e-12
 set period         [expr {4 * $ui}]
 set start_periods  4
