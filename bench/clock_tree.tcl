@@ -10,21 +10,25 @@ source [file join $here codes.tcl]
 # ----------------------------------------------------------------------------
 # Timing of the code sweep
 # ----------------------------------------------------------------------------
-# A code change starts to move the sampler clocks about 250 ps later, and the
-# converters settle within 0.5 ns of the phase step at their inputs. Each
-# clock is read at its first edge a settling time after the change has
-# reached it, and the next change reaches the clocks a margin after the
-# period in which that edge lies, because a moving code can put the edge a
-# few picoseconds past it. A code is thus held a period, the settling time
-# and the margin. The first code of a pass is held from the start. A clock's
-# read edge comes between the settling time and a period more after its
-# change, varying from code to code, so an edge that has not settled shows
-# as a ripple over about four codes in the rotator bench's full sweep.
+# A code change starts to move the sampler clocks about 250 ps later. The
+# edges then approach their new place with a time constant of about 0.45 ns,
+# most of it in the clock mixers: a four-code step at typical still missed by
+# 3.5 ps 1.4 ns after the change and by 0.2 ps 2.2 ns after it (a hand run of
+# the whole tree at typical with the two-stage converter, every edge read
+# after steps through codes 16, 20, 31, 32, 33 and 64). Each clock is read at its
+# first edge 1.5 ns after the change has reached it, and the next change
+# reaches the clocks a margin after the period in which that edge lies,
+# because a moving code can put the edge a few picoseconds past it. A code is
+# thus held a period, the settling time and the margin. The first code of a
+# pass is held from the start. A clock's read edge comes between the settling
+# time and a period more after its change, varying from code to code, so an
+# edge that has not settled shows as a ripple in the rotator bench's full
+# sweep.
 set ui             390.625e-12
 set period         [expr {4 * $ui}]
 set start_periods  4
 set reach          250e-12
-set settle         400e-12
+set settle         1.5e-9
 set margin         30e-12
 set ramp           30e-12
 set max_step       20e-12
