@@ -195,8 +195,9 @@ proc probe_tables {outputs passes drains gates_path drains_path} {
 }
 
 # ----------------------------------------------------------------------------
-# Bench
+# Bench, when run as a script
 # ----------------------------------------------------------------------------
+if {[file normalize [info script]] ne [file normalize $argv0]} return
 signoff_environment rotator
 set rundir [file normalize $env(SIGNOFF_DIR)]
 set python [python_command]
