@@ -182,7 +182,10 @@ proc read_windows {codes} {
 # would hold every StrongARM at its metastable point. The bias node starts
 # near its operating point: from 0 V the mirror diode is off, the node hangs
 # on the current source alone and KLU stops on a singular matrix before gmin
-# stepping.
+# stepping. The strobe legs start balanced, so every converter sits at its
+# trip point in the operating point; at slow -40 C with the rotators at code
+# 0 Newton found no operating point from there, so the converter outputs
+# start on one side.
 proc tree_body {} {
   global tree_nodes
   set lines [list \
@@ -191,7 +194,9 @@ proc tree_body {} {
     "Vref      vref      0  {vdd/2}" \
     "Vdata     data      0  {vdd/2+0.2}" \
     "Iref      vsup      iref {iref_ua*1u}" \
-    ".nodeset v(iref)=0.5"]
+    ".nodeset v(iref)=0.5" \
+    ".nodeset v(d0c)=0 v(d1c)=0 v(e0c)=0 v(e1c)=0 v(lc)=0 v(rc)=0" \
+    ".nodeset v(d2c)={vdd} v(d3c)={vdd} v(e2c)={vdd} v(e3c)={vdd} v(xclk.lcx)={vdd} v(xclk.rcx)={vdd}"]
 
   # tree
   set pins [list s0 s90 s180 s270 iref]
