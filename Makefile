@@ -12,7 +12,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.cell)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists schematics lane test logic reset-test rotator clock-skew crossed clean signoff
+.PHONY: all netlists schematics lane test logic reset-test rotator crossed clean signoff
 .DELETE_ON_ERROR:
 .PRECIOUS: cells/%.sch cells/%.sym
 
@@ -57,11 +57,6 @@ reset-test:
 # L rotator over 128 codes and across code 32 at slow
 rotator: netlists
 	signoff sim signoff/apaeyetrack.toml rotator --corner slow
-
-# 40-sample mismatch run of the clock tree at slow, outside CI; its result
-# replaces the budget's allocations in model/data/clock_skew.txt
-clock-skew: netlists
-	tclsh bench/clock_skew.tcl build/clock_skew model/data/clock_skew.txt
 
 # block benches at the corner crossings, outside CI (doc/crossed_corners.rst)
 crossed: netlists

@@ -343,94 +343,6 @@ def largest_reversal(edges):
 
 
 # ============================================================================
-# Mismatch skews
-# ============================================================================
-# Edges of every sample at one code; each skew's spread over the samples is
-# three sample standard deviations.
-
-SKEW_HEAD = ("sample", "clock", "rise_ps", "fall_ps")
-
-
-def read_skew_raw(path):
-    lines = table_lines(path)
-    if tuple(lines[0][1]) != SKEW_HEAD:
-        raise EdgeError(f"{path}: header must be '{' '.join(SKEW_HEAD)}'")
-    samples = {}
-    for line, fields in lines[1:]:
-        where = f"{path} line {line}"
-        if len(fields) != len(SKEW_HEAD):
-            raise EdgeError(f"{where}: {len(fields)} fields, not {len(SKEW_HEAD)}")
-        if not fields[0].isdigit():
-            raise EdgeError(f"{where}: sample '{fields[0]}' is not a whole number")
-        if fields[1] not in CLOCKS:
-            raise EdgeError(f"{where}: unknown clock '{fields[1]}'")
-        edges = samples.setdefault(int(fields[0]), {})
-        if fields[1] in edges:
-            raise EdgeError(f"{where}: clock {fields[1]} is given twice for sample {fields[0]}")
-        edges[fields[1]] = (number(fields[2], where), number(fields[3], where))
-    for sample, edges in samples.items():
-        if set(edges) != set(CLOCKS):
-            raise EdgeError(f"{path}: sample {sample} lacks clocks {sorted(set(CLOCKS) - set(edges))}")
-    if len(samples) < 2:
-        raise EdgeError(f"{path}: {len(samples)} sample, a spread needs two or more")
-    return samples
-
-
-def sample_skews(edges):
-    """Skews of one sample, in ps."""
-    rise = {clock: edges[clock][0] for clock in CLOCKS}
-    skews = {}
-    for k in (1, 2, 3):
-        skews[f"d{k}"] = wrap(rise[f"d{k}"] - rise["d0"] - k * UI_PS)
-    for k in range(4):
-        early, late = rise[f"d{k}"], rise[f"d{(k + 1) % 4}"]
-        skews[f"e{k}"] = wrap(rise[f"e{k}"] - (early + wrap(late - early) / 2))
-        high = (edges[f"d{k}"][1] - edges[f"d{k}"][0]) % PERIOD_PS
-        skews[f"duty{k}"] = high - PERIOD_PS / 2
-    skews["l"] = wrap(rise["l"] - rise["d0"])
-    skews["r"] = wrap(rise["r"] - rise["d0"])
-    return skews
-
-
-def three_sigma(values):
-    mean = sum(values) / len(values)
-    return 3 * math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
-
-
-def skew_spreads(samples):
-    per_sample = [sample_skews(edges) for edges in samples.values()]
-    spreads = {name: three_sigma([skews[name] for skews in per_sample]) for name in per_sample[0]}
-    figures = {
-        "samples":          len(samples),
-        "d_skew_3sigma_ps": max(spreads[name] for name in ("d1", "d2", "d3", "duty0", "duty1", "duty2", "duty3")),
-        "e_skew_3sigma_ps": max(spreads[f"e{k}"] for k in range(4)),
-        "l_skew_3sigma_ps": spreads["l"],
-        "r_skew_3sigma_ps": spreads["r"],
-    }
-    for name, value in spreads.items():
-        figures[f"{name}_3sigma_ps"] = value
-    return figures
-
-
-def write_skews(path, figures, code):
-    rule = "# " + "=" * 76
-    lines = [rule,
-             "# clock_skew.txt : 3-sigma skews of the clock tree under mismatch",
-             rule,
-             f"# Written by bench/clock_skew.tcl (make clock-skew) from {figures['samples']} mismatch",
-             f"# samples of the schematic clock tree at the slow corner, seeds 1 to {figures['samples']},",
-             f"# every rotator at code {code}. Each value is three sample standard deviations",
-             "# in ps; d_skew covers D1 to D3 against D0 and the duty cycle of D0 to D3,",
-             "# e_skew each E against the middle of its D pair, l and r against D0."]
-    width = max(len(name) for name in figures)
-    for name, value in figures.items():
-        text = f"{value}" if isinstance(value, int) else f"{value:.2f}"
-        lines.append(f"{name.ljust(width)} = {text}")
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-
-
-# ============================================================================
 # Command line
 # ============================================================================
 
@@ -450,10 +362,6 @@ def main(argv=None):
     rotator.add_argument("--column", default="l", choices=CLOCKS)
     steps = commands.add_parser("steps", help="largest reversal of a word-rate step run")
     steps.add_argument("steps")
-    skew = commands.add_parser("skew", help="3-sigma skews of a mismatch run")
-    skew.add_argument("raw")
-    skew.add_argument("--output", required=True)
-    skew.add_argument("--code", type=int, required=True)
     arguments = parser.parse_args(argv)
 
     try:
@@ -464,12 +372,8 @@ def main(argv=None):
         elif arguments.command == "rotator":
             column = read_edges(arguments.edges)[arguments.column]
             print_figures("", window_figures(column))
-        elif arguments.command == "steps":
-            print(f"sign_step_reversal_ps = {largest_reversal(read_steps(arguments.steps)):.3f}")
         else:
-            figures = skew_spreads(read_skew_raw(arguments.raw))
-            write_skews(arguments.output, figures, arguments.code)
-            print_figures("clock_skew.", figures)
+            print(f"sign_step_reversal_ps = {largest_reversal(read_steps(arguments.steps)):.3f}")
     except EdgeError as error:
         print(f"clock_edges: {error}", file=sys.stderr)
         return 1

@@ -131,6 +131,14 @@ puts "lane: corner $corner, vdd $vdd V, temperature $env(SIGNOFF_TEMP) C, schema
 set clock_tree [start_script tclsh [file join $root bench tree_sweep.tcl] $corner_dir]
 set pulses     [start_script tclsh [file join $root bench pulses.tcl] $corner_dir]
 
+# mismatch samples of the clock stages and the sampler, for the model's budget
+if {$mode eq "model"} {
+  set clock_samples   [start_script bash [file join $root bench cpu.sh] \
+    tclsh [file join $root bench clock_samples.tcl] $corner_dir]
+  set sampler_samples [start_script bash [file join $root bench cpu.sh] \
+    tclsh [file join $root bench sampler_samples.tcl] $corner_dir]
+}
+
 # ----------------------------------------------------------------------------
 # Data arrival at the sampler input
 # ----------------------------------------------------------------------------
@@ -216,6 +224,12 @@ puts [format "block.aperture_ps = %.1f" [expr {$aperture * 1e12}]]
 
 puts -nonewline [finish_script $clock_tree "clock tree"]
 puts -nonewline [finish_script $pulses "pulse runs"]
+if {$mode eq "model"} {
+  puts -nonewline [regsub -line -all {^cpu_s =} [finish_script $clock_samples "clock samples"] \
+    {block.clock_samples_cpu_s =}]
+  puts -nonewline [regsub -line -all {^cpu_s =} [finish_script $sampler_samples "sampler samples"] \
+    {block.sampler_samples_cpu_s =}]
+}
 
 # ----------------------------------------------------------------------------
 # Corner folder for the model
@@ -257,15 +271,21 @@ set model_width [measure $output model_eye_width_ui]
 
 # The logic's own CPU seconds are printed under another name, since the
 # bench prints its whole cost as cpu_s.
+set d_codes [file join $corner_dir d_codes.txt]
 set output [exec $python [file join $root tb run_corner.py] --corner-dir $corner_dir \
-  --work [file join $rundir logic] 2>@stderr]
+  --work [file join $rundir logic] --d-codes $d_codes 2>@stderr]
 puts [regsub -line -all {^cpu_s =} $output {logic_cpu_s =}]
 set code_d   [measure $output code_d]
 set offset_l [measure $output offset_l]
 set offset_r [measure $output offset_r]
+
+# budgets at the logic's codes, on the samples that only the model bench runs
 if {$mode eq "model"} {
+  puts [exec $python -m model budget --corner-dir $corner_dir --d-codes $d_codes \
+    --offset-l $offset_l --offset-r $offset_r 2>@stderr]
   exit 0
 }
+puts "lane: no timing or voltage budget here; the lane bench runs no mismatch samples, and the model bench gives the budget"
 
 # ----------------------------------------------------------------------------
 # The whole transistor lane, two segments side by side

@@ -5,18 +5,17 @@
 import math
 from dataclasses import dataclass
 
-from .clock import CODE_STEP_PS
+from .clock import CODE_STEP_PS, PERIOD_PS, nearest_turn, wrap
+from .codes import CODES
 
-RANDOM_JITTER_PS = 2.0       # rms, assumed
-INPUT_NOISE_MV   = 3.0       # rms at the sampler input, assumed
+RANDOM_JITTER_PS = 2.0       # rms, allocation
+INPUT_NOISE_MV   = 3.0       # rms at the sampler input, allocation
 SIGMAS_EACH_SIDE = 7         # 14 sigma peak to peak, about 1e-12
 
 # allocations of terms that these block runs do not simulate
 SUPPLY_JITTER_PS = 8.0       # deterministic clock jitter from supply bounce
 APERTURE_PS      = 30.0      # sampler aperture
-OFFSET_SIGMA_MV  = 15.0      # the specification's limit of the sampler offset sigma
 VREF_MV          = 40.0      # VREF error and receiver ground bounce
-SENSITIVITY_MV   = 25.0      # sampler resolution
 
 
 @dataclass
@@ -27,25 +26,54 @@ class Term:
 
 
 # ----------------------------------------------------------------------------
+# Midpoint of L and R against D0
+# ----------------------------------------------------------------------------
+def midpoint_errors(clock, d_codes, offset_l, offset_r):
+    """Error of D0 against the midpoint of L and R, ps, for each D code.
+
+    The logic places the eye centre half the sum of its offsets after D; the
+    error is D0's instant less the eye centre that the L and R instants give,
+    moved back by that place. The L and R columns keep their skews against D0.
+    """
+    errors = {}
+    for code in d_codes:
+        if not 0 <= code < CODES or code != int(code):
+            raise ValueError(f"D code {code} is not a whole code in 0..{CODES - 1}")
+        code = int(code)
+        if code in errors:
+            continue
+        d0 = clock.instant("d0", code)
+        left = nearest_turn(clock.instant("l", (code + offset_l) % CODES), d0 + offset_l * CODE_STEP_PS)
+        right = nearest_turn(clock.instant("r", (code + offset_r) % CODES), d0 + offset_r * CODE_STEP_PS)
+        place = (offset_l + offset_r) / 2 * CODE_STEP_PS
+        errors[code] = wrap(d0 - ((left + right) / 2 - place), PERIOD_PS)
+    if not errors:
+        raise ValueError("no D codes for the midpoint term")
+    return errors
+
+
+# ----------------------------------------------------------------------------
 # Timing: +- terms about the sampling point, random ones added in quadrature
 # ----------------------------------------------------------------------------
-def timing_terms(clock, skews):
+def timing_terms(clock, skews, midpoint_ps):
     deterministic = [
         Term("quantisation",  CODE_STEP_PS / 2, "half a rotator code"),
         Term("dead_band",     CODE_STEP_PS / 2, "centring at 1 code of midpoint error"),
         Term("d_inl",         clock.window_inl("d0") + clock.edge_weight_error(),
              "clock path: D INL over 16 codes and E against the midpoint of its D clocks"),
-        Term("lr_inl",        (clock.window_inl("l") + clock.window_inl("r")) / 2,
-             "clock path: half of each of the L and R INL over 16 codes"),
+        Term("midpoint",      midpoint_ps,
+             "clock path: worst error of D0 against the midpoint of L and R at the logic's last 256 D codes "
+             "and its offsets, L and R skews to D0 kept"),
         Term("dither",        CODE_STEP_PS, "2 codes peak to peak in tracking"),
         Term("phase_skew",    clock.phase_skew(), "clock path: D1 to D3 against D0"),
         Term("supply_jitter", SUPPLY_JITTER_PS, "allocation, not simulated by the block runs"),
     ]
     static = math.hypot(skews.d_ps, skews.l_ps / 2, skews.r_ps / 2)
-    origin = (f"3-sigma skews of {skews.samples} mismatch samples" if skews.samples
-              else "3-sigma skews as the budget allocates them, not measured")
+    origin = (f"3-sigma skews of {skews.samples} mismatch samples of the clock stages at this corner, "
+              f"each sigma at the upper end of its 95 % interval (x{skews.factor:.2f})")
     random = Term("random", math.hypot(static, SIGMAS_EACH_SIDE * RANDOM_JITTER_PS),
-                  f"{origin} and {SIGMAS_EACH_SIDE} sigma of {RANDOM_JITTER_PS} ps rms jitter, in quadrature")
+                  f"{origin}, and {SIGMAS_EACH_SIDE} sigma of {RANDOM_JITTER_PS} ps rms jitter (allocation), "
+                  "in quadrature")
     return deterministic, random, static
 
 
@@ -56,15 +84,17 @@ def needed_eye_ps(deterministic, random):
 # ----------------------------------------------------------------------------
 # Voltage: terms against the half-opening about VREF
 # ----------------------------------------------------------------------------
-def voltage_terms(bounce_mv):
-    offset = SIGMAS_EACH_SIDE * OFFSET_SIGMA_MV
+def voltage_terms(bounce_mv, sampler):
+    offset = SIGMAS_EACH_SIDE * sampler.offset_sigma_mv
     noise  = SIGMAS_EACH_SIDE * INPUT_NOISE_MV
     needed = [
         Term("offset_noise", math.hypot(offset, noise),
-             f"{SIGMAS_EACH_SIDE} sigma of {OFFSET_SIGMA_MV} mV offset and of {INPUT_NOISE_MV} mV rms noise, "
-             "in quadrature"),
+             f"{SIGMAS_EACH_SIDE} sigma of {sampler.offset_sigma_mv:.2f} mV offset (upper 95 % end of "
+             f"{sampler.samples} mismatch samples at this corner) and of {INPUT_NOISE_MV} mV rms noise "
+             "(allocation), in quadrature"),
         Term("vref",         VREF_MV, "allocation, not simulated by the block runs"),
-        Term("sensitivity",  SENSITIVITY_MV, "sampler resolution"),
+        Term("sensitivity",  sampler.resolve_mv,
+             f"the input that the corner's resolve run decides in {sampler.resolve_ps:.0f} ps"),
     ]
     shown = Term("supply_bounce", bounce_mv, "block runs, already inside the model eye; allocation 50 mV")
     return needed, shown

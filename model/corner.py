@@ -72,7 +72,10 @@ class Corner:
         lane = self.lane
         n = self.responses.samples_per_ui
         bits = lane.bits[lane.first:lane.first + lane.used]
-        return pattern_eye(lane.signal, bits, lane.first * n, n, self.anchor)
+        try:
+            return pattern_eye(lane.signal, bits, lane.first * n, n, self.anchor)
+        except ValueError as error:
+            raise ModelError(f"eye at the sampler input: {error}")
 
     @cached_property
     def peak_distortion_eye(self):

@@ -86,23 +86,24 @@ class Eye:
     centre:    float     # middle of the opening, samples after the bit boundary
 
 
-def pattern_eye(signal, bits, first_boundary, samples_per_ui, anchor, reference=0.0):
+def pattern_eye(signal, bits, first_boundary, samples_per_ui, anchor, reference=0.0, passes=8):
     """Eye of bits whose boundaries lie at first_boundary + k*samples_per_ui.
 
     The fold is centred on anchor samples after each boundary, then again on
-    the middle it finds, so an opening near the fold's end is not cut.
+    the middle it finds, so an opening near the fold's end is not cut. A fold
+    still moving after the last pass has no centre to give.
     """
     half = samples_per_ui // 2
     margin = samples_per_ui // 8
     start = first_boundary + int(round(anchor)) - half
-    for _ in range(8):
+    for _ in range(passes):
         lowest_one, highest_zero = fold(signal, bits, start, samples_per_ui, margin)
         found = opening(lowest_one, highest_zero, samples_per_ui, reference)
         shift = int(round(found.middle)) - margin - half
         if shift == 0:
-            break
+            return Eye(found.width_ui, found.height, start - margin - first_boundary + found.middle)
         start += shift
-    return Eye(found.width_ui, found.height, start - margin - first_boundary + found.middle)
+    raise ValueError(f"the eye's fold still moved {shift} samples after {passes} passes")
 
 
 # ----------------------------------------------------------------------------

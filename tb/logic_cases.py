@@ -171,6 +171,7 @@ class Result:
         self.failures = []
         self.figures = {}
         self.notes = []
+        self.codes = {}
 
     def check(self, condition, text):
         if not condition:
@@ -187,7 +188,7 @@ class Result:
                            "states": bench.states}, handle)
         path = SETTINGS.get("result")
         record = {"case": self.name, "failures": self.failures,
-                  "figures": self.figures, "notes": self.notes}
+                  "figures": self.figures, "notes": self.notes, "codes": self.codes}
         if path:
             with open(path, "w") as handle:
                 json.dump(record, handle, indent=1)
@@ -295,6 +296,7 @@ async def lock(dut):
         errors = centre_errors(bench, links, 256)
         result.figures["centre_error_codes"] = max(abs(e) for e in errors)
         victim = bench.codes["d"][0][-256:]
+        result.codes["d"] = victim
         result.figures["code_d"] = stimulus.circular_mean(victim)
         registers = await bench.bit_registers(0)
         result.figures["offset_l"] = registers["left"]

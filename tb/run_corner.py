@@ -19,6 +19,7 @@ def main():
     parser.add_argument("--corner-dir", required=True, type=Path)
     parser.add_argument("--work", required=True, type=Path)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--d-codes", type=Path, help="file for bit 0's last 256 D codes of the lock case")
     args = parser.parse_args()
     corner = args.corner_dir.resolve()
     if not corner.is_dir():
@@ -57,6 +58,15 @@ def main():
         return 1
     if missing:
         print("run_corner: no lock_words, since the lock case did not lock and align every bit")
+    codes = records["lock"].get("codes", {}).get("d", [])
+    if args.d_codes:
+        if not codes:
+            print("run_corner: the lock case gave no D codes")
+            return 1
+        with open(args.d_codes, "w") as handle:
+            handle.write("# bit 0's D codes over the last words of the lock case\nword d_code\n")
+            for word, code in enumerate(codes):
+                handle.write(f"{word} {code}\n")
     return 0
 
 

@@ -2,6 +2,7 @@
 # model_cases.py : synthetic corner folders for the model tests
 # ============================================================================
 
+import math
 import pathlib
 import shutil
 import sys
@@ -66,3 +67,33 @@ def corner_folder(folder, bounce_high=0.0, bounce_low=0.0, left=None, right=None
     write_table(folder / "bounce.txt", ["time_ps", "high_v", "low_v"],
                 [np.full(count, bounce_high), np.full(count, bounce_low)], 0.0)
     return folder
+
+
+# ----------------------------------------------------------------------------
+# Mismatch samples of the clock chains and the sampler
+# ----------------------------------------------------------------------------
+def unit_patterns(count=40):
+    """Two zero-mean, orthogonal patterns of sample sigma 1."""
+    scale = math.sqrt(count / (count - 1))
+    first  = np.array([1.0 if k % 2 == 0 else -1.0 for k in range(count)]) / scale
+    second = np.array([1.0 if k % 4 < 2 else -1.0 for k in range(count)]) / scale
+    return first, second
+
+
+def clock_samples(folder, sigma_d0, sigma_d2, count=40):
+    """D0 and D2 edges of uncorrelated sigmas, so D2 against D0 has their root sum of squares."""
+    first, second = unit_patterns(count)
+    with open(pathlib.Path(folder) / "clock_samples.txt", "w") as handle:
+        handle.write("# synthetic D chain edges\nsample rise_p_ps rise_n_ps\n")
+        for k in range(count):
+            handle.write(f"{k + 1} {5000 + sigma_d0 * first[k]:.10f} {4200 + sigma_d2 * second[k]:.10f}\n")
+
+
+def sampler_samples(folder, sigma_mv, mean_mv=1.5, resolve="sampler_resolve_good.txt", count=40):
+    first, _ = unit_patterns(count)
+    folder = pathlib.Path(folder)
+    with open(folder / "sampler_offsets.txt", "w") as handle:
+        handle.write("# synthetic offsets\nsample offset_mv\n")
+        for k in range(count):
+            handle.write(f"{k + 1} {mean_mv + sigma_mv * first[k]:.10f}\n")
+    shutil.copy(CASES / resolve, folder / "sampler_resolve.txt")

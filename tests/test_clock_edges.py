@@ -255,52 +255,6 @@ class SignSteps(unittest.TestCase):
 
 
 # ============================================================================
-# Mismatch skews
-# ============================================================================
-
-class Skews(unittest.TestCase):
-
-    def samples(self, planted):
-        samples = {}
-        for sample in range(1, 5):
-            edges = {}
-            for clock in ce.CLOCKS:
-                rise = ideal(clock, 16) + planted.get((clock, sample), 0.0)
-                edges[clock] = (rise, rise + ce.PERIOD_PS / 2 + planted.get((clock + "_fall", sample), 0.0))
-            samples[sample] = edges
-        return samples
-
-    def test_known_spreads(self):
-        # L at +2, -2, +2, -2 ps: sample standard deviation 2.309 ps
-        planted = {("l", 1): 2.0, ("l", 2): -2.0, ("l", 3): 2.0, ("l", 4): -2.0,
-                   ("d1", 3): 4.0, ("d0_fall", 2): 8.0}
-        figures = ce.skew_spreads(self.samples(planted))
-        self.assertAlmostEqual(figures["l_skew_3sigma_ps"], 3 * 4 / math.sqrt(3), places=9)
-        self.assertAlmostEqual(figures["r_skew_3sigma_ps"], 0.0, places=9)
-        self.assertAlmostEqual(figures["d1_3sigma_ps"], 3 * math.sqrt(12 / 3), places=9)
-        # a duty-cycle error of 8 ps in one sample outweighs D1
-        self.assertAlmostEqual(figures["d_skew_3sigma_ps"], 3 * math.sqrt(48 / 3), places=9)
-        # D1 moved by 4 ps puts E0 and E1 2 ps off their middles
-        self.assertAlmostEqual(figures["e_skew_3sigma_ps"], 3 * math.sqrt(3 / 3), places=9)
-
-    def test_skew_file_reads_back(self):
-        figures = ce.skew_spreads(self.samples({("r", 2): 1.0}))
-        path = written("")
-        ce.write_skews(path, figures, 16)
-        text = pathlib.Path(path).read_text()
-        self.assertIn("bench/clock_skew.tcl", text)
-        values = dict(line.split("=") for line in text.splitlines() if not line.startswith("#"))
-        self.assertEqual(int(values["samples          "]), 4)
-
-    def test_garbled_and_lone_samples_fail(self):
-        for name in ("clock_skew_raw_one.txt", "clock_skew_raw_text.txt", "clock_skew_raw_missing.txt"):
-            with self.subTest(case=name), redirect_stderr(io.StringIO()), redirect_stdout(io.StringIO()):
-                self.assertEqual(ce.main(["skew", str(CASES / name), "--output",
-                                          str(CASES / "unused_skew.txt"), "--code", "16"]), 1)
-            self.assertFalse((CASES / "unused_skew.txt").exists())
-
-
-# ============================================================================
 # Files and command line
 # ============================================================================
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_model_budget.py : budgets, error-rate estimate and the skew file
+# test_model_budget.py : budgets, midpoint term and the sample readers
 # ============================================================================
 
 import contextlib
@@ -10,53 +10,200 @@ import shutil
 import tempfile
 import unittest
 
+import numpy as np
+
 import model_cases as cases
 from model import budget
 from model.__main__ import main
-from model.clock import ClockPath
+from model.clock import PERIOD_PS, ClockPath
 from model.readers import ModelError
-from model.skew import load_skews
+from model.sampler import load_sampler
+from model.skew import load_skews, sigma_upper_factor
 
 
-class Skews(unittest.TestCase):
-    def test_good_file(self):
-        skews = load_skews(cases.CASES / "clock_skew_good.txt")
-        self.assertEqual((skews.samples, skews.d_ps, skews.l_ps, skews.r_ps), (40, 16.0, 22.6, 22.6))
+class Folder(unittest.TestCase):
+    def setUp(self):
+        self.folder = pathlib.Path(tempfile.mkdtemp())
 
-    def test_allocation_says_so(self):
-        skews = load_skews(cases.CASES / "clock_skew_allocation.txt")
-        self.assertEqual(skews.samples, 0)
-        _, random, _ = budget.timing_terms(ClockPath.ideal(), skews)
-        self.assertIn("not measured", random.source)
-
-    def test_bad_files_fail(self):
-        for name in ("clock_skew_negative.txt", "clock_skew_garbled.txt", "clock_skew_missing.txt",
-                     "clock_skew_one_sample.txt"):
-            with self.subTest(file=name), self.assertRaises(ModelError):
-                load_skews(cases.CASES / name)
+    def tearDown(self):
+        shutil.rmtree(self.folder)
 
 
-class Timing(unittest.TestCase):
-    def test_allocations_give_the_table(self):
-        deterministic, random, static = budget.timing_terms(ClockPath.ideal(), load_skews(
-            cases.CASES / "clock_skew_good.txt"))
+# ----------------------------------------------------------------------------
+# Readers of the mismatch samples
+# ----------------------------------------------------------------------------
+class Interval(unittest.TestCase):
+    def test_upper_ends(self):
+        # chi-square quantiles 23.654 (39) and 2.700 (9) at 2.5 %
+        self.assertAlmostEqual(sigma_upper_factor(40), math.sqrt(39 / 23.654), delta=0.003)
+        self.assertAlmostEqual(sigma_upper_factor(10), math.sqrt(9 / 2.700), delta=0.01)
+
+    def test_one_sample_fails(self):
+        with self.assertRaises(ModelError):
+            sigma_upper_factor(1)
+
+
+class Skews(Folder):
+    def test_known_sigmas(self):
+        cases.clock_samples(self.folder, 2.0, 3.0)
+        skews = load_skews(self.folder)
+        factor = sigma_upper_factor(40)
+        self.assertEqual(skews.samples, 40)
+        self.assertAlmostEqual(skews.sigma_d0_ps, 2.0, places=6)
+        self.assertAlmostEqual(skews.sigma_duty_ps, math.sqrt(13), places=6)
+        self.assertAlmostEqual(skews.d_ps, 3 * factor * 3 * math.sqrt(2), places=6)
+        self.assertAlmostEqual(skews.l_ps, 3 * factor * 2 * math.sqrt(2), places=6)
+        self.assertAlmostEqual(skews.r_ps, skews.l_ps, places=9)
+
+    def test_swapped_sigmas(self):
+        cases.clock_samples(self.folder, 3.0, 2.0)
+        skews = load_skews(self.folder)
+        factor = sigma_upper_factor(40)
+        self.assertAlmostEqual(skews.d_ps, 3 * factor * 3 * math.sqrt(2), places=6)
+        self.assertAlmostEqual(skews.l_ps, 3 * factor * 3 * math.sqrt(2), places=6)
+
+    def test_duty_picked_when_largest(self):
+        # D2 follows D0 with the opposite sign: D2 against D0 is twice the spread
+        first, _ = cases.unit_patterns()
+        with open(self.folder / "clock_samples.txt", "w") as handle:
+            handle.write("sample rise_p_ps rise_n_ps\n")
+            for k in range(40):
+                handle.write(f"{k + 1} {5000 + 2 * first[k]:.10f} {4200 - 2 * first[k]:.10f}\n")
+        self.assertAlmostEqual(load_skews(self.folder).d_ps, 3 * sigma_upper_factor(40) * 4.0, places=6)
+
+    def test_bad_samples_fail(self):
+        cases.clock_samples(self.folder, 2.0, 3.0)
+        path = self.folder / "clock_samples.txt"
+        lines = path.read_text().splitlines()
+        broken = {
+            "garbled": lines[:5] + [lines[5].replace(".", ".x", 1)] + lines[6:],
+            "few":     lines[:7],
+            "order":   lines[:3] + [lines[4], lines[3]] + lines[5:],
+            "same":    ["sample rise_p_ps rise_n_ps"] + ["%d 5000 4200" % k for k in range(1, 41)],
+        }
+        for name, text in broken.items():
+            with self.subTest(case=name):
+                path.write_text("\n".join(text) + "\n")
+                with self.assertRaises(ModelError):
+                    load_skews(self.folder)
+
+    def test_missing_samples_fail(self):
+        with self.assertRaises(ModelError):
+            load_skews(self.folder)
+
+
+class Sampler(Folder):
+    def test_known_sigma(self):
+        cases.sampler_samples(self.folder, 4.0)
+        sampler = load_sampler(self.folder)
+        self.assertAlmostEqual(sampler.sigma_mv, 4.0, places=6)
+        self.assertAlmostEqual(sampler.mean_mv, 1.5, places=6)
+        self.assertAlmostEqual(sampler.offset_sigma_mv, 4.0 * sigma_upper_factor(40), places=6)
+        self.assertEqual(sampler.resolve_ps, 342.0)
+        self.assertEqual(sampler.resolve_mv, 25.0)
+
+    def test_bad_inputs_fail(self):
+        cases.sampler_samples(self.folder, 4.0, resolve="sampler_resolve_garbled.txt")
+        with self.assertRaises(ModelError):
+            load_sampler(self.folder)
+        cases.sampler_samples(self.folder, 4.0)
+        path = self.folder / "sampler_offsets.txt"
+        path.write_text(path.read_text().replace("\n12 ", "\n12 nan #", 1))
+        with self.assertRaises(ModelError):
+            load_sampler(self.folder)
+        (self.folder / "sampler_offsets.txt").unlink()
+        with self.assertRaises(ModelError):
+            load_sampler(self.folder)
+
+
+# ----------------------------------------------------------------------------
+# Midpoint term
+# ----------------------------------------------------------------------------
+def bowed(amplitude_ps, shift_ps=None):
+    """Ideal clock path with a sine bow repeating every quadrant on every column."""
+    ideal = ClockPath.ideal()
+    codes = np.arange(128)
+    columns = {}
+    for name, column in ideal.unwrapped.items():
+        columns[name] = (column[:-1] + amplitude_ps * np.sin(2 * np.pi * codes / 32)
+                         + (shift_ps or {}).get(name, 0.0)) % PERIOD_PS
+    return ClockPath(columns, "bowed")
+
+
+class Midpoint(unittest.TestCase):
+    def test_ideal_clock_has_none(self):
+        errors = budget.midpoint_errors(ClockPath.ideal(), [8, 9, 10], -15, 14)
+        self.assertTrue(all(abs(value) < 1e-9 for value in errors.values()))
+
+    def test_quadrant_bow_thirty_codes_apart(self):
+        # 10 ps x (1 - cos(2 pi 15/32)) at the bow's crest
+        errors = budget.midpoint_errors(bowed(10.0), [8] * 200 + [7] * 56, -15, 15)
+        self.assertAlmostEqual(errors[8], 10 * (1 - math.cos(2 * math.pi * 15 / 32)), places=6)
+        self.assertAlmostEqual(errors[8], 19.8, delta=0.05)
+        self.assertLess(abs(errors[7]), abs(errors[8]))
+        self.assertAlmostEqual(budget.midpoint_errors(bowed(10.0), [24], -15, 15)[24], -errors[8], places=6)
+
+    def test_side_skews_kept_with_sign(self):
+        late_l = budget.midpoint_errors(bowed(0.0, {"l": 4.0}), [20], -15, 15)[20]
+        late_r = budget.midpoint_errors(bowed(0.0, {"r": 6.0}), [20], -15, 15)[20]
+        late_d = budget.midpoint_errors(bowed(0.0, {"d0": 4.0}), [20], -15, 15)[20]
+        self.assertAlmostEqual(late_l, -2.0, places=6)
+        self.assertAlmostEqual(late_r, -3.0, places=6)
+        self.assertAlmostEqual(late_d, 4.0, places=6)
+
+    def test_wraps_across_code_zero(self):
+        errors = budget.midpoint_errors(bowed(0.0, {"d0": 3.0}), [126, 1], -15, 14)
+        self.assertAlmostEqual(errors[126], 3.0, places=6)
+        self.assertAlmostEqual(errors[1], 3.0, places=6)
+
+    def test_bad_codes_fail(self):
+        for codes in ([], [128], [3.5]):
+            with self.subTest(codes=codes), self.assertRaises(ValueError):
+                budget.midpoint_errors(ClockPath.ideal(), codes, -15, 15)
+
+
+# ----------------------------------------------------------------------------
+# Timing and voltage terms
+# ----------------------------------------------------------------------------
+class Terms(Folder):
+    def setUp(self):
+        super().setUp()
+        cases.clock_samples(self.folder, 2.0, 3.0)
+        cases.sampler_samples(self.folder, 4.0)
+        self.skews = load_skews(self.folder)
+        self.sampler = load_sampler(self.folder)
+
+    def test_timing_terms(self):
+        deterministic, random, static = budget.timing_terms(ClockPath.ideal(), self.skews, 19.8)
         values = {term.name: term.value for term in deterministic}
         self.assertAlmostEqual(values["quantisation"], 6.1035, places=3)
         self.assertAlmostEqual(values["dither"], 12.207, places=3)
         self.assertEqual(values["d_inl"], 0.0)
-        self.assertAlmostEqual(static, math.sqrt(16 ** 2 + 2 * 11.3 ** 2), places=9)
-        self.assertAlmostEqual(random.value, 26.6, delta=0.05)
+        self.assertEqual(values["midpoint"], 19.8)
+        self.assertNotIn("lr_inl", values)
+        self.assertAlmostEqual(static, math.hypot(self.skews.d_ps, self.skews.l_ps / 2, self.skews.r_ps / 2),
+                               places=9)
+        self.assertAlmostEqual(random.value, math.hypot(static, 14.0), places=9)
+        self.assertIn("40 mismatch samples", random.source)
+        self.assertIn("allocation", random.source)
         needed = budget.needed_eye_ps(deterministic, random)
-        self.assertAlmostEqual(needed, 2 * (6.1035 * 2 + 12.207 + 8 + 26.61) + 30, delta=0.1)
+        self.assertAlmostEqual(needed, 2 * (6.1035 * 2 + 19.8 + 12.207 + 8 + random.value) + 30, delta=0.01)
 
     def test_clock_path_terms_enter(self):
-        columns = {name: ClockPath.ideal().unwrapped[name][:-1] % 1562.5 for name in ClockPath.ideal().unwrapped}
-        columns["d2"] = (columns["d2"] + 5.0) % 1562.5
-        clock = ClockPath(columns, "test")
-        deterministic, _, _ = budget.timing_terms(clock, load_skews(cases.CASES / "clock_skew_good.txt"))
+        columns = {name: ClockPath.ideal().unwrapped[name][:-1] % PERIOD_PS for name in ClockPath.ideal().unwrapped}
+        columns["d2"] = (columns["d2"] + 5.0) % PERIOD_PS
+        deterministic, _, _ = budget.timing_terms(ClockPath(columns, "test"), self.skews, 0.0)
         values = {term.name: term.value for term in deterministic}
         self.assertAlmostEqual(values["phase_skew"], 5.0, places=6)
         self.assertAlmostEqual(values["d_inl"], 2.5, places=6)
+
+    def test_voltage_terms_follow_the_sampler(self):
+        terms, shown = budget.voltage_terms(20.0, self.sampler)
+        values = {term.name: term.value for term in terms}
+        self.assertAlmostEqual(values["offset_noise"], math.hypot(7 * 4.0 * sigma_upper_factor(40), 21.0), places=6)
+        self.assertEqual(values["sensitivity"], 25.0)
+        self.assertIn("allocation", {term.name: term.source for term in terms}["vref"])
+        self.assertEqual(shown.value, 20.0)
 
 
 class ErrorRate(unittest.TestCase):
@@ -80,40 +227,77 @@ class ErrorRate(unittest.TestCase):
                                places=6)
 
 
-class Command(unittest.TestCase):
-    def setUp(self):
-        self.folder = pathlib.Path(tempfile.mkdtemp())
-
-    def tearDown(self):
-        shutil.rmtree(self.folder)
-
-    def run_eye(self, *extra):
+# ----------------------------------------------------------------------------
+# Commands
+# ----------------------------------------------------------------------------
+class Command(Folder):
+    def run_model(self, *arguments):
         output = io.StringIO()
         errors = io.StringIO()
         with contextlib.redirect_stdout(output), contextlib.redirect_stderr(errors):
-            status = main(["eye", "--corner-dir", str(self.folder), *extra])
+            status = main(list(arguments))
         return status, output.getvalue(), errors.getvalue()
 
-    def test_figures_of_a_synthetic_corner(self):
+    def write_codes(self, codes):
+        path = self.folder / "d_codes.txt"
+        path.write_text("word d_code\n" + "".join(f"{k} {code}\n" for k, code in enumerate(codes)))
+        return path
+
+    def budget(self, codes=(9,) * 256):
+        return self.run_model("budget", "--corner-dir", str(self.folder), "--d-codes", str(self.write_codes(codes)),
+                              "--offset-l", "-15", "--offset-r", "14")
+
+    def figures(self, output):
+        return dict(line.split(" = ") for line in output.splitlines() if " = " in line and
+                    not line.startswith("model:"))
+
+    def test_eye_of_a_synthetic_corner(self):
         cases.corner_folder(self.folder)
-        status, output, _ = self.run_eye("--skews", str(cases.CASES / "clock_skew_good.txt"), "--prefix", "model_")
+        status, output, _ = self.run_model("eye", "--corner-dir", str(self.folder), "--prefix", "model_")
         self.assertEqual(status, 0)
-        figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line and
-                       not line.startswith("model:"))
+        figures = self.figures(output)
         self.assertEqual(float(figures["model_eye_width_ui"]), 1.0)
         self.assertEqual(float(figures["model_eye_height_mv"]), 1000.0)
-        self.assertIn("model_ber_estimate_log10", figures)
+        self.assertNotIn("model_t_margin_ps", figures)
         self.assertIn("from the Python model", output)
-        self.assertIn("2.0 ps rms random jitter", output)
 
-    def test_missing_skews_fail(self):
+    def test_budget_of_a_synthetic_corner(self):
         cases.corner_folder(self.folder)
-        status, _, errors = self.run_eye("--skews", str(self.folder / "clock_skew.txt"))
+        cases.clock_samples(self.folder, 2.0, 3.0)
+        cases.sampler_samples(self.folder, 4.0)
+        status, output, errors = self.budget()
+        self.assertEqual(status, 0, errors)
+        figures = self.figures(output)
+        self.assertAlmostEqual(float(figures["d_skew_3sigma_ps"]), 3 * sigma_upper_factor(40) * 3 * math.sqrt(2),
+                               delta=0.05)
+        self.assertIn("t_margin_ps", figures)
+        self.assertIn("t_midpoint_ps", figures)
+        self.assertIn("ber_estimate_log10", figures)
+        self.assertIn("2.0 ps rms random jitter", output)
+        self.assertIn("allocations, not measured", output)
+
+    def test_slow_sampler_stops_the_budget(self):
+        cases.corner_folder(self.folder)
+        cases.clock_samples(self.folder, 2.0, 3.0)
+        cases.sampler_samples(self.folder, 4.0, resolve="sampler_resolve_slow.txt")
+        status, output, errors = self.budget()
         self.assertEqual(status, 1)
-        self.assertIn("no default", errors)
+        self.assertIn("612 ps", errors)
+        self.assertNotIn("t_margin_ps", output)
+
+    def test_missing_inputs_fail(self):
+        cases.corner_folder(self.folder)
+        cases.sampler_samples(self.folder, 4.0)
+        status, _, errors = self.budget()
+        self.assertEqual(status, 1)
+        self.assertIn("clock_samples.txt", errors)
+        cases.clock_samples(self.folder, 2.0, 3.0)
+        status, _, errors = self.budget(codes=(9, 200))
+        self.assertEqual(status, 1)
+        self.assertIn("0..127", errors)
 
     def test_missing_corner_fails(self):
-        status, _, errors = self.run_eye("--skews", str(cases.CASES / "clock_skew_good.txt"))
+        status, _, errors = self.run_model("eye", "--corner-dir", str(self.folder))
         self.assertEqual(status, 1)
         self.assertIn("corner.txt", errors)
 

@@ -55,6 +55,17 @@ class PatternEye(unittest.TestCase):
         self.assertAlmostEqual(eye.centre, 40 + 2 + POINTS / 2, places=9)
 
 
+    def test_unsettled_fold_fails(self):
+        # the poor anchor needs several passes, so one or two must give no centre
+        pulse = trapezoid(POINTS + 40, 4)
+        signal = pulse_signal(pulse, BITS, POINTS, POINTS, len(BITS) * POINTS) - 0.5
+        for passes in (1, 2):
+            with self.subTest(passes=passes), self.assertRaises(ValueError):
+                pattern_eye(signal, BITS[6:133], 6 * POINTS, POINTS, 10, passes=passes)
+        eye = pattern_eye(signal, BITS[6:133], 6 * POINTS, POINTS, 10)
+        self.assertAlmostEqual(eye.centre, 40 + 2 + POINTS / 2, places=9)
+
+
 class Opening(unittest.TestCase):
     def test_worst_bit_first_or_last(self):
         signal = np.concatenate([np.full(POINTS, value) for value in (0.9, -1, 1, -1, 1, -0.8)])
