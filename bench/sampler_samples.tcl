@@ -4,7 +4,7 @@
 # ============================================================================
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here clock_tree.tcl]
+source [file join $here clock_samples.tcl]
 
 # ----------------------------------------------------------------------------
 # Run settings
@@ -193,26 +193,7 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
 
     # mismatch header from the corner's own
     set header [file join $rundir header_mismatch.spice]
-    set lines {}
-    set swapped 0
-    set fh [open $env(SIGNOFF_HEADER)]
-    foreach line [split [read $fh] \n] {
-      if {[regexp {^(\.lib\s+\S+/corner(MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\S+)\s*$} $line -> head kind section]} {
-        set line "$head${section}_mismatch"
-        incr swapped
-      } elseif {[regexp {^\.option\s+seed=} $line]} {
-        continue
-      }
-      lappend lines $line
-    }
-    close $fh
-    if {$swapped != 5} {
-      error "the corner header holds $swapped of the five kit sections with mismatch twins"
-    }
-    lappend lines ".option seed=$seed"
-    set fh [open $header w]
-    puts $fh [join $lines \n]
-    close $fh
+    mismatch_header $header $env(SIGNOFF_HEADER) $seed
 
     set includes [list $cells $dfrbp]
     set outputs [run_spice_parallel $rundir {resolve offset} [list \
