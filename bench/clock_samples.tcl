@@ -282,10 +282,20 @@ proc chain_deck {includes ports first last waves vdd {start {}}} {
     return [join $lines \n]
   }
   set ic {}
+  set cell_of [dict create]
+  foreach line $lines {
+    if {[regexp {^X([A-Za-z0-9]+)_\d+\s} $line -> instance]} {
+      set words [lmap word [split $line] {expr {[string first = $word] < 0 && $word ne "" ? $word : [continue]}}]
+      dict set cell_of x[string tolower $instance] [lindex $words end]
+    }
+  }
   dict for {node volts} $start {
     if {[regexp {^([a-z0-9]+)_0$} $node -> net]} {
       for {set index $first} {$index <= $last} {incr index} { lappend ic "v(${net}_$index)=$volts" }
     } elseif {[regexp {^(x[a-z0-9]+)_0\.(.+)$} $node -> instance inner]} {
+      if {[string first . $inner] >= 0} continue
+      if {[dict exists $cell_of $instance] && \
+          [lsearch -exact [resistor_nodes [dict get $cell_of $instance]] $inner] >= 0} continue
       for {set index $first} {$index <= $last} {incr index} { lappend ic "v(${instance}_$index.$inner)=$volts" }
     } else {
       lappend ic "v($node)=$volts"
@@ -304,6 +314,36 @@ proc chain_deck {includes ports first last waves vdd {start {}}} {
   }
   lappend lines [format ".tran 2p %.4fp 0 20p" [expr {$sample_periods * $period * 1e12}]] ".end"
   return [join $lines \n]
+}
+
+# Nodes of a cell that touch only the kit's resistors. KLU builds no matrix
+# entry that an .ic can hold there (the series rppd and rhigh of the
+# converter's loads), and the run stops on it, so they start free.
+proc resistor_nodes {cell} {
+  global resistor_nodes_of
+  if {[info exists resistor_nodes_of($cell)]} { return $resistor_nodes_of($cell) }
+  global cells_text
+  set blocks [subcircuits $cells_text]
+  set found {}
+  if {[dict exists $blocks $cell]} {
+    set other {}
+    set resistive {}
+    foreach line [lrange [split [dict get $blocks $cell] \n] 1 end-1] {
+      set words [lmap word [split $line] {expr {[string first = $word] < 0 && $word ne "" ? $word : [continue]}}]
+      set model [lindex $words end]
+      set nodes [lrange $words 1 end-1]
+      if {$model in {rppd rhigh rsil}} {
+        lappend resistive {*}$nodes
+      } else {
+        lappend other {*}$nodes
+      }
+    }
+    foreach node [lsort -unique $resistive] {
+      if {[lsearch -exact $other $node] < 0} { lappend found [string tolower $node] }
+    }
+  }
+  set resistor_nodes_of($cell) $found
+  return $found
 }
 
 # Node voltages of an operating point printed by `print all`, without the
@@ -390,7 +430,8 @@ if {[file normalize $argv0] eq [file normalize [info script]]} {
     write_spiceinit $rundir
     set cells [file join $rundir tree_cells.spice]
     tree_netlist $cells $env(SIGNOFF_NETLIST)
-    set ports [cell_ports [read_text $cells]]
+    set cells_text [read_text $cells]
+    set ports [cell_ports $cells_text]
     file copy -force [file join $here strobe.sp] [file join $rundir strobe.sp]
 
     # strobe buffer outputs, nominal, at the corner
