@@ -114,11 +114,9 @@ whether that test exists now or comes with a later part.
      - medium
      - Clock input pairs sized for 3 mV sigma or less, and a +-16 ps line in the
        timing budget.
-     - Now: the fixed-seed 40-sample mismatch run of the clock tree at slow
-       (make clock-skew, outside CI), whose 3-sigma skews (29.5 ps for D, 33.0
-       for E, 29.8 for L and 34.4 for R) the model takes from
-       model/data/clock_skew.txt into its timing budget. They are about twice
-       the 16 ps budgeted; signoff/pending lists that.
+     - Now: the model bench's own 40 fixed-seed mismatch samples of the clock
+       stages at each corner and slow -40 C, whose 3-sigma D skew the row
+       clock_d_skew holds to 16 ps (see C2 in section 2).
    * - S1
      - With constant read data the ETL bias is still subtracted every word, so
        D walks one code per eight words off the eye while L and R see no
@@ -219,7 +217,132 @@ whether that test exists now or comes with a later part.
        rotator bench's word-rate steps of the transistor L rotator across code
        32 in both directions at slow and slow -40 C.
 
-2. Departures of the logic from the plan
+2. Third round: the clock path and its verification
+---------------------------------------------------
+
+A reading of the landed cells, benches, model and logic, after the logic had
+trained the lane at every corner, found the faults below in the clock path and
+in the way it is verified. Each was worked as a concrete case with short
+one-core ngspice runs of single blocks at ss and -40 C, and the revised plan
+had one more reviewer (A1 to A4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The converter decided on one leg against a small self-biased
+       inverter's threshold (sigma 8.8 mV): about 26 ps of 3-sigma skew
+       between two clocks at slow and 51 ps at slow -40 C, 9.8 ps more delay
+       for 10 mV less swing at slow -40 C, 1.3 ns of recovery after a phase
+       step.
+     - high
+     - Two resistor-loaded differential stages biased from vbn, then
+       inverters, both polarities from the same crossing (failure notes 22
+       and 23).
+     - Now: the converter bench at every corner and slow -40 C, with rows on
+       the delay change over 0.25 to 0.45 V of swing (5 ps) and the duty
+       cycle (49 to 51 %), and its 40-instance offset sigma. Both rows miss
+       at some corners after three recorded attempts and stand in
+       signoff/pending.
+   * - C2
+     - Skews measured at 125 C were used at every corner, so the 15.2 ps
+       timing margin at slow -40 C was most likely negative.
+     - high
+     - The model bench runs its own 40 mismatch samples of the clock stages at
+       its corner and temperature.
+     - Now: the model bench at every corner and slow -40 C, with the rows
+       clock_d_skew (16 ps) and timing_margin (0 ps or more).
+   * - C3
+     - The rotator's PMOS sign switches clip the buffer's swing at ss -40 C
+       (gate 12 % short, 57 ps late), and the DAC units run below saturation.
+     - high
+     - Not mended after three recorded attempts (failure note 25).
+     - Now: the rotator bench prints the gate swing against the buffer's
+       swing, its lag and the lowest unit drain at slow and slow -40 C.
+       Open in signoff/pending.
+   * - C4
+     - The crossed corners skipped the clock path.
+     - medium
+     - The rotator bench and the model bench's clock-path runs at each
+       crossing.
+     - Open: not run yet (signoff/pending, crossed_clock_path).
+   * - M1
+     - Benches shared the tree sweep through a cache under build/tree_sweeps,
+       so a bench's CPU and time limit counted another's work, and a kit or
+       ngspice update reused an old sweep.
+     - medium
+     - Every bench runs its own coarse sweep in its own folder; the cache,
+       its lock and its key are gone.
+     - Now: no bench reads a file outside its own folder but the netlists
+       and bench sources.
+   * - M2
+     - The budget's sampler offset, sensitivity and aperture were fixed
+       figures, so a slower latch moved no budget term.
+     - medium
+     - The model bench runs the sampler's resolve with 25 mV and 40 offset
+       instances at its corner; the terms that stay allocations say so in
+       the model's output.
+     - Now: the model bench's budget output at every corner.
+   * - M3
+     - The midpoint term was a 16-code INL; a 10 ps bow repeating each
+       quadrant gives a midpoint error of 19.8 ps with L and R 30 codes
+       apart.
+     - medium
+     - The term is the midpoint error itself at the logic's last 256 D codes
+       and offsets, with the L and R skews kept in it.
+     - Now: a model test with that sine bow (19.81 ps).
+   * - M4
+     - A failing logic check passed CI unlisted, and the lane ran on a failed
+       lock's codes.
+     - medium
+     - failed_cases printed and judged, misses listed, the lane stopped on a
+       failed lock.
+     - Open: comes with the logic repairs (signoff/pending, failed_cases).
+   * - M5
+     - No fault that CI ran reached the model, the tree or the rotator.
+     - medium
+     - The mixer-load and rotator-unit faults run in CI on the model and
+       rotator benches.
+     - Now: both [[fault]] entries without release.
+   * - A1
+     - A one-rotator clock path does not see the tree's buffer load (0.65 V
+       of swing against 0.41 V with four rotators at ss -40 C).
+     - medium
+     - The clock path is swept in the whole loaded tree, coarsely for the
+       model and lane, every code of two quadrants for the rotator rows.
+     - Now: the rotator bench prints the coarse sweep's interpolation error,
+       held within 1 ps by rotator_interpolation; it misses at slow and slow
+       -40 C (signoff/pending).
+   * - A2
+     - The revised CPU budget did not close, and a boundary code needed ten
+       periods because the idle pair floats.
+     - medium
+     - Samples on the clock stages, not the tree; none in the lane bench; a
+       keeper on the idle pair.
+     - Now: every bench prints its CPU seconds and the CI log ends with their
+       sum. The keeper made the boundary worse and was dropped (failure note
+       25); a code is read 1.5 ns after its change reaches the clocks.
+   * - A3
+     - One differential stage into an inverter cannot meet the converter's
+       requirement (22 ps of delay change at ff -40 C, 1.8 % duty error).
+     - high
+     - Two stages, 1.4 mV sigma.
+     - Now: the converter bench at every corner (see C1).
+   * - A4
+     - Ten samples cannot support a 3-sigma figure.
+     - medium
+     - 40 samples, and the budget takes each sigma at the upper end of its
+       95 % interval (1.28 times the sample sigma).
+     - Now: the model bench's budget output names the sample count and the
+       factor.
+
+3. Departures of the logic from the plan
 ----------------------------------------
 
 The logic (rtl/) departs from the plan in the points below. They came out of the

@@ -177,6 +177,10 @@ into code 80 on E2: the E clocks' quadrants begin half a quadrant after D's, so
 a D mid-quadrant code is an E boundary. Passes now start at codes 8, 40, 72 and
 104, a quarter into a quadrant of both.
 
+That shared sweep was later removed, because benches must share no results
+and its cache outlived the run and was not keyed on the kit's models or
+ngspice. Each bench now runs its own coarse sweep (note 26).
+
 15. Codes held for one and a half periods
 -----------------------------------------
 
@@ -281,3 +285,165 @@ smaller harmonic does not mend it. Its size and shape change between the
 corners (about 3 ps at typical and slow, 12 ps at fast, a single hump of
 30 ps at slow -40 C), so no one trim of the unit sizes flattens it at every
 corner. It is not mended.
+
+22. A single-ended converter decides on its own threshold
+---------------------------------------------------------
+
+The first converter AC-coupled each leg into a self-biased 1.5/0.13 um
+inverter and decided on that inverter's threshold. Its threshold sigma of
+8.8 mV gave about 26 ps of 3-sigma skew between two clocks at slow and about
+51 ps at slow -40 C, its delay grew by 9.8 ps for 10 mV less swing at slow
+-40 C, and its self-bias recovered over 1.3 ns after a phase step. The
+converter is now two resistor-loaded NMOS differential stages biased from
+vbn, then two inverters on each polarity, so both outputs come from the
+crossing of the input pair. The input pair (40/0.6 um, eight fingers) is
+sized for the offset and presents about 190 fF at each input.
+
+23. Converter common mode against the inverter threshold
+--------------------------------------------------------
+
+With plain rppd loads on the second stage, its output common mode is vdd less
+the load drop, which moves by about 0.1 V against the first inverter's
+threshold over the resistor corners and supply. The converter bench gave a
+duty cycle of 45.4 % at slow and 53.4 % at fast and a delay change of 22.7 ps
+over 0.25 to 0.45 V of swing at slow. Tried and dropped on the way: a
+mirror-loaded second stage per polarity (its PMOS diode put the pair in
+triode, 510 ps of delay), PMOS loads with their gates at the common mode (a
+5 ns common-mode settling), a replica loop holding the common mode at an
+inverter threshold (0.7 to 4.3 ns of settling, still 45 to 47 % duty from the
+common-mode dip at each crossing), a cascode over the input pair, a capacitor
+on the second tail, a weak latch across the inverter outputs (hysteresis),
+and a complementary self-biased stage per polarity in place of the first
+inverter (56 to 68 % duty, 2.4 ns of settling at slow -40 C). The second
+stage now takes part of its tail from an rppd across its source, so the load
+drop cancels the resistor corner, and each load has an rhigh part, whose
+temperature coefficient holds the drop over temperature. The three recorded
+attempts of that design, each run on the converter bench at all four
+corners, are listed below (delay change in ps, duty in %).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - typical
+     - slow
+     - fast
+     - slow -40 C
+   * - complementary self-biased stage
+     - 11.36, 56.34
+     - 18.41, 58.23
+     - 8.72, 53.99
+     - 9.25, 68.16
+   * - tail share, rhigh loads, rppd 11.8 um
+     - 5.59, 48.05
+     - 19.19, 47.62
+     - 3.77, 48.69
+     - 3.61, 47.13
+   * - tail share, rhigh loads, rppd 11.4 um (kept)
+     - 5.34, 49.12
+     - 17.59, 48.93
+     - 3.44, 50.73
+     - 3.71, 48.13
+
+The kept design settles within 0.45 ns of a 4-code phase step at every corner
+and has an input-referred offset sigma of 1.40 to 2.17 mV over 40 instances,
+against 1.4 mV. Its duty spread over the corners is 2.6 points, more than the
+window of 2, so no shift of its centre meets both ends. The delay change at
+slow comes between 0.23 and 0.31 V of swing, where the second stage does not
+limit and each inverter adds about 7 ps. Both rows stay open (signoff/pending).
+
+24. Mixer output pole after the converter
+-----------------------------------------
+
+The mixers' 0.1 pF output capacitors set a pole near 1.5 GHz with the old
+converter's 38 fF coupling capacitor as the only other load. The new
+converter's input alone is larger than that total, so the capacitors were
+removed, and the pole is now the load resistors with the converter input, about
+0.65 times the old pole. The mixer output stays near sine (differential 20 to
+80 % rise of 271 to 310 ps at slow in hand runs of the converter bench's
+chain).
+
+25. Rotator headroom at 1.14 V
+------------------------------
+
+The rotator's sign switches are PMOS pass devices between the strobe buffers
+and the pair gates. At ss and 1.14 V, where the buffers' output common mode is
+0.82 V at -40 C, they measure 0.82 kohm at 0.8 V and 10 kohm at 0.6 V. In the
+whole loaded tree at codes 16 to 33 the L rotator's gate swing was 0.873 to
+0.889 of the buffer swing at slow -40 C and 0.939 to 0.948 at slow, 40 to
+52 ps late, and the lowest unit source drain was 0.113 V and 0.130 V against
+a saturation voltage (the device's operating-point vdss) of 0.157 V and
+0.253 V, so the units run 0.04 V and 0.12 V inside triode where the plan asks
+for 0.1 V outside it. The units need about 0.35 V of drain at slow, which
+needs a gate common mode near 1.08 V with the slices as they are, and the
+gate swing of 0.2 V then reaches 1.3 V. Three changes were tried in hand runs
+of the whole tree and dropped, so the circuit is as before.
+
+- AC-coupled inputs with the gates biased near vdd and the signs switched by
+  PMOS devices in the slices' drains passed the swing (ratio 0.956 to 0.972,
+  lag 0.3 ps) and gave the units 0.13 V of margin at slow -40 C, but only
+  0.06 V at slow, and the switches, whose gate drive is the output voltage,
+  cut the rotator's output swing by 27 to 45 %.
+- AC-coupled inputs with 8 um PMOS sign switches behind the coupling gave the
+  units 0.21 and 0.125 V of margin, but the ratio stayed at 0.93 to 0.95 with
+  17 to 26 ps of lag, and a sign change shares the gate node's charge with the
+  other coupling capacitor, which the 350 kohm bias holds for about 0.5 us:
+  the step from 31 to 32 grew to 22 ps at slow -40 C and 31 ps at slow.
+- Keepers on the idle pair's common source (64 devices) made the boundary
+  worse (code 32's first crossing 3.5 ps off its settled value against 2.6,
+  the step 31 to 32 13.6 ps against 9.9).
+
+AC-coupled gates also showed that the bench's strobe legs all rest at their
+low level in the operating point, which starves the buffers' tails and puts
+their outputs 0.1 V high until the coupling recovers (about 100 ns). At the
+rotator's own output a boundary code settles by its second crossing (2.6 ns),
+and the bow across a quadrant there is small (-10.4 ps at slow, +4.8 ps at
+slow -40 C, worst 16-code window INL 6.0 and 4.0 ps in a sweep of codes 0 to
+40). The 30 ps hump of note 21 was read at the converter outputs, and the
+rotator's output swing changes by about 40 % across a quadrant, so most of it
+likely formed in the first-cut converter, whose delay moved 9.8 ps for 10 mV
+of swing.
+
+26. A code does not settle within a period
+------------------------------------------
+
+The coarse sweep was meant to read each code one period after it is set, once
+the converter settled within 0.5 ns and the idle pair had a keeper. A run of
+the whole tree at typical with the two-stage converter, reading every edge
+after steps through codes 16, 20, 31, 32, 33 and 64, showed D0 still 3.5 ps
+off 1.4 ns after a four-code step and 0.2 ps off after 2.2 ns, a time constant
+of about 0.45 ns, most of it in the clock mixers. Read 0.4 ns after the change
+reached the clocks, the model bench at typical gave 50 ps between swept and
+held readings and a timing margin of -242 ps. The sweep reads each code 1.5 ns
+after its change reaches the clocks, about two periods a code, and the model
+bench's tree sweep costs 613 CPU s at typical. With 0.9 ns, after the mixers
+lost their output capacitors, the swept and held readings of the pass
+boundary still differed by 35.5 ps (4.9 ps with 1.5 ns), so 1.5 ns stays. The
+rotator bench's interpolation error, 6.26 ps at slow and 7.01 ps at slow
+-40 C against 1 ps, comes from boundary codes that still settle slowly.
+
+27. Operating points of the mismatch decks
+------------------------------------------
+
+Twenty chains of the clock path under mismatch found no operating point
+(gmin and source stepping both failed), so every node starts at the nominal
+operating point of one chain through .ic and is released. With the two-stage
+converter the run then stopped at once ("KLU mode cannot create a new
+element", reported as out of memory), because KLU builds no matrix entry that
+an .ic can hold at the node between a converter load's rppd and its rhigh.
+Nodes that touch only the kit's resistors now start free. The tree decks
+likewise found no operating point at slow -40 C with code 0 once the
+converters were DC-coupled, and now start the converter outputs on one side.
+
+28. Clock skews of the D chain
+------------------------------
+
+The model bench's 40 mismatch instances of the D chain (rotator core, mixers,
+converter) at typical gave a sigma of 7.45 ps for D0's edge and 12.99 ps for D2
+against D0, so a 3-sigma D skew of 50.1 ps at the upper end of its interval
+against 16 ps. D0 and D2 are the two crossings of one differential clock, so
+an offset anywhere in the chain moves them in opposite directions, and the
+spread of D2 against D0 is twice the chain's offset over its slope. The
+rotator's slices (0.3 to 0.56 um wide, 0.3 um long) are the likely main part,
+since the plan sizes the rotator's pairs for 2.5 mV and these are several
+times that. The circuit is not mended; the clock_d_skew rows stay open.

@@ -163,3 +163,26 @@ class SamplerOffsets(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class ResistorNodes(unittest.TestCase):
+    CELLS = """.subckt conv inp outp vdd vss
+XM1 a inp t vss sg13_lv_nmos w=1u l=1u
+XM2 outp a vdd vdd sg13_lv_pmos w=1u l=1u
+XR1 vdd mid vss rppd w=1u l=10u m=1 b=0
+XR2 mid a vss rhigh w=4u l=2u m=1 b=0
+XR3 t vss vss rppd w=1u l=20u m=1 b=0
+.ends
+"""
+
+    def nodes(self, cell):
+        body = f"set cells_text {{{self.CELLS}}}\nputs [resistor_nodes {cell}]\n"
+        result = tcl("clock_samples.tcl", body)
+        self.assertEqual(result.returncode, 0, result.stderr)
+        return result.stdout.split()
+
+    def test_series_node_found_device_nodes_kept(self):
+        self.assertEqual(self.nodes("conv"), ["mid"])
+
+    def test_unknown_cell_has_none(self):
+        self.assertEqual(self.nodes("other"), [])

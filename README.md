@@ -33,29 +33,37 @@ Eye-Tracking Loop for High-Speed Graphic DRAMs", IEEE TCAS-II, 2011).
 ## 2 Verification flow
 
 Every corner runs the same chain, in the `model` and `lane` benches of
-signoff/apaeyetrack.toml (bench/lane.tcl). Block runs in ngspice give the data arrival at
-the sampler input, the victim and crosstalk pulses and the supply bounce
-(bench/pulses.tcl), the sampler's decision instant, and the edge of every one of the ten
-sampler clocks for all 128 codes of its rotator in the whole loaded clock tree
-(bench/tree_sweep.tcl). The tree sweep holds most codes for two periods and corrects
-their edges for the converters' slow recovery, and holds quadrant boundaries for ten. It
-costs about 45 CPU minutes a corner, so it runs once a corner for the model, lane and
-rotator benches: its decks read only files of their own folder under build/tree_sweeps,
-named by a hash of the decks and every file that they read, and the first bench runs it
-under a lock while the others wait and read it. The Python model (model/) builds the eye, the peak-distortion eye
-and the timing and voltage budgets from them. The logic then runs in Icarus under cocotb
-with the model closing its loops word by word for the 16 bits (tb/run_corner.py), from
-reset with 0.5 UI of skew and under 0.2 UI of asymmetric jitter. The `lane` bench goes on
-to the whole transistor lane with the D code the logic found (circular mean of its last
-256 D codes) and its final L and R offsets. The lane carries PRBS7 in two segments side
-by side, each with its own settling, with both neighbours and the 13 aggressors switching.
+signoff/apaeyetrack.toml (bench/lane.tcl). Each bench runs its own block runs in its
+own folder and reads no file that another bench wrote. Block runs in ngspice give
+the data arrival at the sampler input, the victim and crosstalk pulses and the supply
+bounce (bench/pulses.tcl), the sampler's decision instant, and the edges of all ten
+sampler clocks in the whole loaded clock tree (bench/tree_sweep.tcl). The tree is swept
+at every fourth code and at each quadrant boundary with its neighbours, each code read
+1.5 ns after its change reaches the clocks, and bench/clock_edges.py interpolates each
+quadrant to all 128 codes. The model bench also runs 40 mismatch instances of the D
+clock chain (rotator core, mixer and converter, driven by the buffers' recorded
+outputs) and 40 of the sampler at its own corner and temperature
+(bench/clock_samples.tcl, bench/sampler_samples.tcl); the lane bench runs no samples.
+The Python model (model/) builds the eye and the peak-distortion eye from these runs.
+The logic then runs in Icarus under cocotb with the model closing its loops word by
+word for the 16 bits (tb/run_corner.py), from reset with 0.5 UI of skew and under 0.2
+UI of asymmetric jitter, and the model's timing and voltage budget follows at the
+codes that the logic found, each sigma taken at the upper end of its 95 % interval
+(1.28 times the sample sigma of 40). The `lane` bench goes on to the whole transistor
+lane with the D code the logic found (circular mean of its last 256 D codes) and its
+final L and R offsets. The lane carries PRBS7 in two segments side by side, each with
+its own settling, with both neighbours and the 13 aggressors switching.
 
-The rotator bench (bench/rotator.tcl) reads the L column of the same sweep for the
-rotator rows over all 128 codes, and steps L across code 32 at word rate in both
-directions in the whole tree. The logic bench (tb/run_bench.py) runs the ten cases of the loops around the model at an
+The rotator bench (bench/rotator.tcl) sweeps every code of quadrants 0 and 1 of the L
+rotator in the whole tree for the rotator rows, prints the coarse sweep's
+interpolation error, the buffer and gate swings and the lowest unit drain, and steps L
+across code 32 at word rate in both directions. The converter bench
+(bench/converter.tcl) drives cml_to_cmos from a clock_mixer over 0.25 to 0.45 V of
+swing and gives its delay change, duty cycle, settling and offset over 40 instances.
+The logic bench (tb/run_bench.py) runs the cases of the loops around the model at an
 ideal clock path, and the Icarus reset test (tb/reset_test.sh) counts unknown outputs
-after reset. The sampler bench (bench/sampler.sp) gives the resolve time, the retiming
-margins and the untrimmed offset over 40 fixed-seed mismatch samples.
+after reset. The sampler bench (bench/sampler.sp) gives the resolve time, the
+retiming margins and the untrimmed offset over 40 fixed-seed mismatch samples.
 
 ## 3 Results
 
@@ -145,7 +153,7 @@ them, so a machine with half the cores would take about twice as long, near the 
 minutes that CI allows.
 
 The project needs these tools on the machine: ngspice 45, xschem, tclsh 8.6, Icarus
-Verilog, Python 3 with NumPy, matplotlib and cocotb, GNU make, flock and sha256sum, and `signoff`, the
+Verilog, Python 3 with NumPy, matplotlib and cocotb, GNU make and flock, and `signoff`, the
 sign-off command of this machine, which judges every figure against the locked limits.
 Only the verdict SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN
 means that every failing item is on signoff/pending, the list of the specification's rows
