@@ -250,7 +250,7 @@ proc chain_lines {ports index} {
   foreach side {p n} tap {15f 55f} {
     lappend lines "Xs$side$c data vref k$side$c q$side$c qb$side$c vsup 0 strongarm" \
       "Cq$side$c q$side$c 0 2f" "Cqb$side$c qb$side$c 0 2f" \
-      "Xt$side$c k$side$c t$side$c vsup 0 sg13g2_buf_2" "Ct$side$c t$side$c 0 $tap"
+      "Xt$side$c t$side$c k$side$c vsup 0 sg13g2_buf_2" "Ct$side$c t$side$c 0 $tap"
   }
   return $lines
 }
