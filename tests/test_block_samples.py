@@ -122,9 +122,15 @@ class ChainEdges(unittest.TestCase):
         self.assertIn("moved", result.stderr)
 
     def test_equal_chains_fail(self):
-        result = self.run_edges(self.edges({("p", 0, 3): 4000 + 1562.5 + 6.0, ("p", 1, 3): 4000.0}))
+        same = {("p", 0, index): 4000 + 1562.5 + 6.0 for index in (2, 3)}
+        same.update({("p", 1, index): 4000.0 for index in (2, 3)})
+        result = self.run_edges(self.edges(same))
         self.assertNotEqual(result.returncode, 0)
-        self.assertIn("share an edge", result.stderr)
+        self.assertIn("distinct edges", result.stderr)
+
+    def test_one_chance_pair_passes(self):
+        result = self.run_edges(self.edges({("p", 0, 3): 4000 + 1562.5 + 6.0, ("p", 1, 3): 4000.0}))
+        self.assertEqual(result.returncode, 0, result.stderr)
 
     def test_missing_edge_fails(self):
         text = "\n".join(line for line in self.edges({}).splitlines() if not line.startswith("edge_n0_3"))
