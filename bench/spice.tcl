@@ -61,8 +61,10 @@ proc write_kit_cells {path netlist} {
 # missing figure must never read as a pass. The clock converters see balanced
 # inputs in the operating point, so their output inverters and the kit
 # flip-flops they clock sit at their trip points and can leave singular-matrix
-# warnings there; they pass only where every one comes before the gmin
-# stepping that completed the operating point.
+# warnings there; they pass only where every one comes before the note that
+# completed the operating point (gmin stepping, source stepping, or the
+# transient op that ngspice falls back on when both fail, as in the lane at
+# fast).
 proc spice_log_check {name log status} {
   if {![file exists $log]} {
     error "$name: ngspice left no log"
@@ -71,7 +73,10 @@ proc spice_log_check {name log status} {
   set output [read $fh]
   close $fh
   set singular [string last {singular matrix} $output]
-  set resolved [string last {Dynamic gmin stepping completed} $output]
+  set resolved -1
+  foreach note {{gmin stepping completed} {source stepping completed} {Transient op finished successfully}} {
+    set resolved [expr {max($resolved, [string last $note $output])}]
+  }
   if {$singular >= 0 && $singular > $resolved} {
     error "$name: ngspice reports a singular matrix after the operating point was found (see $log)"
   }
