@@ -309,7 +309,9 @@ had one more reviewer (A1 to A4).
      - medium
      - The mixer-load and rotator-unit faults run in CI on the model and
        rotator benches.
-     - Now: both [[fault]] entries without release.
+     - Now: both [[fault]] entries run in CI, the mixer load on the model
+       bench's cold D-offset row and the swapped unit on the rotator bench's
+       reversals. In the CI run of b9c98fd all four faults were caught.
    * - A1
      - A one-rotator clock path does not see the tree's buffer load (0.65 V
        of swing against 0.41 V with four rotators at ss -40 C).

@@ -447,3 +447,31 @@ spread of D2 against D0 is twice the chain's offset over its slope. The
 rotator's slices (0.3 to 0.56 um wide, 0.3 um long) are the likely main part,
 since the plan sizes the rotator's pairs for 2.5 mV and these are several
 times that. The circuit is not mended; the clock_d_skew rows stay open.
+
+29. A tap buffer that drove the sampler clock
+---------------------------------------------
+
+In the model bench's mismatch decks each converter output fed a kit buffer in
+the order (input, output), while sg13g2_buf_2 takes (X, A), so the buffer drove
+the sampler clock from a floating 15 fF node. The clock then fought the
+buffer, and at slow -40 C the chains never toggled once their operating point
+was held through .ic (the output stuck below 0.36 V). A bisection of the .ic
+lines of one chain found the buffer's output node. The buffer now reads the
+clock. The 3-sigma D skew at typical went from 50.1 to 48.5 ps with it, so it
+is not the cause of the large skew (note 28).
+
+30. Two checks that failed sound runs
+-------------------------------------
+
+The CI run of b9c98fd ended SIGNOFF FAIL at fast on two checks of bench code.
+The mismatch decks failed whenever two of their 20 chains shared an edge to
+0.01 ps, which happens by chance in about one deck in seven at a 7 ps sigma,
+so the model bench at fast stopped with no figure. A deck now fails only when
+half its edges or fewer are distinct, as identical chains would give one.
+The lane at fast found its operating point only through ngspice's transient
+op, after gmin and source stepping failed with singular-matrix warnings at a
+retimer flip-flop's clock node and a strobe buffer's gate node. Its two
+segments then ran through (0 errors in 256 bits, read by hand from their
+waveforms), but the log check took any singular-matrix warning with no
+completed gmin stepping after it as a failure. The check now accepts warnings
+that come before any note that completed the operating point.

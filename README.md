@@ -68,60 +68,59 @@ retiming margins and the untrimmed offset over 40 fixed-seed mismatch samples.
 ## 3 Results
 
 The figures below come from one CI run (`.ci/run` with an empty HOME) on a clean clone of
-commit 2430640, on the schematic netlists; no layout is extracted yet. Each lane figure is
+commit b9c98fd, on the schematic netlists; no layout is extracted yet. Each lane figure is
 from the transistor lane on the codes that the logic found on the model at that corner,
-each model figure from the Python model and the logic in Icarus on that corner's block
-runs, and each rotator figure from the settled sweep of the whole loaded tree. The run
-ended SIGNOFF OPEN (31 of 39 specification items met, the rest on signoff/pending) and
-took 3,830 s of wall time on 8 cores, over the hour that the project holds CI to (see
-section 4 and the ci_time row of signoff/pending). Every run is one ngspice transient,
-whose devices are silent, so a bit count proves no error rate.
+each model figure from the Python model and the logic in Icarus on that corner's own block
+runs. That run ended SIGNOFF FAIL, for two faults of bench code that later commits mend:
+the model bench at fast stopped on its check that mismatch chains differ (two of 20 met
+within 0.01 ps by chance), and the lane bench at fast simulated both segments and then
+stopped on its log check, because ngspice had found the operating point through its
+transient-op fallback, which the check did not yet accept. The fast figures marked below
+therefore come from other runs, as named. Every run is one ngspice transient, whose devices
+are silent, so a bit count proves no error rate.
 
 | Figure | Unit | typical | slow | fast | slow, -40 C |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, lane |  | 0 | 0 | 0 | 0 |
-| bits compared, lane (two segments) |  | 256 | 256 | 272 | 256 |
-| eye width at the sampler input, lane | UI | 0.918 | 0.883 | 0.953 | 0.879 |
-| eye height about VREF, lane | mV | 1164 | 1105 | 1244 | 1108 |
-| energy per bit (receiver and victim driver), lane | pJ | 5.85 | 5.12 | 6.64 | 5.07 |
-| eye width, model | UI | 0.956 | 0.942 | 0.978 | 0.940 |
-| model against lane eye width | % | 4.12 | 6.62 | 2.59 | 6.92 |
-| D0 offset from the E votes, lane | codes | 0.76 | 0.82 | 0.29 | 1.78 |
-| D code and L, R offsets from the logic |  | 9, -15, +15 | 1, -15, +14 | 115, -15, +14 | 121, -15, +15 |
-| lock from reset, 16 bits, model and logic | words | 1522 | 1445 | 1597 | 1757 |
-| centre error under asymmetric jitter, model and logic | codes | 1.512 | 1.309 | 1.639 | 2.977 |
-| timing margin, model | ps | 136.4 | 131.7 | 48.7 | 15.2 |
-| CPU of the lane bench | s | 5801 | 5060 | 6478 | 2346 |
+| PRBS7 bit errors, lane |  | 0 | 0 | 0 (a) | 0 |
+| bits compared, lane (two segments) |  | 256 | 272 | 256 (a) | 272 |
+| eye width at the sampler input, lane | UI | 0.919 | 0.882 | 0.953 (a) | 0.881 |
+| eye height about VREF, lane | mV | 1171 | 1115 | 1214 (a) | 1104 |
+| energy per bit (receiver and victim driver), lane | pJ | 7.09 | 6.25 | 7.98 (a) | 6.19 |
+| model against lane eye width | % | 4.10 | 6.79 | 2.54 (a) | 6.66 |
+| D0 offset from the E votes, lane | codes | 1.83 | 2.39 | 0.99 (a) | 0.71 |
+| D code and L, R offsets from the logic |  | 119, -15, +15 | 16, -14, +14 | 126, -15, +15 | 114, -14, +14 |
+| lock from reset, 16 bits, model and logic | words | 1543 | 1530 | 1419 (b) | 1538 |
+| centre error under asymmetric jitter, model and logic | codes | 1.826 | 1.470 | 2.249 (b) | 1.666 |
+| 3-sigma skew between two D clocks, 40 samples | ps | 48.5 | 76.3 | 38.8 (b) | 54.7 |
+| mean offset of D1 to D3 from their places | ps | 6.13 | 4.44 | 8.23 | 6.10 |
+| mean offset of E from the middle of its D pair | ps | 5.12 | 3.69 | 8.47 | 2.69 |
+| timing margin, model | ps | 64.9 | 17.3 | 48.4 (b) | 29.5 |
+| converter delay change over 0.25 to 0.45 V | ps | 5.34 | 17.59 | 3.44 | 3.71 |
+| converter duty cycle | % | 49.12 | 48.93 | 50.73 | 48.13 |
+| CPU of the model bench | s | 1482 | 1452 | | 1567 |
+| CPU of the lane bench | s | 3035 | 2692 | 3661 | 2873 |
 
-The lane bench at typical, slow and fast ran the tree sweep of its corner, and at slow
--40 C the rotator bench ran it (3,404 CPU s); the model benches read the sweeps and took
-172 to 182 CPU s each. In the sweeps of the same commit, run through `signoff sim` outside
-CI, the E clocks sat a mean of +4 to +7 ps off the middle of their D pair at slow, +18 ps
-at slow -40 C and -17 to -21 ps at fast, where the CI run of 181bdbe had +20 to +23, +68
-to +70 and -36 to -38 ps: the E mixers are now their own cell, edge_mixer, with tails
-sqrt(2) times a D mixer's (doc/failures.rst, note 20). The rotator bench gave 0 reversals
-at slow and slow -40 C, worst 16-code windows of 12.44 and 14.11 ps of mean step (limits
-9.76 and 14.64 ps; the window means run from 12.04 and 10.38 ps) and 4.15 and 21.87 ps of INL, and a largest reversal of 1.5 and 0.9 ps
-when L stepped across code 32 at word rate. The sampler bench gave a resolve time with
-25 mV of 343 ps at slow and 355 ps at slow -40 C and an untrimmed offset sigma of 4.43 mV
-over 40 fixed-seed samples at slow. The logic bench passed its ten cases at the ideal
-clock path, the reset test found 0 unknown outputs, and both faults that CI plants (a
-long StrongARM latch, a logic slip) were caught. Two more faults run only with
-`--release`, each needing tree sweeps of its own: a rotator unit on the wrong pair and a
-typed wire load of 80 fF for 8 fF on a D mixer output; each was run once by hand on a
-patched copy through `signoff sim`, outside the fault check, and missed its row (one
-reversal at slow and slow -40 C; centring 3.546 codes at typical), as signoff/pending
-records.
+(a) bench/measure.py run by hand on the waveforms that the CI run's fast lane wrote before
+its log check stopped it. (b) `signoff sim` of the model bench at fast on fd801c8, which
+carries the mended chain check.
 
-The asymmetric jitter case of the logic stays a listed miss at typical, fast and slow
--40 C (its check that no word sits more than 2 codes off the centre); at slow it passed.
-The model took the 3-sigma clock skews of the 40-sample mismatch run
-(model/data/clock_skew.txt), made before the E mixers changed. The plots
-doc/channel_loss.png, doc/eye_typical.png and doc/eye_slow.png show the channel's loss and
-the first lane segment's eye at typical and slow from the CI run of 181bdbe
-(bench/plot_eye.py), before the E mixers changed; the channel's |S21| at 1.28 GHz is
--1.999 dB (bench/channel_check.py), and the driver's output resistance is 40.3 ohm up and
-40.2 ohm down at typical (bench/tx_driver_tb.sp).
+The rotator bench gave 0 reversals at slow and slow -40 C, worst 16-code windows of 12.52
+and 12.97 ps of mean step (limits 9.76 and 14.64 ps), 4.46 and 9.00 ps of INL, 4.79 and
+11.43 ps of INL over quadrants 0 and 1, and a largest reversal of 2.95 and 2.04 ps when L
+stepped across code 32 at word rate. Its coarse-sweep interpolation error was 4.50 and
+5.55 ps against 1 ps, the L rotator's gate swing 0.942 and 0.888 of the strobe buffer's,
+44.7 and 44.8 ps late, and its lowest unit source drain 0.068 and 0.044 V. The converter
+settled within 0.45 ns of a phase step at every corner, with an offset sigma of 1.40 to
+2.17 mV over 40 instances and 0.57 mA at typical. The logic bench passed its ten cases at
+the ideal clock path and the reset test found 0 unknown outputs. The rows that the run
+missed, and the parts not built, are on signoff/pending with their reasons.
+
+The plots doc/channel_loss.png, doc/eye_typical.png and doc/eye_slow.png show the
+channel's loss and the first lane segment's eye at typical and slow from the CI run of
+181bdbe (bench/plot_eye.py), before the E mixers and the converter changed; the channel's
+|S21| at 1.28 GHz is -1.999 dB (bench/channel_check.py), and the driver's output
+resistance is 40.3 ohm up and 40.2 ohm down at typical (bench/tx_driver_tb.sp, with the
+pad loaded by ten sampler inputs, `signoff sim` at 4610d19).
 
 ## 4 Set-up
 
@@ -134,23 +133,23 @@ make test
 ```
 
 `make lane` netlists every schematic and runs the `lane` bench through `signoff sim` at
-the typical corner, about 80 CPU minutes. `make test` runs the tests of the measurement
-code, the model and the logic bench's checks. CI (`.ci/run`) installs what it uses, runs
-`make test`, netlists every schematic from its source and runs `signoff run` whole on
-each configuration in signoff/. `make logic` runs the logic bench alone, `make
-reset-test` the reset test, and `make rotator` the rotator bench over 128 codes at slow
-and slow -40 C, which CI runs too.
+the typical corner, about 51 CPU minutes (3,035 CPU s at typical in the CI run of
+b9c98fd). `make test` runs the tests of the measurement code, the model and the logic
+bench's checks. CI (`.ci/run`) installs what it uses, runs `make test`, netlists every
+schematic from its source, runs `signoff run` whole on each configuration in signoff/,
+and ends with the sum of the CPU seconds that the bench runs printed. `make logic` runs
+the logic bench alone, `make reset-test` the reset test, `make rotator` the rotator
+bench over codes 0 to 64 at slow and slow -40 C, and `make converter` the converter
+bench at slow; CI runs both benches too.
 
-CI took 2,943 s on 8 cores in the run of 7662ef2 and 3,830 s in the run of 2430640
-(section 3), whose tree sweeps at typical and fast ran 35,755 and 36,943 time points
-against 35,784 and 36,837 in sweeps before the E mixers changed, while the lane
-benches' CPU seconds at typical and fast rose by 21 and 18 % against the run of 181bdbe;
-why was not found. Its CPU goes mostly to four sweeps of
-the clock tree, one a corner, of 2,100 to 3,400 CPU s each against the 8 CPU minutes that
-the plan allows all block runs of a corner, and to eight lane segments of 15 to 26 CPU
-minutes each. The sweeps run first, 16 passes side by side, and the lane segments after
-them, so a machine with half the cores would take about twice as long, near the 120
-minutes that CI allows.
+CI took 4,034 s of wall time on 8 cores in the run of b9c98fd (section 3), over the hour
+that the project holds it to, and its bench runs printed 25,667 CPU s in all (the fault
+runs, 663 s of wall time, not counted). Each of the four lane benches took 2,692 to
+3,661 CPU s with its own coarse tree sweep (796 to 864 CPU s), against 5,060 to 6,478 in
+the run of 2430640 with the shared full sweep; the four model benches took 1,452 to
+1,579 CPU s each, and the two rotator benches 1,464 and 1,513. The lane segments remain
+the longest runs, and a code read 1.5 ns after its change makes the sweeps about twice
+the plan's cost (signoff/pending, block_run_cpu and ci_time).
 
 The project needs these tools on the machine: ngspice 45, xschem, tclsh 8.6, Icarus
 Verilog, Python 3 with NumPy, matplotlib and cocotb, GNU make and flock, and `signoff`, the
