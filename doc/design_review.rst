@@ -30,12 +30,12 @@ whether that test exists now or comes with a later part.
      - high
      - Units sized by the arctangent law (phase_rotator), near-sine clocks from
        the two-pole CML buffers.
-     - Now: the tree sweep that the model, lane and rotator benches share
-       prints the smallest and largest step of every clock over 128 codes at
-       each corner, and the rotator bench in CI holds the worst 16-code window
-       of L to the rotator rows at slow and slow -40 C. Not yet: model
-       centring cases at k = 8 and 24. The bow that remains (12 ps at fast)
-       is the rotator's own, not the buffers' harmonic (failure note 21).
+     - Now: the rotator bench in CI sweeps every code of quadrants 0 and 1 in
+       its own run and holds the worst 16-code window of L to the rotator rows
+       at slow and slow -40 C; the model and lane benches sweep every fourth
+       code and interpolate. Not yet: model centring cases at k = 8 and 24.
+       Most of the cold bow likely formed in the first-cut converter (failure
+       note 25).
    * - R2
      - With fast edges the half-weight sum of D0 and D1 sits near zero for about
        300 ps, so E has no defined crossing.
@@ -206,7 +206,7 @@ whether that test exists now or comes with a later part.
      - The unit sizes were misquoted as 0.034 to 0.047 of full scale.
      - low
      - Corrected to 0.025 to 0.047 in phase_rotator.
-     - Now: the rotator bench over 128 codes at slow and slow -40 C, in CI.
+     - Now: the rotator bench over codes 0 to 64 at slow and slow -40 C, in CI.
    * - N8
      - On 31 to 32 and 127 to 0 the sign can switch before the last unit
        leaves, and the clock glitches to the phase of code 33.
