@@ -31,35 +31,6 @@ set drift_limit    1.0
 set buffer_nodes   {p0 n0 p90 n90}
 
 # ----------------------------------------------------------------------------
-# Mismatch header from the corner's own
-# ----------------------------------------------------------------------------
-# Every kit section that has a mismatch twin is swapped for it; the corner's
-# temperature and supply lines stay as the corner wrote them.
-proc mismatch_header {path header seed} {
-  set lines {}
-  set swapped 0
-  foreach line [split [read_text $header] \n] {
-    if {[regexp {^(\.lib\s+\S+/corner(MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\S+)\s*$} $line -> head kind section]} {
-      if {[string match *_mismatch $section]} {
-        error "the corner header already holds the mismatch section $section"
-      }
-      set line "$head${section}_mismatch"
-      incr swapped
-    } elseif {[regexp {^\.option\s+seed=} $line]} {
-      continue
-    }
-    lappend lines $line
-  }
-  if {$swapped != 5} {
-    error "the corner header $header holds $swapped of the five kit sections with mismatch twins"
-  }
-  lappend lines ".option seed=$seed"
-  set fh [open $path w]
-  puts $fh [join $lines \n]
-  close $fh
-}
-
-# ----------------------------------------------------------------------------
 # Instances by port name
 # ----------------------------------------------------------------------------
 # The cells' ports are read from the netlist, so a port added to a cell

@@ -32,54 +32,6 @@ set sweep_mv      50
 set sweep_step_mv 0.1
 
 # ----------------------------------------------------------------------------
-# Netlists
-# ----------------------------------------------------------------------------
-# Kit cells that the cells and loads place, copied from the kit where the
-# bench netlist lacks them
-proc write_kit_netlist {path netlist names} {
-  set fh [open $netlist]
-  set text [read $fh]
-  close $fh
-  set known [regexp -all -inline -line {^\.subckt\s+(\S+)} $text]
-  foreach name [regexp -all -inline {sg13g2_[a-z0-9_]+} $text] { lappend names $name }
-  set fh [open [pdk_root]/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice]
-  set kit [read $fh]
-  close $fh
-  set out [open $path w]
-  foreach name [lsort -unique $names] {
-    if {[lsearch -exact $known $name] >= 0} continue
-    set start [string first ".subckt $name " $kit]
-    set stop  [string first "\n.ends" $kit $start]
-    if {$start < 0 || $stop < 0} {
-      error "the kit has no $name"
-    }
-    puts $out [string range $kit $start [expr {$stop + 5}]]
-  }
-  close $out
-}
-
-# Corner header with the kit's mismatch sections, at the corner's supply and
-# temperature
-proc mismatch_header {path corner vdd temp seed} {
-  set process [dict get {typical tt slow ss fast ff} $corner]
-  set passive [dict get {typical typ slow wcs fast bcs} $corner]
-  set models [pdk_root]/ihp-sg13g2/libs.tech/ngspice/models
-  set fh [open $path w]
-  puts $fh "* $corner corner with mismatch, seed $seed"
-  puts $fh ".lib $models/cornerMOSlv.lib mos_${process}_mismatch"
-  puts $fh ".lib $models/cornerMOShv.lib mos_${process}_mismatch"
-  puts $fh ".lib $models/cornerRES.lib res_${passive}_mismatch"
-  puts $fh ".lib $models/cornerCAP.lib cap_${passive}_mismatch"
-  puts $fh ".lib $models/cornerHBT.lib hbt_${passive}_mismatch"
-  puts $fh ".lib $models/cornerDIO.lib dio_${process}"
-  puts $fh ".include $models/sg13g2_bondpad.lib"
-  puts $fh ".option seed=$seed"
-  puts $fh ".temp $temp"
-  puts $fh ".param vdd=$vdd"
-  close $fh
-}
-
-# ----------------------------------------------------------------------------
 # Swing and phase step deck
 # ----------------------------------------------------------------------------
 # Strobe leg as PWL points: 0.4 V about vdd - 0.3 V with 60 ps edges, rising
@@ -202,9 +154,9 @@ puts "converter: cells from $env(SIGNOFF_NETLIST); every figure is from ngspice 
 if {[catch {
   write_spiceinit $rundir
   set kit [file join $rundir kit_cells.spice]
-  write_kit_netlist $kit $env(SIGNOFF_NETLIST) {sg13g2_buf_2}
+  write_kit_cells $kit $env(SIGNOFF_NETLIST) {sg13g2_buf_2}
   set header [file join $rundir mismatch_header.spice]
-  mismatch_header $header $corner $vdd $temp $seed
+  mismatch_header $header $env(SIGNOFF_HEADER) $seed
 
   # both decks side by side, the offset deck at the mixer's output common
   # mode for 0.4 V of swing

@@ -34,15 +34,17 @@ proc write_spiceinit {dir} {
 
 # Kit cells that only a level above the leaf cells places are not in the
 # cells' own netlist, so they are copied from the kit's.
-proc write_kit_cells {path netlist} {
+proc write_kit_cells {path netlist {names {sg13g2_buf_2 sg13g2_inv_2 sg13g2_inv_4}}} {
   set fh [open $netlist]
-  set known [regexp -all -inline -line {^\.subckt\s+(\S+)} [read $fh]]
+  set text [read $fh]
   close $fh
+  set known [regexp -all -inline -line {^\.subckt\s+(\S+)} $text]
+  lappend names {*}[regexp -all -inline {sg13g2_[a-z0-9_]+} $text]
   set fh [open [pdk_root]/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice]
   set kit [read $fh]
   close $fh
   set out [open $path w]
-  foreach name {sg13g2_buf_2 sg13g2_inv_2 sg13g2_inv_4} {
+  foreach name [lsort -unique $names] {
     if {[lsearch -exact $known $name] >= 0} continue
     set start [string first ".subckt $name " $kit]
     set stop  [string first "\n.ends" $kit $start]
@@ -52,6 +54,36 @@ proc write_kit_cells {path netlist} {
     puts $out [string range $kit $start [expr {$stop + 5}]]
   }
   close $out
+}
+
+# Mismatch header from the corner's own: every kit section that has a
+# mismatch twin is swapped for it, and the corner's temperature and supply
+# lines stay as the corner wrote them.
+proc mismatch_header {path header seed} {
+  set fh [open $header]
+  set text [read $fh]
+  close $fh
+  set lines {}
+  set swapped 0
+  foreach line [split $text \n] {
+    if {[regexp {^(\.lib\s+\S+/corner(MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\S+)\s*$} $line -> head kind section]} {
+      if {[string match *_mismatch $section]} {
+        error "the corner header already holds the mismatch section $section"
+      }
+      set line "$head${section}_mismatch"
+      incr swapped
+    } elseif {[regexp {^\.option\s+seed=} $line]} {
+      continue
+    }
+    lappend lines $line
+  }
+  if {$swapped != 5} {
+    error "the corner header $header holds $swapped of the five kit sections with mismatch twins"
+  }
+  lappend lines ".option seed=$seed"
+  set fh [open $path w]
+  puts $fh [join $lines \n]
+  close $fh
 }
 
 # ----------------------------------------------------------------------------
