@@ -23,7 +23,7 @@ set chain_code     16
 set record_codes   {d 16 l 1 r 31}
 set deck_seeds     {11 12}
 set record_periods 4
-set sample_periods 4
+set sample_periods 3
 set source_ohms    10
 set wave_step      [expr {$period / 128}]
 set harmonics      12

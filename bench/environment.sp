@@ -47,8 +47,10 @@ Xpad_tx_right   txpad_right   vssq   pad_esd
 * of UIs in a matched ideal line. The VDDQ copy is taken from the grid into
 * ground and the VSSQ copy is put from ground into the grid, as the victim's
 * own pad current charges and discharges the line against ground. Delays are
-* spread and not consecutive: consecutive shifts of one pattern alternate
-* rising and falling edges and would smooth the sum.
+* even and not consecutive: the edges of shifts one UI apart telescope, so a
+* run of consecutive shifts would sum to the edges of its two ends. Shifts
+* two UI apart carry uncorrelated edges, and the last copy starts 26 UI after
+* the victim, which keeps the lane's settling short.
 *
 * The sensed current passes a 10 ps low-pass before the ideal lines. With the
 * raw current, and without rel=10 on the lines, the lines force picosecond
@@ -65,17 +67,17 @@ Ebuffer_vssq  sense_vssq      0  smooth_vssq  0  1            $ drives the 13 li
 
 Tdelay_vddq01  sense_vddq 0 copy_vddq01 0 z0=50 td={2*ui} rel=10 abs=10
 Tdelay_vddq02  sense_vddq 0 copy_vddq02 0 z0=50 td={4*ui} rel=10 abs=10
-Tdelay_vddq03  sense_vddq 0 copy_vddq03 0 z0=50 td={7*ui} rel=10 abs=10
-Tdelay_vddq04  sense_vddq 0 copy_vddq04 0 z0=50 td={9*ui} rel=10 abs=10
-Tdelay_vddq05  sense_vddq 0 copy_vddq05 0 z0=50 td={12*ui} rel=10 abs=10
-Tdelay_vddq06  sense_vddq 0 copy_vddq06 0 z0=50 td={15*ui} rel=10 abs=10
-Tdelay_vddq07  sense_vddq 0 copy_vddq07 0 z0=50 td={17*ui} rel=10 abs=10
-Tdelay_vddq08  sense_vddq 0 copy_vddq08 0 z0=50 td={20*ui} rel=10 abs=10
-Tdelay_vddq09  sense_vddq 0 copy_vddq09 0 z0=50 td={23*ui} rel=10 abs=10
-Tdelay_vddq10  sense_vddq 0 copy_vddq10 0 z0=50 td={26*ui} rel=10 abs=10
-Tdelay_vddq11  sense_vddq 0 copy_vddq11 0 z0=50 td={28*ui} rel=10 abs=10
-Tdelay_vddq12  sense_vddq 0 copy_vddq12 0 z0=50 td={31*ui} rel=10 abs=10
-Tdelay_vddq13  sense_vddq 0 copy_vddq13 0 z0=50 td={34*ui} rel=10 abs=10
+Tdelay_vddq03  sense_vddq 0 copy_vddq03 0 z0=50 td={6*ui} rel=10 abs=10
+Tdelay_vddq04  sense_vddq 0 copy_vddq04 0 z0=50 td={8*ui} rel=10 abs=10
+Tdelay_vddq05  sense_vddq 0 copy_vddq05 0 z0=50 td={10*ui} rel=10 abs=10
+Tdelay_vddq06  sense_vddq 0 copy_vddq06 0 z0=50 td={12*ui} rel=10 abs=10
+Tdelay_vddq07  sense_vddq 0 copy_vddq07 0 z0=50 td={14*ui} rel=10 abs=10
+Tdelay_vddq08  sense_vddq 0 copy_vddq08 0 z0=50 td={16*ui} rel=10 abs=10
+Tdelay_vddq09  sense_vddq 0 copy_vddq09 0 z0=50 td={18*ui} rel=10 abs=10
+Tdelay_vddq10  sense_vddq 0 copy_vddq10 0 z0=50 td={20*ui} rel=10 abs=10
+Tdelay_vddq11  sense_vddq 0 copy_vddq11 0 z0=50 td={22*ui} rel=10 abs=10
+Tdelay_vddq12  sense_vddq 0 copy_vddq12 0 z0=50 td={24*ui} rel=10 abs=10
+Tdelay_vddq13  sense_vddq 0 copy_vddq13 0 z0=50 td={26*ui} rel=10 abs=10
 Rmatch_vddq01  copy_vddq01 0 50
 Rmatch_vddq02  copy_vddq02 0 50
 Rmatch_vddq03  copy_vddq03 0 50
@@ -105,17 +107,17 @@ Gaggressor_vddq13  vddq 0 copy_vddq13 0 1
 
 Tdelay_vssq01  sense_vssq 0 copy_vssq01 0 z0=50 td={2*ui} rel=10 abs=10
 Tdelay_vssq02  sense_vssq 0 copy_vssq02 0 z0=50 td={4*ui} rel=10 abs=10
-Tdelay_vssq03  sense_vssq 0 copy_vssq03 0 z0=50 td={7*ui} rel=10 abs=10
-Tdelay_vssq04  sense_vssq 0 copy_vssq04 0 z0=50 td={9*ui} rel=10 abs=10
-Tdelay_vssq05  sense_vssq 0 copy_vssq05 0 z0=50 td={12*ui} rel=10 abs=10
-Tdelay_vssq06  sense_vssq 0 copy_vssq06 0 z0=50 td={15*ui} rel=10 abs=10
-Tdelay_vssq07  sense_vssq 0 copy_vssq07 0 z0=50 td={17*ui} rel=10 abs=10
-Tdelay_vssq08  sense_vssq 0 copy_vssq08 0 z0=50 td={20*ui} rel=10 abs=10
-Tdelay_vssq09  sense_vssq 0 copy_vssq09 0 z0=50 td={23*ui} rel=10 abs=10
-Tdelay_vssq10  sense_vssq 0 copy_vssq10 0 z0=50 td={26*ui} rel=10 abs=10
-Tdelay_vssq11  sense_vssq 0 copy_vssq11 0 z0=50 td={28*ui} rel=10 abs=10
-Tdelay_vssq12  sense_vssq 0 copy_vssq12 0 z0=50 td={31*ui} rel=10 abs=10
-Tdelay_vssq13  sense_vssq 0 copy_vssq13 0 z0=50 td={34*ui} rel=10 abs=10
+Tdelay_vssq03  sense_vssq 0 copy_vssq03 0 z0=50 td={6*ui} rel=10 abs=10
+Tdelay_vssq04  sense_vssq 0 copy_vssq04 0 z0=50 td={8*ui} rel=10 abs=10
+Tdelay_vssq05  sense_vssq 0 copy_vssq05 0 z0=50 td={10*ui} rel=10 abs=10
+Tdelay_vssq06  sense_vssq 0 copy_vssq06 0 z0=50 td={12*ui} rel=10 abs=10
+Tdelay_vssq07  sense_vssq 0 copy_vssq07 0 z0=50 td={14*ui} rel=10 abs=10
+Tdelay_vssq08  sense_vssq 0 copy_vssq08 0 z0=50 td={16*ui} rel=10 abs=10
+Tdelay_vssq09  sense_vssq 0 copy_vssq09 0 z0=50 td={18*ui} rel=10 abs=10
+Tdelay_vssq10  sense_vssq 0 copy_vssq10 0 z0=50 td={20*ui} rel=10 abs=10
+Tdelay_vssq11  sense_vssq 0 copy_vssq11 0 z0=50 td={22*ui} rel=10 abs=10
+Tdelay_vssq12  sense_vssq 0 copy_vssq12 0 z0=50 td={24*ui} rel=10 abs=10
+Tdelay_vssq13  sense_vssq 0 copy_vssq13 0 z0=50 td={26*ui} rel=10 abs=10
 Rmatch_vssq01  copy_vssq01 0 50
 Rmatch_vssq02  copy_vssq02 0 50
 Rmatch_vssq03  copy_vssq03 0 50

@@ -34,10 +34,10 @@ set seeds       {1 37 91}
 # The second starts one UI later against the strobe, so every bit is decided
 # by the next sampler phase and lands in another place of its word. The clock
 # path settles in about 4 ns, but the last of the 13 aggressor copies follows
-# the victim by 34 UI, so words are read from 48 UI on, when every bit read has
-# met all aggressors.
-set settle_ui      48
-set segment_bits   [expr {36 + 127 + 21}]
+# the victim by 26 UI, so words are read from 30 UI on, when every bit read has
+# met all aggressors and the grid has rung out their start.
+set settle_ui      30
+set segment_bits   [expr {$settle_ui + 136}]
 set segment_delays {0 1}
 
 # The edge retimer holds one 640 MHz cycle per word clock; this is that cycle's

@@ -13,7 +13,9 @@ proc lane_deck {title header netlist kit_cells root vdd codes seeds bits data_st
   # Truncation error sets the lane's time step. At trtol 14 the first 25 ns
   # of the typical lane took 14 % fewer time points than at the default 7,
   # and moved the pad's crossings of VREF by 0.7 ps and the clock and
-  # retimer edges by 3 ps at most.
+  # retimer edges by 3 ps at most. At trtol 28 its first 16 ns took 17 %
+  # fewer than at 14, and the pad's crossings moved by 1.1 ps, the word
+  # clock's by 1.6 ps and the retimer outputs' by 1.5 ps at most.
   set lines [list "* $title" \
     ".include $header" \
     ".include $netlist" \
@@ -21,7 +23,7 @@ proc lane_deck {title header netlist kit_cells root vdd codes seeds bits data_st
     ".include [file join $root build netlists clock_tree.spice]" \
     ".include [file join $root build netlists lane.spice]" \
     ".param ui=390.625p tstrobe=0 iref_ua=50" \
-    ".option method=trap klu trtol=14"]
+    ".option method=trap klu trtol=28"]
   foreach file {channel.sp pad_esd.sp environment.sp} {
     lappend lines ".include [file join $root bench $file]"
   }

@@ -23,9 +23,9 @@ set seed_victim    1
 set seed_left      37
 set seed_right     91
 
-# The aggressor copies reach 34 UI back and the supply grids ring for a few
-# UI more, so the bounce runs settle for 40 bits before the 127 the model uses.
-set bounce_settle  40
+# The aggressor copies reach 26 UI back and the supply grids ring for a few
+# UI more, so the bounce runs settle for 32 bits before the 127 the model uses.
+set bounce_settle  32
 set bounce_used    127
 set bounce_bits    [expr {$bounce_settle + $bounce_used + 3}]
 

@@ -100,14 +100,15 @@ proc sign_edges {output changes edges path} {
 # ----------------------------------------------------------------------------
 # Sweep of quadrants 0 and 1
 # ----------------------------------------------------------------------------
-# Quadrants 2 and 3 repeat the rows of 0 and 1 with both signs flipped. Two
-# passes side by side, D and R with L; code 32 is read at the end of the
-# first and held at the start of the second. The gates are read at the middle
-# code of each quadrant, where both pairs carry current.
+# Quadrants 2 and 3 repeat the rows of 0 and 1 with both signs flipped. Four
+# passes of half a quadrant side by side, D and R with L; each pass ends on
+# the code that the next one holds from its start. The gates are read at the
+# middle code of each quadrant, where both pairs carry current, in the pass
+# that holds it.
 set sweep_passes {}
-foreach first {0 32} {
+foreach first {0 16 32 48} {
   set list {}
-  for {set code $first} {$code <= $first + 32} {incr code} { lappend list $code }
+  for {set code $first} {$code <= $first + 16} {incr code} { lappend list $code }
   lappend sweep_passes $list
 }
 set gate_codes {16 48}
@@ -140,7 +141,7 @@ proc probe_lines {list_d drains} {
   set lines {}
   foreach code $gate_codes {
     set index [lsearch -exact -integer $list_d $code]
-    if {$index < 0} continue
+    if {$index != 0} continue
     set from [expr {[lindex $windows [expr {3 * $index + 1}]] * 1e12}]
     set to   [expr {$from + $period * 1e12}]
     foreach node {p0 n0 p90 n90 xrot_l.gap xrot_l.gan xrot_l.gbp xrot_l.gbn} {
@@ -171,7 +172,7 @@ proc probe_tables {outputs passes drains gates_path drains_path} {
   puts $fh "code pair sign buffer_swing_v gate_swing_v buffer_rise_ps buffer_fall_ps gate_rise_ps"
   foreach output $outputs list_d $passes {
     foreach code $gate_codes {
-      if {[lsearch -exact -integer $list_d $code] < 0} continue
+      if {[lsearch -exact -integer $list_d $code] != 0} continue
       set controls [rotator_controls $code]
       foreach {pair plus minus sign} [list a p0 n0 [dict get $controls sa] b p90 n90 [dict get $controls sb]] {
         set buffer [expr {min([measure $output swing_${plus}_$code], [measure $output swing_${minus}_$code])}]
@@ -222,7 +223,8 @@ if {[catch {
   set outputs [run_spice_parallel $sweep [concat $names steps] [concat $texts [list $text]]]
   set step_output [lindex $outputs end]
   set outputs [lrange $outputs 0 end-1]
-  puts [format "rotator: sweep of codes 0 to 64, ngspice analysis time %.1f s" [spice_seconds $outputs]]
+  puts [format "rotator: sweep of codes 0 to 64 in %d passes, ngspice analysis time %.1f s" \
+    [llength $outputs] [spice_seconds $outputs]]
   puts [format "rotator: step run, ngspice analysis time %.1f s" [spice_cpu_seconds $step_output]]
 
   # figures

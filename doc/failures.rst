@@ -475,3 +475,25 @@ segments then ran through (0 errors in 256 bits, read by hand from their
 waveforms), but the log check took any singular-matrix warning with no
 completed gmin stepping after it as a failure. The check now accepts warnings
 that come before any note that completed the operating point.
+
+31. CI over its hour
+--------------------
+
+The CI run of 870cf2b took 3,761 s on 8 cores, over the hour that the project
+holds CI to, and its bench runs keep all 8 cores busy from the start, so CPU
+seconds set its time. The four faults ran after the benches for about
+11 minutes, held by the rotator bench's sweep passes of 33 codes. Hand runs
+tried four savings. A 40 ps step limit in the tree sweep moved clock edges by
+up to 4.5 ps (median 1.1 ps) and in the mismatch chains raised both sigmas by
+5 %, so both keep 20 ps. The lane's step is set by truncation error (a 40 ps
+limit took only 7 % off its time points), and trtol 28 took 17 % off them and
+moved its edges by 1.6 ps at most, so the lane now runs at trtol 28. The
+mismatch chains drifted by 0.2 ps between their second and third periods at
+typical and slow -40 C and gave sigmas within 0.5 % of the four-period runs,
+so they now run three periods. The aggressor copies now sit at even shifts of
+2 to 26 UI, so the lane reads its words from 30 UI instead of 48 and each
+segment is 166 bits instead of 184. Copies of the neighbours' currents as well,
+which would have reached back only 10 UI, left the whole lane with no
+operating point (gmin stepping, source stepping and the transient op all
+failed, at typical), so only the victim's current is copied. The rotator bench
+sweeps in four passes, so that its fault run ends sooner.

@@ -69,7 +69,7 @@ class GateTable(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             result = tcl(f"""
 set text {{{chr(10).join(measures)}}}
-probe_tables [list $text $text] {{{{0 16 32}} {{32 48 64}}}} {{{drains}}} {folder}/gates.txt {folder}/drains.txt
+probe_tables [list $text $text $text] {{{{0 8 16}} {{16 32 48}} {{48 56 64}}}} {{{drains}}} {folder}/gates.txt {folder}/drains.txt
 """)
             self.assertEqual(result.returncode, 0, result.stderr)
             gates = pathlib.Path(folder, "gates.txt").read_text().splitlines()
@@ -79,11 +79,12 @@ probe_tables [list $text $text] {{{{0 16 32}} {{32 48 64}}}} {{{drains}}} {folde
         # quadrant 1 crosses pair a and keeps pair b straight
         self.assertEqual(gates[3].split()[:3], ["48", "a", "-1"])
         self.assertEqual(gates[4].split()[:3], ["48", "b", "1"])
+        self.assertEqual(len(gates), 5)
         self.assertEqual(len(drains_text), 33)
         self.assertEqual(drains_text[1], "c0 0.20000")
 
     def test_missing_measure_fails(self):
-        result = tcl("probe_tables [list {swing_p0_16 = 0.4}] {{0 16 32}} {c0} /tmp/unused_gates.txt /tmp/unused_drains.txt\n")
+        result = tcl("probe_tables [list {swing_p0_16 = 0.4}] {{16 24 32}} {c0} /tmp/unused_gates.txt /tmp/unused_drains.txt\n")
         self.assertNotEqual(result.returncode, 0)
 
 
