@@ -62,11 +62,14 @@ rotator: netlists
 converter: netlists
 	signoff sim signoff/apaeyetrack.toml converter --corner slow
 
-# block benches at the corner crossings, outside CI (doc/crossed_corners.rst)
+# Block benches at the corner crossings, outside CI (doc/crossed_corners.rst).
+# Each runs at its corner's own temperature only, since the limits' rows at
+# -40 C would otherwise run every bench a second time at each crossing.
 crossed: netlists
-	for corner in slow_cold_bcs fast_hot_low fast_wcs slow_bcs; do \
-	  for bench in sampler driver clock_path retimer; do \
-	    signoff sim bench/crossed/crossed.toml $$bench --corner $$corner --samples 0 || exit 1; \
+	for corner in slow_cold_bcs:-40 fast_hot_low:125 fast_wcs:-40 slow_bcs:125; do \
+	  for bench in sampler driver rotator clock_path retimer; do \
+	    signoff sim bench/crossed/crossed.toml $$bench --corner $${corner%:*} --at temp=$${corner#*:} \
+	      --samples 0 --out build/signoff/crossed_$${bench}_$${corner%:*} || exit 1; \
 	  done; \
 	done
 

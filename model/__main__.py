@@ -42,15 +42,29 @@ def eye_figures(corner):
     return figures
 
 
-def budget_figures(corner, skews, sampler, midpoint_ps):
-    """Figures of the budget command, and its timing and voltage terms."""
-    eye = corner.eye
-    lane = corner.lane
-    figures = [
+def skew_figures(skews):
+    """3-sigma skews of the budget, as (name, value, format) in print order."""
+    return [
         ("skew_samples",        skews.samples,         "{:d}"),
         ("d_skew_3sigma_ps",    skews.d_ps,            "{:.1f}"),
         ("l_skew_3sigma_ps",    skews.l_ps,            "{:.1f}"),
         ("r_skew_3sigma_ps",    skews.r_ps,            "{:.1f}"),
+    ]
+
+
+def skew_source(skews):
+    """The line that names the samples behind the skews."""
+    return (f"model: clock skews from {skews.samples} mismatch samples of the D chain (rotator core, mixers, "
+            f"converter) at this corner: sigma {skews.sigma_d0_ps:.2f} ps for D0, {skews.sigma_d2_ps:.2f} ps for D2, "
+            f"{skews.sigma_duty_ps:.2f} ps for D2 against D0, each taken x{skews.factor:.2f}; L and R are taken "
+            "as D chains, each against D0 as two independent chains")
+
+
+def budget_figures(corner, skews, sampler, midpoint_ps):
+    """Figures of the budget command, and its timing and voltage terms."""
+    eye = corner.eye
+    lane = corner.lane
+    figures = skew_figures(skews) + [
         ("offset_samples",      sampler.samples,       "{:d}"),
         ("offset_sigma_mv",     sampler.sigma_mv,      "{:.2f}"),
         ("offset_sigma_upper_mv", sampler.offset_sigma_mv, "{:.2f}"),
@@ -130,10 +144,7 @@ def command_budget(arguments):
     print(f"model: the budget below comes from the Python model on the block runs in {arguments.corner_dir} "
           f"at the {corner.name} corner and the logic's last {len(d_codes)} D codes "
           f"({len(errors)} distinct) at offsets {arguments.offset_l:+d} and {arguments.offset_r:+d}")
-    print(f"model: clock skews from {skews.samples} mismatch samples of the D chain (rotator core, mixers, "
-          f"converter) at this corner: sigma {skews.sigma_d0_ps:.2f} ps for D0, {skews.sigma_d2_ps:.2f} ps for D2, "
-          f"{skews.sigma_duty_ps:.2f} ps for D2 against D0, each taken x{skews.factor:.2f}; L and R are taken "
-          "as D chains, each against D0 as two independent chains")
+    print(skew_source(skews))
     print(f"model: sampler offset sigma {sampler.sigma_mv:.2f} mV over {sampler.samples} mismatch samples, "
           f"{sampler.offset_sigma_mv:.2f} mV at the upper end of its 95 % interval; resolve with "
           f"{sampler.resolve_mv:.0f} mV {sampler.resolve_ps:.0f} ps, within {RESOLVE_LIMIT_PS:.0f} ps, so the "
@@ -151,6 +162,21 @@ def command_budget(arguments):
     return 0
 
 
+# The skews need only the mismatch samples, so a bench without the logic's
+# codes prints them with this command.
+def command_skews(arguments):
+    skews = load_skews(arguments.corner_dir)
+    figures = [
+        ("skew_sigma_d0_ps",   skews.sigma_d0_ps,   "{:.2f}"),
+        ("skew_sigma_d2_ps",   skews.sigma_d2_ps,   "{:.2f}"),
+        ("skew_sigma_duty_ps", skews.sigma_duty_ps, "{:.2f}"),
+    ] + skew_figures(skews)
+    print(f"model: the skews below come from the Python model on {skews.source}, with no logic run")
+    print(skew_source(skews))
+    print_figures(figures, arguments.prefix)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model", description="Model figures of a corner.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -163,11 +189,13 @@ def main(argv=None):
     costs.add_argument("--offset-l", required=True, type=int, help="L offset that the logic found")
     costs.add_argument("--offset-r", required=True, type=int, help="R offset that the logic found")
     costs.add_argument("--prefix", default="", help="text put before every figure name")
+    skews = commands.add_parser("skews", help="3-sigma clock skews of the mismatch samples alone")
+    skews.add_argument("--corner-dir", required=True, help="corner folder of the block runs")
+    skews.add_argument("--prefix", default="", help="text put before every figure name")
     arguments = parser.parse_args(argv)
+    commands_of = {"eye": command_eye, "budget": command_budget, "skews": command_skews}
     try:
-        if arguments.command == "eye":
-            return command_eye(arguments)
-        return command_budget(arguments)
+        return commands_of[arguments.command](arguments)
     except ModelError as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1

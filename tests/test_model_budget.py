@@ -296,6 +296,42 @@ class Command(Folder):
         self.assertEqual(status, 1)
         self.assertIn("0..127", errors)
 
+    def test_skews_without_the_logic(self):
+        cases.clock_samples(self.folder, 2.0, 3.0)
+        status, output, errors = self.run_model("skews", "--corner-dir", str(self.folder))
+        self.assertEqual(status, 0, errors)
+        figures = self.figures(output)
+        factor = sigma_upper_factor(40)
+        self.assertEqual(figures["skew_samples"], "40")
+        self.assertAlmostEqual(float(figures["skew_sigma_d0_ps"]), 2.0, delta=0.005)
+        self.assertAlmostEqual(float(figures["skew_sigma_d2_ps"]), 3.0, delta=0.005)
+        self.assertAlmostEqual(float(figures["skew_sigma_duty_ps"]), math.sqrt(13), delta=0.005)
+        self.assertAlmostEqual(float(figures["d_skew_3sigma_ps"]), 3 * factor * 3 * math.sqrt(2), delta=0.05)
+        self.assertAlmostEqual(float(figures["l_skew_3sigma_ps"]), 3 * factor * 2 * math.sqrt(2), delta=0.05)
+        self.assertIn("with no logic run", output)
+
+    def test_skews_with_the_sigmas_swapped(self):
+        cases.clock_samples(self.folder, 3.0, 2.0)
+        status, output, errors = self.run_model("skews", "--corner-dir", str(self.folder), "--prefix", "model_")
+        self.assertEqual(status, 0, errors)
+        figures = self.figures(output)
+        factor = sigma_upper_factor(40)
+        self.assertAlmostEqual(float(figures["model_d_skew_3sigma_ps"]), 3 * factor * 3 * math.sqrt(2), delta=0.05)
+        self.assertAlmostEqual(float(figures["model_r_skew_3sigma_ps"]), 3 * factor * 3 * math.sqrt(2), delta=0.05)
+
+    def test_skews_of_missing_or_garbled_samples_fail(self):
+        status, output, errors = self.run_model("skews", "--corner-dir", str(self.folder))
+        self.assertEqual(status, 1)
+        self.assertIn("clock_samples.txt", errors)
+        self.assertNotIn("d_skew_3sigma_ps", output)
+        cases.clock_samples(self.folder, 2.0, 3.0)
+        path = self.folder / "clock_samples.txt"
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[:4] + [lines[4].replace(".", ".x", 1)] + lines[5:]) + "\n")
+        status, output, _ = self.run_model("skews", "--corner-dir", str(self.folder))
+        self.assertEqual(status, 1)
+        self.assertNotIn("d_skew_3sigma_ps", output)
+
     def test_missing_corner_fails(self):
         status, _, errors = self.run_model("eye", "--corner-dir", str(self.folder))
         self.assertEqual(status, 1)
