@@ -67,7 +67,7 @@ converter: netlists
 # -40 C would otherwise run every bench a second time at each crossing.
 crossed: netlists
 	for corner in slow_cold_bcs:-40 fast_hot_low:125 fast_wcs:-40 slow_bcs:125; do \
-	  for bench in sampler driver rotator clock_path retimer; do \
+	  for bench in sampler driver rotator clock_path converter retimer; do \
 	    signoff sim bench/crossed/crossed.toml $$bench --corner $${corner%:*} --at temp=$${corner#*:} \
 	      --samples 0 --out build/signoff/crossed_$${bench}_$${corner%:*} || exit 1; \
 	  done; \
