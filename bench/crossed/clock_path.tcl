@@ -11,34 +11,34 @@ set python [expr {[info exists env(PYTHON)] && $env(PYTHON) ne "" ? $env(PYTHON)
 cd $root
 
 # ----------------------------------------------------------------------------
-# Helper scripts side by side
+# Scripts side by side
 # ----------------------------------------------------------------------------
 # The tree sweep and the mismatch chains run as the model bench starts them.
 # Their output is read as it comes, so the first to fail ends the other, and
 # its ngspice runs with it, without waiting for its end.
-set helpers  {}
+set scripts  {}
 set outputs  [dict create]
 set failure  ""
 set running  0
 
 proc start_script {who args} {
-  global helpers outputs running
+  global scripts outputs running
   set channel [open "|$args 2>@1" r]
   fconfigure $channel -blocking 0
   fileevent $channel readable [list script_output $channel $who]
-  lappend helpers $channel
+  lappend scripts $channel
   dict set outputs $who ""
   incr running
 }
 
 proc script_output {channel who} {
-  global helpers outputs failure running
+  global scripts outputs failure running
   dict append outputs $who [read $channel]
   if {![eof $channel]} return
 
   # a blocking close waits for the script and gives its exit status
   fconfigure $channel -blocking 1
-  set helpers [lsearch -all -inline -not -exact $helpers $channel]
+  set scripts [lsearch -all -inline -not -exact $scripts $channel]
   incr running -1
   if {[catch {close $channel} message] && $failure eq ""} {
     set failure "$who failed: $message"
@@ -62,10 +62,10 @@ proc descendants {pids} {
 # process list and the signal, which then outlives it. Every process found
 # is therefore stopped until no new one appears, and only then ended.
 proc stop_scripts {args} {
-  global helpers
+  global scripts
   set pids {}
-  foreach channel $helpers { lappend pids {*}[pid $channel] }
-  set helpers {}
+  foreach channel $scripts { lappend pids {*}[pid $channel] }
+  set scripts {}
   if {[llength $pids] == 0} return
   set stopped {}
   while {1} {
