@@ -104,10 +104,13 @@ proc spice_log_check {name log status} {
   set fh [open $log]
   set output [read $fh]
   close $fh
-  set singular [string last {singular matrix} $output]
+  # ngspice writes "Source stepping completed" with a capital, so the notes
+  # are looked for in the folded log
+  set folded [string tolower $output]
+  set singular [string last {singular matrix} $folded]
   set resolved -1
-  foreach note {{gmin stepping completed} {source stepping completed} {Transient op finished successfully}} {
-    set resolved [expr {max($resolved, [string last $note $output])}]
+  foreach note {{gmin stepping completed} {source stepping completed} {transient op finished successfully}} {
+    set resolved [expr {max($resolved, [string last $note $folded])}]
   }
   if {$singular >= 0 && $singular > $resolved} {
     error "$name: ngspice reports a singular matrix after the operating point was found (see $log)"
@@ -115,7 +118,6 @@ proc spice_log_check {name log status} {
   if {[string first Error $output] >= 0} {
     error "$name: ngspice reports an Error (see $log)"
   }
-  set folded [string tolower $output]
   foreach bad {{error:} {fatal} {transient solution failed} {aborted} {timestep too small}} {
     if {[string first $bad $folded] >= 0} {
       error "$name: ngspice reports '$bad' (see $log)"

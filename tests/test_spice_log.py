@@ -38,6 +38,15 @@ class SpiceLogCheck(unittest.TestCase):
         text = "Warning: singular matrix:  check node a\nNote: Dynamic gmin stepping completed\n"
         self.assertEqual(check(text).returncode, 0)
 
+    def test_singular_before_source_stepping_passes(self):
+        # the notes of a rotator step run at ff, 1.26 V, -40 C, wcs passives
+        text = ("Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+                "Note: Starting true gmin stepping\nWarning: singular matrix:  check node n.xclk.xcv_r.xr6.nr1#i1\n"
+                "Warning: True gmin stepping failed\nNote: Starting source stepping\n"
+                "Note: Source stepping completed\nInitial Transient Solution\n")
+        self.assertEqual(check(text).returncode, 0)
+        self.assertNotEqual(check(text + "Warning: singular matrix:  check node b\n").returncode, 0)
+
     def test_singular_after_operating_point_fails(self):
         result = check(OP_FALLBACK + "Warning: singular matrix:  check node b\n")
         self.assertNotEqual(result.returncode, 0)
