@@ -238,24 +238,24 @@ fast and slow corners for it.
 5. Rotator
 ----------
 
-The rotator bench was run at the two crossings nearest the clock path's
-budgets, slow_cold_bcs and fast_hot_low, by ``signoff sim
-bench/crossed/crossed.toml rotator --corner slow_cold_bcs`` (whose second run
-at -40 C, the same temperature, was stopped) and ``signoff sim
-bench/crossed/crossed.toml rotator --corner fast_hot_low --at temp=125``. The
-cells are the schematics of commit 870cf2b, which this document's commit does
-not change. The locked corners are the CI run of b9c98fd, on the same cells.
-Since that run the bench scripts have changed only in the converter's mismatch
-header, now built from the corner's own, and in the mismatch chains' check for
-shared edges. Every figure is from the schematic. The Row column names the row
-that judges the figure at slow (``rotator_*`` of
-signoff/apaeyetrack.limits.toml, and ``rotator_interpolation`` of
-signoff/apaeyetrack.toml), or the plan of the architecture (section 2) where
-no row does.
+The rotator bench was run at the crossings nearest the clock path's budgets,
+slow_cold_bcs and fast_hot_low, by ``signoff sim bench/crossed/crossed.toml
+rotator --corner slow_cold_bcs`` (whose second run at -40 C, the same
+temperature, was stopped) and ``signoff sim bench/crossed/crossed.toml rotator
+--corner fast_hot_low --at temp=125``. The cells are the schematics of commit
+870cf2b, which this document's commit does not change. fast_wcs followed, as
+the end of this section describes. The locked corners are the CI run of
+b9c98fd, on the same cells. Since that run the bench scripts have changed only
+in the converter's mismatch header, now built from the corner's own, and in
+the mismatch chains' check for shared edges. Every figure is from the
+schematic. The Row column names the row that judges the figure at slow
+(``rotator_*`` of signoff/apaeyetrack.limits.toml, and
+``rotator_interpolation`` of signoff/apaeyetrack.toml), or the plan of the
+architecture (section 2) where no row does.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 20 13 13 14 14
+   :widths: 24 18 11 11 12 12 12
 
    * - Figure
      - Row
@@ -263,8 +263,10 @@ no row does.
      - slow at -40 C
      - slow_cold_bcs
      - fast_hot_low
+     - fast_wcs
    * - reversals
      - at most 0
+     - 0
      - 0
      - 0
      - 0
@@ -275,64 +277,83 @@ no row does.
      - 12.969
      - 13.587
      - 12.594
+     - 13.336
    * - inl_ps (worst 16 codes)
      - at most 65
      - 4.457
      - 9.000
      - 16.813
      - 5.413
+     - 12.973
    * - step_min_ps, step_max_ps
      - none
      - 9.6, 13.5
      - 7.0, 18.2
      - 4.7, 22.4
      - 11.5, 14.4
+     - 8.4, 14.7
    * - inl_two_quadrants_ps
      - none
      - 4.790
      - 11.434
      - 17.885
      - 5.233
+     - 19.717
    * - interp_error_ps
      - at most 1
      - 4.504
      - 5.553
      - 9.064
      - 6.279
+     - 3.261
    * - strobe_swing_v
      - none
      - 0.365
      - 0.404
      - 0.407
      - 0.401
+     - 0.418
    * - gate_swing_ratio
      - plan, 0.95 or more
      - 0.942
      - 0.888
      - 0.947
      - 0.984
+     - 0.990
    * - gate_lag_ps
      - plan, 10 or less
      - 44.7
      - 44.8
      - 34.6
      - 23.4
+     - 20.8
    * - unit_drain_min_v
      - plan, 0.1 above saturation
      - 0.068
      - 0.044
      - 0.058
      - 0.146
+     - 0.135
    * - sign_step_reversal_ps
      - none
      - 2.95
      - 2.04
      - 0.20
      - 1.40
+     - 2.05
 
-The interpolation error at slow_cold_bcs is largest on L at code 35 and at
-fast_hot_low on E3 at code 15. The runs took 1,380.5 and 1,387.2 CPU seconds
-as the bench printed them.
+The interpolation error at slow_cold_bcs is largest on L at code 35, at
+fast_hot_low on E3 at code 15 and at fast_wcs on E0 at code 62. The runs took
+1,380.5, 1,387.2 and 1,677.3 CPU seconds as the bench printed them.
+
+fast_wcs, the third crossing that the architecture names (section 8), was run
+by ``signoff sim bench/crossed/crossed.toml rotator --corner fast_wcs --at
+temp=-40`` on commit 1304428. Its first run, on 887c809, stopped after 1,559.1
+CPU seconds on the bench's ngspice log check. The step run's operating point
+was found by source stepping after singular-matrix warnings in gmin stepping,
+and the check looked for the note of source stepping in lower case, where
+ngspice writes "Source stepping completed". The check now reads the notes in
+any case, and the repeated run is the one in the table.
 
 6. Clock path and converter
 ---------------------------
@@ -354,7 +375,7 @@ the architecture (section 2).
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 14 10 10 10 10 11 11
+   :widths: 20 12 9 9 9 9 11 11 10
 
    * - Figure
      - Row
@@ -364,6 +385,7 @@ the architecture (section 2).
      - fast
      - slow_cold_bcs
      - fast_hot_low
+     - fast_wcs
    * - d_offset_ps
      - at most 13
      - 6.128
@@ -372,6 +394,7 @@ the architecture (section 2).
      - 8.232
      - 6.361
      - 5.462
+     - 8.106
    * - e_offset_ps
      - at most 8
      - 5.121
@@ -380,6 +403,7 @@ the architecture (section 2).
      - 8.469
      - 7.995
      - 4.610
+     - 7.274
    * - skew_l_to_d_ps, skew_r_to_d_ps
      - none
      - 1.200
@@ -388,6 +412,7 @@ the architecture (section 2).
      - 0.900
      - 0.802
      - 1.119
+     - 1.100
    * - clock_step_min_ps
      - none
      - 3.7
@@ -396,6 +421,7 @@ the architecture (section 2).
      - 7.3
      - 7.2
      - 6.8
+     - -1.6
    * - duty_error_pct (tree)
      - none
      - -2.22
@@ -404,6 +430,7 @@ the architecture (section 2).
      - -1.30
      - +6.51
      - +2.78
+     - -11.73
    * - skew sigma D0, D2, D2 against D0 (ps)
      - none
      - 7.55, 8.06, 12.59
@@ -412,6 +439,7 @@ the architecture (section 2).
      - failed
      - 6.93, 7.53, 11.55
      - 9.22, 9.74, 15.40
+     - 9.01, 10.71, 13.46
    * - d_skew_3sigma_ps
      - at most 16
      - 48.5
@@ -420,6 +448,7 @@ the architecture (section 2).
      - failed
      - 44.5
      - 59.3
+     - 58.4
    * - l_skew_3sigma_ps, r_skew_3sigma_ps
      - none
      - 41.1
@@ -428,6 +457,7 @@ the architecture (section 2).
      - failed
      - 37.7
      - 50.2
+     - 49.1
    * - converter duty_pct
      - 49 to 51
      - 49.12
@@ -436,6 +466,7 @@ the architecture (section 2).
      - 50.73
      - 56.47
      - 53.90
+     - failed
    * - converter delay_change_ps
      - at most 5
      - 5.34
@@ -444,6 +475,7 @@ the architecture (section 2).
      - 3.44
      - 7.72
      - 11.12
+     - failed
    * - converter offset_sigma_mv
      - plan, 1.4 or less
      - 1.75
@@ -452,69 +484,90 @@ the architecture (section 2).
      - 1.62
      - 1.54
      - 3.23
+     - failed
 
 The skews and offsets are magnitudes of the worst clock, each offset the mean
 over the 128 codes of the coarse sweep. duty_error_pct is the sampler clocks'
 duty cycle at vdd/2 less 50 %, the worst over clocks and codes. L and R sit at
 the codes of D in the sweep, so skew_r_to_l_ps is 0 at every corner. The
-clock-path runs took 1,312.8 and 1,271.5 CPU seconds (tree sweep 831.4 and
-824.2, clock samples 480.9 and 446.8), the converter runs 71.4 and 70.4.
+clock-path runs took 1,312.8, 1,271.5 and 1,319.6 CPU seconds (tree sweep
+831.4, 824.2 and 847.5, clock samples 480.9, 446.8 and 471.5), the converter
+runs 71.4, 70.4 and 65.1.
+
+fast_wcs was run the same way with ``--at temp=-40``, the clock path and the
+converter on commit 1304428. There the converter bench stopped before its
+figures, because its mixer currents give input swings of 0.264 to 0.735 V,
+which do not cover the 0.25 to 0.45 V over which its delay change is read, so
+it gives no converter figure at fast_wcs.
 
 7. Findings
 -----------
 
 No block stops working at a crossing. Every sampler decision resolves and is
 retimed with more than 200 ps of margin, and the retimers make no error. At
-slow_cold_bcs and fast_hot_low every sampler clock of the loaded tree toggles
-in every read window of the sweep, every clock moves forwards at every coarse
-step (clock_step_min_ps 7.2 and 6.8 ps), the L rotator has no reversal in any
-16-code window, the strobe buffers' outputs repeat within 1 mV from period to
-period, and the edges of the 40 mismatch chains move 0.3 ps or less from one
-period to the next.
+slow_cold_bcs, fast_hot_low and fast_wcs every sampler clock of the loaded
+tree toggles in every read window of the sweep, the L rotator has no reversal
+in any 16-code window, the strobe buffers' outputs repeat within 6 mV from
+period to period, and the edges of the 40 mismatch chains move 0.4 ps or less
+from one period to the next. At slow_cold_bcs and fast_hot_low every clock
+also moves forwards at every coarse step (clock_step_min_ps 7.2 and 6.8 ps).
+At fast_wcs the coarse sweep reads E1 1.6 ps earlier at code 97 than at 96,
+and E3 0.9 ps earlier at code 33 than at 32, next to quadrant boundaries,
+where the pass boundary's code read swept and read held differ by 10.3 ps
+(sweep_settle_ps). The sweep of E is thus not monotonic there, as at the
+locked slow corner (-14.1 ps), while the rotator bench's sweep of every code
+finds no reversal.
 
 The following figures miss a row at a crossing. Each of these rows is missed
 at a locked corner too, but the converter's duty cycle misses by far more at
-the crossings, and on the other side of the window.
+the crossings, on both sides of the window.
 
 - The converter's duty cycle is 56.47 % at slow_cold_bcs and 53.90 % at
   fast_hot_low against 49 to 51 % (``converter_duty``). In the loaded tree
   every sampler clock is high for 55.6 to 56.6 % of the period at
   slow_cold_bcs, the same as the converter alone, so the converter sets it. At
-  the locked corners the converter gives 48.13 to 50.73 %, so the passives'
-  corner moves it by 8 points between slow at -40 C (wcs) and slow_cold_bcs
-  (bcs). It does not move the rising edges, on which the samplers, the
-  retimers and the dividers act (D2, the other output of D0's converter, lies
-  0.01 ps from 2 UI after D0 on average). The duty cycle sets how long each
-  sampler is held in reset, which no bench checks with the tree's clocks at
-  these crossings.
+  fast_wcs the tree's clocks are high for only 38.3 to 41.1 % of the period (D
+  40.4 to 41.1 %, E 38.3 to 39.3 %), where the converter bench gives no
+  figure. At the locked corners the converter gives 48.13 to 50.73 %, so the
+  passives' corner moves the duty cycle by 8 points between slow at -40 C
+  (wcs) and slow_cold_bcs (bcs), and by about 10 points between fast (bcs) and
+  fast_wcs in the tree. It does not move the rising edges, on which the
+  samplers, the retimers and the dividers act (D2, the other output of D0's
+  converter, lies 0.01 ps from 2 UI after D0 on average at slow_cold_bcs). The
+  duty cycle sets how long each sampler is held in reset, which no bench
+  checks with the tree's clocks at these crossings.
 - The converter's delay changes by 7.72 ps at slow_cold_bcs and 11.12 ps at
   fast_hot_low over its swing range against 5 ps (``converter_delay_change``,
   17.59 ps at slow and 3.71 ps at slow at -40 C).
-- The 3-sigma skew between two D clocks is 44.5 ps at slow_cold_bcs and
-  59.3 ps at fast_hot_low against 16 ps (``clock_d_skew``), between the
-  locked corners' 48.5 to 76.3 ps.
-- The interpolation error of the coarse sweep is 9.06 ps at slow_cold_bcs and
-  6.28 ps at fast_hot_low against 1 ps (``rotator_interpolation``), larger
-  than at slow (4.50) and slow at -40 C (5.55).
+- The 3-sigma skew between two D clocks is 44.5 ps at slow_cold_bcs, 59.3 ps
+  at fast_hot_low and 58.4 ps at fast_wcs against 16 ps (``clock_d_skew``),
+  between the locked corners' 48.5 to 76.3 ps.
+- The interpolation error of the coarse sweep is 9.06 ps at slow_cold_bcs,
+  6.28 ps at fast_hot_low and 3.26 ps at fast_wcs against 1 ps
+  (``rotator_interpolation``), against 4.50 at slow and 5.55 at slow at -40 C.
 
 The E offset at slow_cold_bcs is 7.995 ps against 8 ps (``clock_e_offset``),
-so it meets the row by 0.005 ps, where slow at -40 C has 2.7 ps. The rows of
-the limits file on the rotator hold at both crossings, but the 16-code INL at
-slow_cold_bcs (16.8 ps, with single steps of 4.7 to 22.4 ps) is above the
-budget's 12 ps for the rotator INL over the D window (architecture, section 7)
-and nearly four times that of slow. The plan asks the sign switches to pass
+so it meets the row by 0.005 ps, where slow at -40 C has 2.7 ps. At fast_wcs
+it is 7.274 ps. The rows of the limits file on the rotator hold at the three
+crossings, but the 16-code INL at slow_cold_bcs (16.8 ps, with single steps of
+4.7 to 22.4 ps) and at fast_wcs (13.0 ps) is above the budget's 12 ps for the
+rotator INL over the D window (architecture, section 7), at slow_cold_bcs
+nearly four times that of slow. At fast_wcs the INL over the two quadrants is
+19.7 ps, the largest of all corners. The plan asks the sign switches to pass
 the whole swing within 5 % and 10 ps, and the units to keep 0.1 V above
-saturation, which the locked corners miss. At slow_cold_bcs the switches
-pass 0.947 of the swing 34.6 ps late and the lowest unit source drain is
-0.058 V. At fast_hot_low they pass 0.984 of it 23.4 ps late, so the lag
-misses there, and the lowest drain is 0.146 V. The converter's offset sigma
-over its 40 samples is 1.54 and 3.23 mV, above the plan's 1.4 mV, as at
-typical, slow and fast.
+saturation, which the locked corners miss. At slow_cold_bcs the switches pass
+0.947 of the swing 34.6 ps late and the lowest unit source drain is 0.058 V.
+At fast_hot_low they pass 0.984 of it 23.4 ps late, so the lag misses there,
+and the lowest drain is 0.146 V. At fast_wcs they pass 0.990 of it 20.8 ps
+late, and the lowest drain is 0.135 V. The converter's offset sigma over its
+40 samples is 1.54 mV at slow_cold_bcs and 3.23 mV at fast_hot_low, above the
+plan's 1.4 mV, as at typical, slow and fast.
 
 An earlier copy of the loaded clock path at one code, which the clock_path
 bench now replaces, gave a D0 duty cycle of 49.10 % at fast_wcs, where the
-fast corner gave 50.31 %, and a strobe buffer swing of 0.398 V or more at
-every crossing. The crossings fast_wcs and slow_bcs are not run yet with the
-rotator, clock_path and converter benches. At fast_hot_low the driver's
-pull-up (35.2 ohm) and pull-down (41.5 ohm) differ by 16 %, against a typical
-budget of 10 %, which the driver meets at typical (40.3 and 40.2 ohm).
+fast corner gave 50.31 % (the tree sweep above gives 40.4 to 41.1 % for the D
+clocks at fast_wcs), and a strobe buffer swing of 0.398 V or more at every
+crossing. The crossing slow_bcs is not run yet with the rotator, clock_path
+and converter benches. At fast_hot_low the driver's pull-up (35.2 ohm) and
+pull-down (41.5 ohm) differ by 16 %, against a typical budget of 10 %, which
+the driver meets at typical (40.3 and 40.2 ohm).
