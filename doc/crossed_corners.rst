@@ -105,7 +105,7 @@ Each block is judged by its shortest bench, as the following table lists.
 
 The sampler bench takes 6 to 12 CPU seconds a run, the driver bench 4 to 7,
 the converter about 70, the retimer bench 410 to 560, the clock path 1,270 to
-1,320 and the rotator bench about 1,390.
+1,320 and the rotator bench 1,380 to 1,680.
 
 3. StrongARM sampler
 --------------------
@@ -255,7 +255,7 @@ architecture (section 2) where no row does.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 18 11 11 12 12 12
+   :widths: 22 16 10 10 11 11 10 10
 
    * - Figure
      - Row
@@ -264,8 +264,10 @@ architecture (section 2) where no row does.
      - slow_cold_bcs
      - fast_hot_low
      - fast_wcs
+     - slow_bcs
    * - reversals
      - at most 0
+     - 0
      - 0
      - 0
      - 0
@@ -278,6 +280,7 @@ architecture (section 2) where no row does.
      - 13.587
      - 12.594
      - 13.336
+     - 11.831
    * - inl_ps (worst 16 codes)
      - at most 65
      - 4.457
@@ -285,6 +288,7 @@ architecture (section 2) where no row does.
      - 16.813
      - 5.413
      - 12.973
+     - 5.468
    * - step_min_ps, step_max_ps
      - none
      - 9.6, 13.5
@@ -292,6 +296,7 @@ architecture (section 2) where no row does.
      - 4.7, 22.4
      - 11.5, 14.4
      - 8.4, 14.7
+     - 11.0, 14.2
    * - inl_two_quadrants_ps
      - none
      - 4.790
@@ -299,6 +304,7 @@ architecture (section 2) where no row does.
      - 17.885
      - 5.233
      - 19.717
+     - 7.325
    * - interp_error_ps
      - at most 1
      - 4.504
@@ -306,6 +312,7 @@ architecture (section 2) where no row does.
      - 9.064
      - 6.279
      - 3.261
+     - 3.606
    * - strobe_swing_v
      - none
      - 0.365
@@ -313,6 +320,7 @@ architecture (section 2) where no row does.
      - 0.407
      - 0.401
      - 0.418
+     - 0.397
    * - gate_swing_ratio
      - plan, 0.95 or more
      - 0.942
@@ -320,6 +328,7 @@ architecture (section 2) where no row does.
      - 0.947
      - 0.984
      - 0.990
+     - 0.962
    * - gate_lag_ps
      - plan, 10 or less
      - 44.7
@@ -327,6 +336,7 @@ architecture (section 2) where no row does.
      - 34.6
      - 23.4
      - 20.8
+     - 35.9
    * - unit_drain_min_v
      - plan, 0.1 above saturation
      - 0.068
@@ -334,6 +344,7 @@ architecture (section 2) where no row does.
      - 0.058
      - 0.146
      - 0.135
+     - 0.090
    * - sign_step_reversal_ps
      - none
      - 2.95
@@ -341,10 +352,12 @@ architecture (section 2) where no row does.
      - 0.20
      - 1.40
      - 2.05
+     - 0.40
 
 The interpolation error at slow_cold_bcs is largest on L at code 35, at
-fast_hot_low on E3 at code 15 and at fast_wcs on E0 at code 62. The runs took
-1,380.5, 1,387.2 and 1,677.3 CPU seconds as the bench printed them.
+fast_hot_low on E3 at code 15, at fast_wcs on E0 at code 62 and at slow_bcs on
+E2 at code 46. The runs took 1,380.5, 1,387.2, 1,677.3 and 1,445.7 CPU seconds
+as the bench printed them.
 
 fast_wcs, the third crossing that the architecture names (section 8), was run
 by ``signoff sim bench/crossed/crossed.toml rotator --corner fast_wcs --at
@@ -353,7 +366,9 @@ CPU seconds on the bench's ngspice log check. The step run's operating point
 was found by source stepping after singular-matrix warnings in gmin stepping,
 and the check looked for the note of source stepping in lower case, where
 ngspice writes "Source stepping completed". The check now reads the notes in
-any case, and the repeated run is the one in the table.
+any case, and the repeated run is the one in the table. slow_bcs was run last,
+by ``signoff sim bench/crossed/crossed.toml rotator --corner slow_bcs --at
+temp=125`` on commit 55a6607.
 
 6. Clock path and converter
 ---------------------------
@@ -375,7 +390,7 @@ the architecture (section 2).
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 12 9 9 9 9 11 11 10
+   :widths: 18 11 8 8 8 8 10 10 9 9
 
    * - Figure
      - Row
@@ -386,6 +401,7 @@ the architecture (section 2).
      - slow_cold_bcs
      - fast_hot_low
      - fast_wcs
+     - slow_bcs
    * - d_offset_ps
      - at most 13
      - 6.128
@@ -395,6 +411,7 @@ the architecture (section 2).
      - 6.361
      - 5.462
      - 8.106
+     - 4.960
    * - e_offset_ps
      - at most 8
      - 5.121
@@ -404,6 +421,7 @@ the architecture (section 2).
      - 7.995
      - 4.610
      - 7.274
+     - 6.242
    * - skew_l_to_d_ps, skew_r_to_d_ps
      - none
      - 1.200
@@ -413,6 +431,7 @@ the architecture (section 2).
      - 0.802
      - 1.119
      - 1.100
+     - 1.013
    * - clock_step_min_ps
      - none
      - 3.7
@@ -422,6 +441,7 @@ the architecture (section 2).
      - 7.2
      - 6.8
      - -1.6
+     - 5.1
    * - duty_error_pct (tree)
      - none
      - -2.22
@@ -431,6 +451,7 @@ the architecture (section 2).
      - +6.51
      - +2.78
      - -11.73
+     - +9.03
    * - skew sigma D0, D2, D2 against D0 (ps)
      - none
      - 7.55, 8.06, 12.59
@@ -440,6 +461,7 @@ the architecture (section 2).
      - 6.93, 7.53, 11.55
      - 9.22, 9.74, 15.40
      - 9.01, 10.71, 13.46
+     - 9.96, 10.09, 16.43
    * - d_skew_3sigma_ps
      - at most 16
      - 48.5
@@ -449,6 +471,7 @@ the architecture (section 2).
      - 44.5
      - 59.3
      - 58.4
+     - 63.3
    * - l_skew_3sigma_ps, r_skew_3sigma_ps
      - none
      - 41.1
@@ -458,6 +481,7 @@ the architecture (section 2).
      - 37.7
      - 50.2
      - 49.1
+     - 54.2
    * - converter duty_pct
      - 49 to 51
      - 49.12
@@ -467,6 +491,7 @@ the architecture (section 2).
      - 56.47
      - 53.90
      - failed
+     - 58.77
    * - converter delay_change_ps
      - at most 5
      - 5.34
@@ -476,6 +501,7 @@ the architecture (section 2).
      - 7.72
      - 11.12
      - failed
+     - 10.73
    * - converter offset_sigma_mv
      - plan, 1.4 or less
      - 1.75
@@ -485,35 +511,37 @@ the architecture (section 2).
      - 1.54
      - 3.23
      - failed
+     - 2.61
 
 The skews and offsets are magnitudes of the worst clock, each offset the mean
 over the 128 codes of the coarse sweep. duty_error_pct is the sampler clocks'
 duty cycle at vdd/2 less 50 %, the worst over clocks and codes. L and R sit at
 the codes of D in the sweep, so skew_r_to_l_ps is 0 at every corner. The
-clock-path runs took 1,312.8, 1,271.5 and 1,319.6 CPU seconds (tree sweep
-831.4, 824.2 and 847.5, clock samples 480.9, 446.8 and 471.5), the converter
-runs 71.4, 70.4 and 65.1.
+clock-path runs took 1,312.8, 1,271.5, 1,319.6 and 1,110.7 CPU seconds (tree
+sweep 831.4, 824.2, 847.5 and 711.8, clock samples 480.9, 446.8, 471.5 and
+398.4), the converter runs 71.4, 70.4, 65.1 and 63.7.
 
 fast_wcs was run the same way with ``--at temp=-40``, the clock path and the
 converter on commit 1304428. There the converter bench stopped before its
 figures, because its mixer currents give input swings of 0.264 to 0.735 V,
 which do not cover the 0.25 to 0.45 V over which its delay change is read, so
-it gives no converter figure at fast_wcs.
+it gives no converter figure at fast_wcs. slow_bcs was run the same way with
+``--at temp=125``, both benches on commit 55a6607.
 
 7. Findings
 -----------
 
 No block stops working at a crossing. Every sampler decision resolves and is
 retimed with more than 200 ps of margin, and the retimers make no error. At
-slow_cold_bcs, fast_hot_low and fast_wcs every sampler clock of the loaded
-tree toggles in every read window of the sweep, the L rotator has no reversal
-in any 16-code window, the strobe buffers' outputs repeat within 6 mV from
-period to period, and the edges of the 40 mismatch chains move 0.4 ps or less
-from one period to the next. At slow_cold_bcs and fast_hot_low every clock
-also moves forwards at every coarse step (clock_step_min_ps 7.2 and 6.8 ps).
-At fast_wcs the coarse sweep reads E1 1.6 ps earlier at code 97 than at 96,
-and E3 0.9 ps earlier at code 33 than at 32, next to quadrant boundaries,
-where the pass boundary's code read swept and read held differ by 10.3 ps
+the four crossings every sampler clock of the loaded tree toggles in every
+read window of the sweep, the L rotator has no reversal in any 16-code window,
+the strobe buffers' outputs repeat within 6 mV from period to period, and the
+edges of the 40 mismatch chains move 0.4 ps or less from one period to the
+next. At slow_cold_bcs, fast_hot_low and slow_bcs every clock also moves
+forwards at every coarse step (clock_step_min_ps 7.2, 6.8 and 5.1 ps). At
+fast_wcs the coarse sweep reads E1 1.6 ps earlier at code 97 than at 96, and
+E3 0.9 ps earlier at code 33 than at 32, next to quadrant boundaries, where
+the pass boundary's code read swept and read held differ by 10.3 ps
 (sweep_settle_ps). The sweep of E is thus not monotonic there, as at the
 locked slow corner (-14.1 ps), while the rotator bench's sweep of every code
 finds no reversal.
@@ -522,52 +550,56 @@ The following figures miss a row at a crossing. Each of these rows is missed
 at a locked corner too, but the converter's duty cycle misses by far more at
 the crossings, on both sides of the window.
 
-- The converter's duty cycle is 56.47 % at slow_cold_bcs and 53.90 % at
-  fast_hot_low against 49 to 51 % (``converter_duty``). In the loaded tree
-  every sampler clock is high for 55.6 to 56.6 % of the period at
-  slow_cold_bcs, the same as the converter alone, so the converter sets it. At
+- The converter's duty cycle is 56.47 % at slow_cold_bcs, 53.90 % at
+  fast_hot_low and 58.77 % at slow_bcs against 49 to 51 %
+  (``converter_duty``). In the loaded tree every sampler clock is high for
+  55.6 to 56.6 % of the period at slow_cold_bcs and 57.1 to 59.0 % at
+  slow_bcs, the same as the converter alone, so the converter sets it. At
   fast_wcs the tree's clocks are high for only 38.3 to 41.1 % of the period (D
   40.4 to 41.1 %, E 38.3 to 39.3 %), where the converter bench gives no
-  figure. At the locked corners the converter gives 48.13 to 50.73 %, so the
-  passives' corner moves the duty cycle by 8 points between slow at -40 C
-  (wcs) and slow_cold_bcs (bcs), and by about 10 points between fast (bcs) and
-  fast_wcs in the tree. It does not move the rising edges, on which the
-  samplers, the retimers and the dividers act (D2, the other output of D0's
-  converter, lies 0.01 ps from 2 UI after D0 on average at slow_cold_bcs). The
-  duty cycle sets how long each sampler is held in reset, which no bench
-  checks with the tree's clocks at these crossings.
-- The converter's delay changes by 7.72 ps at slow_cold_bcs and 11.12 ps at
-  fast_hot_low over its swing range against 5 ps (``converter_delay_change``,
-  17.59 ps at slow and 3.71 ps at slow at -40 C).
+  figure. At the locked corners the converter gives 48.13 to 50.73 %. The
+  passives' corner thus moves the duty cycle by 8 points between slow at -40 C
+  (wcs) and slow_cold_bcs (bcs), by 10 points between slow (wcs) and slow_bcs,
+  and by about 10 points between fast (bcs) and fast_wcs in the tree, high
+  with bcs passives and low with wcs. It does not move the rising edges, on
+  which the samplers, the retimers and the dividers act (D2, the other output
+  of D0's converter, lies 0.01 ps from 2 UI after D0 on average at
+  slow_cold_bcs). The duty cycle sets how long each sampler is held in reset,
+  which no bench checks with the tree's clocks at these crossings.
+- The converter's delay changes by 7.72 ps at slow_cold_bcs, 11.12 ps at
+  fast_hot_low and 10.73 ps at slow_bcs over its swing range against 5 ps
+  (``converter_delay_change``, 17.59 ps at slow and 3.71 ps at slow at -40 C).
 - The 3-sigma skew between two D clocks is 44.5 ps at slow_cold_bcs, 59.3 ps
-  at fast_hot_low and 58.4 ps at fast_wcs against 16 ps (``clock_d_skew``),
-  between the locked corners' 48.5 to 76.3 ps.
+  at fast_hot_low, 58.4 ps at fast_wcs and 63.3 ps at slow_bcs against 16 ps
+  (``clock_d_skew``), between the locked corners' 48.5 to 76.3 ps.
 - The interpolation error of the coarse sweep is 9.06 ps at slow_cold_bcs,
-  6.28 ps at fast_hot_low and 3.26 ps at fast_wcs against 1 ps
-  (``rotator_interpolation``), against 4.50 at slow and 5.55 at slow at -40 C.
+  6.28 ps at fast_hot_low, 3.26 ps at fast_wcs and 3.61 ps at slow_bcs against
+  1 ps (``rotator_interpolation``), against 4.50 at slow and 5.55 at slow at
+  -40 C.
 
 The E offset at slow_cold_bcs is 7.995 ps against 8 ps (``clock_e_offset``),
 so it meets the row by 0.005 ps, where slow at -40 C has 2.7 ps. At fast_wcs
-it is 7.274 ps. The rows of the limits file on the rotator hold at the three
-crossings, but the 16-code INL at slow_cold_bcs (16.8 ps, with single steps of
-4.7 to 22.4 ps) and at fast_wcs (13.0 ps) is above the budget's 12 ps for the
-rotator INL over the D window (architecture, section 7), at slow_cold_bcs
-nearly four times that of slow. At fast_wcs the INL over the two quadrants is
-19.7 ps, the largest of all corners. The plan asks the sign switches to pass
-the whole swing within 5 % and 10 ps, and the units to keep 0.1 V above
-saturation, which the locked corners miss. At slow_cold_bcs the switches pass
-0.947 of the swing 34.6 ps late and the lowest unit source drain is 0.058 V.
-At fast_hot_low they pass 0.984 of it 23.4 ps late, so the lag misses there,
-and the lowest drain is 0.146 V. At fast_wcs they pass 0.990 of it 20.8 ps
-late, and the lowest drain is 0.135 V. The converter's offset sigma over its
-40 samples is 1.54 mV at slow_cold_bcs and 3.23 mV at fast_hot_low, above the
-plan's 1.4 mV, as at typical, slow and fast.
+it is 7.274 ps and at slow_bcs 6.242 ps. The rows of the limits file on the
+rotator hold at the four crossings, but the 16-code INL at slow_cold_bcs (16.8
+ps, with single steps of 4.7 to 22.4 ps) and at fast_wcs (13.0 ps) is above
+the budget's 12 ps for the rotator INL over the D window (architecture,
+section 7), at slow_cold_bcs nearly four times that of slow. At fast_wcs the
+INL over the two quadrants is 19.7 ps, the largest of all corners. The plan
+asks the sign switches to pass the whole swing within 5 % and 10 ps, and the
+units to keep 0.1 V above saturation, which the locked corners miss. At
+slow_cold_bcs the switches pass 0.947 of the swing 34.6 ps late and the lowest
+unit source drain is 0.058 V. At fast_hot_low they pass 0.984 of it 23.4 ps
+late, so the lag misses there, and the lowest drain is 0.146 V. At fast_wcs
+they pass 0.990 of it 20.8 ps late, and the lowest drain is 0.135 V. At
+slow_bcs they pass 0.962 of it 35.9 ps late, and the lowest drain is 0.090 V.
+The converter's offset sigma over its 40 samples is 1.54 mV at slow_cold_bcs,
+3.23 mV at fast_hot_low and 2.61 mV at slow_bcs, above the plan's 1.4 mV, as
+at typical, slow and fast.
 
 An earlier copy of the loaded clock path at one code, which the clock_path
 bench now replaces, gave a D0 duty cycle of 49.10 % at fast_wcs, where the
 fast corner gave 50.31 % (the tree sweep above gives 40.4 to 41.1 % for the D
 clocks at fast_wcs), and a strobe buffer swing of 0.398 V or more at every
-crossing. The crossing slow_bcs is not run yet with the rotator, clock_path
-and converter benches. At fast_hot_low the driver's pull-up (35.2 ohm) and
-pull-down (41.5 ohm) differ by 16 %, against a typical budget of 10 %, which
-the driver meets at typical (40.3 and 40.2 ohm).
+crossing. At fast_hot_low the driver's pull-up (35.2 ohm) and pull-down (41.5
+ohm) differ by 16 %, against a typical budget of 10 %, which the driver meets
+at typical (40.3 and 40.2 ohm).
