@@ -580,9 +580,9 @@ the crossings, on both sides of the window.
 The E offset at slow_cold_bcs is 7.995 ps against 8 ps (``clock_e_offset``),
 so it meets the row by 0.005 ps, where slow at -40 C has 2.7 ps. At fast_wcs
 it is 7.274 ps and at slow_bcs 6.242 ps. The rows of the limits file on the
-rotator hold at the four crossings, but the 16-code INL at slow_cold_bcs (16.8
-ps, with single steps of 4.7 to 22.4 ps) and at fast_wcs (13.0 ps) is above
-the budget's 12 ps for the rotator INL over the D window (architecture,
+rotator hold at the four crossings, but the 16-code INL at slow_cold_bcs
+(16.8 ps, with single steps of 4.7 to 22.4 ps) and at fast_wcs (13.0 ps) is
+above the budget's 12 ps for the rotator INL over the D window (architecture,
 section 7), at slow_cold_bcs nearly four times that of slow. At fast_wcs the
 INL over the two quadrants is 19.7 ps, the largest of all corners. The plan
 asks the sign switches to pass the whole swing within 5 % and 10 ps, and the
