@@ -140,14 +140,27 @@ proc descendants {pids} {
   return [concat $found $pids]
 }
 
+# A script that is still starting can start an ngspice run between the
+# process list and the signal, which then outlives it. Every process found
+# is therefore stopped until no new one appears, and only then ended.
 proc stop_scripts {args} {
   global helpers
   set pids {}
   foreach channel $helpers { lappend pids {*}[pid $channel] }
   set helpers {}
-  if {[llength $pids] > 0} {
-    catch {exec kill -TERM {*}[descendants $pids]}
+  if {[llength $pids] == 0} return
+  set stopped {}
+  while {1} {
+    set new {}
+    foreach pid [descendants $pids] {
+      if {$pid ni $stopped} { lappend new $pid }
+    }
+    if {[llength $new] == 0} break
+    catch {exec kill -STOP {*}$new}
+    lappend stopped {*}$new
   }
+  catch {exec kill -TERM {*}$stopped}
+  catch {exec kill -CONT {*}$stopped}
 }
 trace add execution exit enter stop_scripts
 

@@ -271,7 +271,12 @@ had one more reviewer (A1 to A4).
      - medium
      - The rotator bench and the model bench's clock-path runs at each
        crossing.
-     - Open: not run yet (signoff/pending, crossed_clock_path).
+     - Run once at slow_cold_bcs, fast_hot_low, fast_wcs and slow_bcs with
+       bench/crossed/clock_path.tcl, which runs the model bench's tree sweep
+       and mismatch chains on clock_tree itself, and the rotator bench
+       (doc/crossed_corners.rst). No clock stopped and no rotator reversed;
+       the converter's duty cycle follows the passives' corner (failure note
+       32), and the rows that miss at locked corners miss there too.
    * - M1
      - Benches shared the tree sweep through a cache under build/tree_sweeps,
        so a bench's CPU and time limit counted another's work, and a kit or

@@ -497,3 +497,41 @@ which would have reached back only 10 UI, left the whole lane with no
 operating point (gmin stepping, source stepping and the transient op all
 failed, at typical), so only the victim's current is copied. The rotator bench
 sweeps in four passes, so that its fault run ends sooner.
+
+32. Converter duty cycle at the crossed corners
+-----------------------------------------------
+
+At the crossed corners the converter's duty cycle followed the passives'
+corner: 56.5 % at slow_cold_bcs, 53.9 % at fast_hot_low and 58.8 % at
+slow_bcs in the converter bench, and 38 to 41 % for every tree clock at
+fast_wcs (doc/crossed_corners.rst). The converter bench alone gives the same
+figures, so the converter sets them. The likely cause is the second stage's
+resistor loads and tail share, which move its output common mode against the
+output inverter's threshold when the resistors and the transistors sit at
+opposite corners; this was inferred from those runs, and the resistor was not
+isolated. It is not mended.
+
+33. A log note read in one case only
+------------------------------------
+
+The log check looked for "source stepping completed" in lower case, while
+ngspice writes "Source stepping completed", so the rotator bench's step run at
+fast_wcs, whose operating point came from source stepping, failed as a
+singular matrix. The check now reads the note in any case, with a test. The
+fault could only fail a sound run, never pass a broken one.
+
+34. Helper scripts that outlived a failed bench
+-----------------------------------------------
+
+A script still starting can launch an ngspice run between the listing of the
+processes and the signal that ends them, and that run then outlives the
+bench. A drill with a stand-in ngspice left two such runs. The clock-path
+bench of the crossed corners and the lane script now stop every process they
+find until no new one appears, and only then end them.
+
+35. The converter bench's swing range at fast_wcs
+-------------------------------------------------
+
+At fast_wcs the mixer that drives the converter bench gives 0.264 V at its
+lowest tail setting, so the sweep never reaches 0.25 V and the bench stops
+without figures there. It is not mended.
