@@ -6,7 +6,7 @@
 
 The edge table holds t_c(p) for p = 0..127, measured where the sweep read p
 and elsewhere t_c(p) = sum_i t_c(p_i) prod_(j != i) (p - p_j) / (p_i - p_j)
-over four read codes p_i of p's quadrant (interpolate). Offsets, windows and
+over four read codes p_i inside p's quadrant (interpolate). Offsets, windows and
 spreads are plain differences of these edges, each given in its function.
 """
 
@@ -134,7 +134,11 @@ def measured_edges(rows):
 # Within a quadrant the edge moves smoothly with the code; at a boundary a
 # sign turns and the parity unit moves, so the slope may break there. The
 # coarse schedule reads every fourth code and both neighbours of each
-# boundary, and interpolates each quadrant on its own.
+# boundary, and interpolates each quadrant on its own. The boundary code
+# itself keeps its reading but is no node of either quadrant, because it sits
+# off both curves: held 6 ns at slow, the step into code 64 was 4 to 6 ps
+# short of its neighbours' on the D1, D3 and E clocks, and a cubic through it
+# missed code 57 by 2.8 ps where one through the inner codes missed by 0.5.
 
 def coarse_codes():
     """Codes of the model and lane benches' sweep, in order."""
@@ -186,9 +190,9 @@ def interpolate(codes, values, wanted):
 
     A measured code keeps its value. Any other code c in quadrant
     [32q, 32q + 32] takes the cubic y(c) = sum_i y_i prod_(j != i)
-    (c - c_j) / (c_i - c_j) through four measured codes c_i of that quadrant,
-    two on each side of c where the quadrant has them, else more on the other
-    side (fewer than four where the quadrant holds fewer)."""
+    (c - c_j) / (c_i - c_j) through four measured codes c_i with
+    32q < c_i < 32q + 32, two on each side of c where the quadrant has them,
+    else more on the other side (fewer than four where it holds fewer)."""
     known = dict(zip(codes, values))
     result = {}
     for code in wanted:
@@ -199,9 +203,11 @@ def interpolate(codes, values, wanted):
         high = low + QUADRANT
         if low not in known or high not in known:
             raise EdgeError(f"code {code}: quadrant boundary {low} or {high} was not read")
-        inside = [c for c in codes if low <= c <= high]
+        inside = [c for c in codes if low < c < high]
         below = [c for c in inside if c < code]
         above = [c for c in inside if c > code]
+        if not below or not above:
+            raise EdgeError(f"code {code}: no read code between it and boundary {low} or {high}")
         take_below = min(len(below), max(2, 4 - len(above)))
         take_above = min(len(above), 4 - take_below)
         nodes = below[len(below) - take_below:] + above[:take_above]

@@ -118,6 +118,21 @@ class Interpolation(unittest.TestCase):
         self.assertLess(max(errors), 0.06)
         self.assertGreater(max(errors), 0.001)
 
+    def test_boundary_code_is_no_node(self):
+        # code 32 sits 4 ps off a line that runs through both quadrants
+        def displaced(code):
+            return 12.0 * code + (-4.0 if code == 32 else 0.0)
+        codes = [0, 1, 4, 8, 12, 16, 20, 24, 28, 31, 32, 33, 36, 40, 44, 48, 52, 56, 60, 63, 64]
+        found = ce.interpolate(codes, [displaced(code) for code in codes], range(65))
+        for code in (29, 30, 34, 35):
+            self.assertAlmostEqual(found[code], 12.0 * code, places=9)
+        self.assertAlmostEqual(found[32], 12.0 * 32 - 4.0, places=9)
+
+    def test_code_without_an_inner_node_below_fails(self):
+        codes = [0, 4, 8, 12, 16, 20, 24, 28, 31, 32]
+        with self.assertRaises(ce.EdgeError):
+            ce.interpolate(codes, [float(code) for code in codes], range(33))
+
     def test_missing_boundary_fails(self):
         with self.assertRaises(ce.EdgeError):
             ce.interpolate([0, 4, 8, 12, 16, 20, 24, 28], [0.0] * 8, range(32))
