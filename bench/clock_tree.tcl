@@ -23,13 +23,17 @@ source [file join $here codes.tcl]
 # pass is held from the start. A clock's read edge comes between the settling
 # time and a period more after its change, varying from code to code, so an
 # edge that has not settled shows as a ripple in the rotator bench's full
-# sweep.
+# sweep. A quadrant boundary code is read a period later: at slow its edges
+# still ring by up to 10 ps 1.7 ns after the change and by 0.6 ps after 3.1 ns
+# (a hand run of the whole tree with codes 61 to 66 held 6 ns each).
 set ui             390.625e-12
 set period         [expr {4 * $ui}]
 set start_periods  4
 set reach          250e-12
 set settle         1.5e-9
+set boundary_wait  [expr {$settle + $period}]
 set margin         30e-12
+set lead           100e-12
 set ramp           30e-12
 set max_step       20e-12
 set coarse_passes  2
@@ -142,9 +146,9 @@ proc control_sources {prefix codes changes vdd} {
 }
 
 # Schedule of a pass over the DTL code list: each code's change time and the
-# time from which its edges are read
+# time from which its edges are read, later at the DTL list's boundary codes
 proc pass_schedule {codes} {
-  global period start_periods reach settle margin
+  global period start_periods reach settle boundary_wait margin
   set changes {}
   set froms {}
   foreach code $codes {
@@ -153,8 +157,9 @@ proc pass_schedule {codes} {
       lappend froms [expr {$start_periods * $period}]
     } else {
       set change [expr {[lindex $froms end] + $period + $margin - $reach}]
+      set wait [expr {$code % 32 == 0 ? $boundary_wait : $settle}]
       lappend changes $change
-      lappend froms [expr {$change + $reach + $settle}]
+      lappend froms [expr {$change + $reach + $wait}]
     }
   }
   return [list $changes $froms]
@@ -226,13 +231,16 @@ proc tree_body {} {
 
 # codes: one list a rotator (d l r), equally long; includes: the corner
 # header, the cells and the strobe; extra: further measures. For every code
-# and clock the deck reads the first rising and falling crossings after the
-# start of the code's read window.
+# and clock the deck reads the first rising and falling crossings after a
+# lead before the start of the code's read window and after a lead past it,
+# of which window_edge takes the first inside the window. A crossing within
+# about 25 ps after a measure's from came out up to 3.8 ps early in ngspice,
+# so no crossing is read that close to its from.
 proc tree_deck {title includes codes vdd {extra {}}} {
-  global period max_step tree_clocks tree_nodes
+  global period max_step lead tree_clocks tree_nodes
   lassign [pass_schedule [lindex $codes 0]] changes
   set windows [read_windows [lindex $codes 0]]
-  set stop [expr {[lindex $windows end] + 100e-12}]
+  set stop [expr {[lindex $windows end] + $lead + 100e-12}]
 
   set lines [list "* $title"]
   foreach include $includes { lappend lines ".include $include" }
@@ -247,8 +255,10 @@ proc tree_deck {title includes codes vdd {extra {}}} {
   foreach {index from to} $windows {
     foreach clock $tree_clocks node $tree_nodes {
       foreach edge {rise fall} {
-        lappend lines [format ".meas tran %s_%s_%d when v(%s)='vdd/2' %s=1 from=%.4fp" \
-          [string index $edge 0] $clock $index $node $edge [expr {$from * 1e12}]]
+        foreach side {early late} start [list [expr {$from - $lead}] [expr {$from + $lead}]] {
+          lappend lines [format ".meas tran %s_%s_%d_%s when v(%s)='vdd/2' %s=1 from=%.4fp" \
+            [string index $edge 0] $clock $index $side $node $edge [expr {$start * 1e12}]]
+        }
       }
     }
   }
@@ -323,8 +333,8 @@ proc tree_raw {raw outputs pass_codes} {
     lassign $codes list_d list_l list_r
     foreach {index from to} [read_windows $list_d] {
       foreach clock $tree_clocks {
-        set rise [window_edge $output r $clock $index $to]
-        set fall [window_edge $output f $clock $index $to]
+        set rise [window_edge $output r $clock $index $from $to]
+        set fall [window_edge $output f $clock $index $from $to]
         puts $fh [format "%d %d %d %d %d %s %.4f %.4f" $pass $index [lindex $list_d $index] \
           [lindex $list_l $index] [lindex $list_r $index] $clock $rise $fall]
       }
@@ -334,10 +344,14 @@ proc tree_raw {raw outputs pass_codes} {
   close $fh
 }
 
-# The first crossing after a window's start, in ps; it must come before the
-# next change reaches the clocks
-proc window_edge {output kind clock index to} {
-  set time [measure $output ${kind}_${clock}_$index]
+# The first crossing after a window's start, in ps: the early read where it
+# lies inside the window, else the late one. It must come before the next
+# change reaches the clocks.
+proc window_edge {output kind clock index from to} {
+  set time [measure $output ${kind}_${clock}_${index}_early]
+  if {$time < $from} {
+    set time [measure $output ${kind}_${clock}_${index}_late]
+  }
   if {$time > $to} {
     error "clock $clock has no [expr {$kind eq "r" ? "rising" : "falling"}] edge in the read window of code index $index"
   }

@@ -95,6 +95,19 @@ puts "$period $reach $settle $margin $start_periods"
             self.assertAlmostEqual(start_ - change, reach + settle, places=15)
         self.assertGreaterEqual(settle + reach, 0.5e-9)
 
+    def test_boundary_codes_wait_a_period_more(self):
+        # codes 64 and 96 swept, code 32 held from the start
+        numbers = [float(value) for value in self.values("""
+lassign [pass_schedule {32 33 63 64 65 95 96}] changes froms
+foreach change $changes from $froms { puts "$change $from" }
+puts "$period $reach $settle"
+""")]
+        period, reach, settle = numbers[-3:]
+        waits = [numbers[i + 1] - numbers[i] - reach for i in range(2, 14, 2)]
+        expected = [settle, settle, settle + period, settle, settle, settle + period]
+        for wait, want in zip(waits, expected):
+            self.assertAlmostEqual(wait, want, places=15)
+
     def test_coarse_codes_match_the_interpolation(self):
         sys.path.insert(0, str(HERE.parent / "bench"))
         import clock_edges
@@ -114,25 +127,53 @@ puts "$period $reach $settle $margin $start_periods"
 lassign [tree_decks {h.spice c.spice s.sp} 1.2 {{0 4 8}} {32 -32} {{{* extra probe}}}] names texts codes
 puts [lindex $codes 0]
 puts [regexp -all -line {^\.meas tran r_} [lindex $texts 0]]
-puts [regexp -all -line {^\.meas tran f_l_2 } [lindex $texts 0]]
+puts [regexp -all -line {^\.meas tran f_l_2_early } [lindex $texts 0]]
 puts [regexp -all -line {^\* extra probe$} [lindex $texts 0]]
 """)
         self.assertEqual(result.returncode, 0, result.stderr)
         lines = result.stdout.splitlines()
         self.assertEqual(lines[0], "{0 4 8} {32 36 40} {96 100 104}")
-        self.assertEqual(lines[1:], ["30", "1", "1"])
+        self.assertEqual(lines[1:], ["60", "1", "1"])
+
+    def test_each_edge_is_read_a_lead_before_and_after_the_window(self):
+        result = tcl("""
+lassign [read_windows {0 4 8}] -> from
+set text [tree_deck "t" {h.spice} {{0 4 8} {0 4 8} {0 4 8}} 1.2]
+regexp -line {^\.meas tran r_e1_0_early .* from=(\S+)p$} $text -> early
+regexp -line {^\.meas tran r_e1_0_late .* from=(\S+)p$} $text -> late
+puts "[expr {$from * 1e12}] $early $late [expr {$lead * 1e12}]"
+""")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        start, early, late, lead = (float(value) for value in result.stdout.split())
+        self.assertAlmostEqual(early, start - lead, places=3)
+        self.assertAlmostEqual(late, start + lead, places=3)
+        self.assertGreaterEqual(lead, 50.0)
+
+    def test_early_read_inside_the_window_is_taken(self):
+        result = tcl("""
+puts [window_edge "r_d0_3_early = 1.2e-9\nr_d0_3_late = 2.7e-9" r d0 3 1.1e-9 2.6e-9]
+""")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(float(result.stdout), 1200.0, places=9)
+
+    def test_early_read_before_the_window_gives_way(self):
+        result = tcl("""
+puts [window_edge "r_d0_3_early = 1.05e-9\nr_d0_3_late = 2.6e-9" r d0 3 1.1e-9 2.7e-9]
+""")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertAlmostEqual(float(result.stdout), 2600.0, places=9)
 
     def test_late_edge_fails(self):
         result = tcl("""
-puts [window_edge "r_d0_3 = 1.0e-9" r d0 3 2e-9]
-window_edge "r_d0_3 = 2.5e-9" r d0 3 2e-9
+window_edge "r_d0_3_early = 1.0e-9\nr_d0_3_late = 2.5e-9" r d0 3 1.1e-9 2e-9
 """)
-        self.assertAlmostEqual(float(result.stdout.split()[0]), 1000.0, places=9)
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("no rising edge", result.stderr)
 
     def test_missing_edge_fails(self):
-        result = tcl('window_edge "r_d0_4 = 1.0e-9" r d0 3 2e-9\n')
+        result = tcl('window_edge "r_d0_3_early = 1.0e-9" r d0 3 1.1e-9 2e-9\n')
+        self.assertNotEqual(result.returncode, 0)
+        result = tcl('window_edge "r_d0_4_early = 1.2e-9" r d0 3 1.1e-9 2e-9\n')
         self.assertNotEqual(result.returncode, 0)
 
 
