@@ -135,10 +135,11 @@ def measured_edges(rows):
 # sign turns and the parity unit moves, so the slope may break there. The
 # coarse schedule reads every fourth code and both neighbours of each
 # boundary, and interpolates each quadrant on its own. The boundary code
-# itself keeps its reading but is no node of either quadrant, because it sits
-# off both curves: held 6 ns at slow, the step into code 64 was 4 to 6 ps
-# short of its neighbours' on the D1, D3 and E clocks, and a cubic through it
-# missed code 57 by 2.8 ps where one through the inner codes missed by 0.5.
+# keeps its reading but is no node of either quadrant, because it sits off
+# both curves. In a hand run of the whole tree at slow (schematic, codes 56 to
+# 66 held 6 ns each) the step into code 64 was 4 to 6 ps short of its
+# neighbours' on the D1, D3 and E clocks, and a cubic through code 64 missed
+# code 57 by up to 2.8 ps where one through the inner codes missed by 0.5.
 
 def coarse_codes():
     """Codes of the model and lane benches' sweep, in order."""

@@ -23,9 +23,10 @@ source [file join $here codes.tcl]
 # pass is held from the start. A clock's read edge comes between the settling
 # time and a period more after its change, varying from code to code, so an
 # edge that has not settled shows as a ripple in the rotator bench's full
-# sweep. A quadrant boundary code is read a period later: at slow its edges
-# still ring by up to 10 ps 1.7 ns after the change and by 0.6 ps after 3.1 ns
-# (a hand run of the whole tree with codes 61 to 66 held 6 ns each).
+# sweep. A quadrant boundary code is read a period later, because at slow
+# its edges still rang by up to 10 ps 1.7 ns after the change and by 0.6 ps
+# after 3.1 ns (a hand run of the whole tree, schematic, codes 56 to 66 held
+# 6 ns each).
 set ui             390.625e-12
 set period         [expr {4 * $ui}]
 set start_periods  4
