@@ -137,7 +137,7 @@ def measured_edges(rows):
 # boundary, and interpolates each quadrant on its own. The boundary code
 # keeps its reading but is no node of either quadrant, because it sits off
 # both curves. In a hand run of the whole tree at slow (schematic, codes 56 to
-# 66 held 6 ns each) the step into code 64 was 4 to 6 ps short of its
+# 66 held 6 ns each) the step into code 64 was 3 to 5 ps short of its
 # neighbours' on the D1, D3 and E clocks, and a cubic through code 64 missed
 # code 57 by up to 2.8 ps where one through the inner codes missed by 0.5.
 

@@ -235,7 +235,7 @@ proc tree_body {} {
 # and clock the deck reads the first rising and falling crossings after a
 # lead before the start of the code's read window and after a lead past it,
 # of which window_edge takes the first inside the window. A crossing within
-# about 25 ps after a measure's from came out up to 3.8 ps early in ngspice,
+# about 25 ps after a measure's from came out up to 6 ps early in ngspice,
 # so no crossing is read that close to its from.
 proc tree_deck {title includes codes vdd {extra {}}} {
   global period max_step lead tree_clocks tree_nodes
