@@ -535,3 +535,213 @@ find until no new one appears, and only then end them.
 At fast_wcs the mixer that drives the converter bench gives 0.264 V at its
 lowest tail setting, so the sweep never reaches 0.25 V and the bench stops
 without figures there. It is not mended.
+
+36. Boundary codes and edge reads of the clock-tree sweep
+---------------------------------------------------------
+
+The rotator bench's coarse-sweep interpolation missed its own full sweep by
+4.50 ps at slow (E0, code 62) and 5.55 ps at slow -40 C (D0, code 7) against
+1 ps, and the model bench at slow read its pass boundary code 64 15.7 ps apart
+swept and held. The error had three parts, found from the rotator bench's raw
+edges at both corners and from hand runs of the whole tree at slow
+(schematic), one with codes 56 to 66 held 6 ns each and every edge read.
+
+- A quadrant boundary code settles slowly. After the step from 63 to 64 the
+  D2 edge was still 10.4 ps off 1.7 ns after the change, and every edge was
+  within 0.6 ps after 3.1 ns, where a one-code step elsewhere was within
+  0.2 ps by 1.5 ns. The bench read code 64 between 1.7 and 3.1 ns after its
+  change, up to 16.6 ps off (E0), and the cubic of quadrant 1 through it
+  missed codes 61 and 62 by 4.4 and 4.5 ps.
+- Settled, the boundary code sits off both quadrants' curves. The step into
+  code 64 was 5.7 to 7.3 ps on the D1, D3 and E clocks and 9.7 ps on D0 and
+  D2, against 10.0 to 12.5 ps for the steps before it and 12.4 to 14.8 ps
+  after it, so a cubic through codes 56, 60, 63 and 64 missed code 57 by up
+  to 2.8 ps where a curve through the inner codes missed by 0.5.
+- ngspice's WHEN measure returned a crossing that came within about 25 ps
+  after its FROM up to 3.8 ps early at slow and 6 ps early at slow -40 C. One
+  run read the E1 edge of code 28 at 13,163.1 ps with FROM 14.4 ps before it
+  and at 13,166.9 ps with FROM at the code change. A clock's read edge drifts
+  through its read window from code to code, so every 35 codes or so it lands
+  just after the window's start, and that code reads early. This alone made
+  3.3 ps at slow (E1, code 27) and the whole 5.55 ps at slow -40 C.
+
+Three changes were made and kept. Each quadrant is interpolated through its
+inner codes only, and the boundary code keeps its own reading (tests in
+tests/test_clock_edges.py). A boundary code is read a period later than the
+others. Each edge is read from 100 ps before and 100 ps after its window's
+start, and the first of the two inside the window is taken (tests in
+tests/test_tree_sweep.py). The figures below are from the rotator bench at
+slow and slow -40 C (signoff sim, schematic). The rows for the interpolation
+alone and for the schedule and read alone were computed from the raw edges
+of the runs before and after, with the other interpolation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep
+     - interp_error_ps, slow
+     - interp_error_ps, slow -40 C
+     - sweep_settle_ps, slow / slow -40 C
+     - CPU s, slow / slow -40 C
+   * - before (870cf2b)
+     - 4.504 (E0, 62)
+     - 5.553 (D0, 7)
+     - 13.32 / 9.10
+     - 1,371.1 / 1,533.5
+   * - interpolation through inner codes only
+     - 3.311 (E1, 27)
+     - 5.553 (D0, 7)
+     - 13.32 / 9.10
+     - no run
+   * - boundary read a period later, lead reads
+     - 2.304 (D1, 30)
+     - 3.252 (D1, 30)
+     - 0.82 / 0.48
+     - no run of its own
+   * - all three (kept)
+     - 0.856 (D3, 11)
+     - 1.042 (D1, 30)
+     - 0.82 / 0.48
+     - 1,405.6 / 1,478.5
+
+The later boundary read adds a period to each swept boundary code: about 1.6 %
+of the rotator bench's sweep and 4.5 % of the model and lane benches' tree
+sweep (about 40 CPU s of 796 to 864 at a corner). The lead reads cost no
+simulated time. The 1.042 ps at slow -40 C is at the scatter of single
+readings: D1's steps over codes 26 to 31 there read 10.2, 11.1, 9.7, 10.0,
+9.2 and 11.0 ps, and one settled code read twice in separate runs differed by
+up to 0.17 ps. The row stays open by 0.04 ps.
+
+With the three changes the model bench at slow (signoff sim, schematic) read
+its pass boundary 0.61 ps apart swept and held, against 15.7 ps in the CI run
+of b9c98fd. Its tree sweep took 836.8 CPU s (796 to 864 in that CI run), the
+whole bench 1,545.1, and it gave a centre error of 1.508 codes, mean offsets
+of 4.41 ps for D1 to D3 and 3.57 ps for E, and a timing margin of 46.9 ps
+(17.3 ps in the CI run of b9c98fd, with other changes between the two runs,
+so not all of that difference is the sweep's). The lane bench at slow with
+the changes chose the same codes as that CI run (D 16, L 2, R 30), and its D0
+offset from the E votes stayed at 2.389 codes (edge_balance, against 2), with
+0 errors in 272 bits, 0.882 UI of eye and 2,673.4 CPU s. The unsettled
+boundary codes of the model's sweep therefore do not make the lane's edge
+balance at slow, which stays open.
+
+37. Mismatch skew of the D chain by stage
+-----------------------------------------
+
+The 3-sigma skew between two D clocks stays far above its 16 ps. It needs a
+sample sigma of at most 4.2 ps for D2 against D0 and at most 2.9 ps for D0
+alone, because the model multiplies each by 1.28 and 3 (and D0 against D1 by
+the square root of 2). Hand runs of the model bench's 40 D chains
+(bench/clock_samples.tcl on its own, seeds 11 and 12, code 16, schematic)
+gave 7.55 ps and 12.59 ps at typical and 8.63 ps and 14.18 ps at slow -40 C,
+that is 48.5 and 54.7 ps.
+
+Each stage was then sampled alone in a deck of 20 chains at typical, in which
+every device outside the named cells carries the kit's instance parameter
+mm_ok=0 and so draws no mismatch. The table below gives the sigmas in ps,
+with the spread of the mean of D0 and D2 as the part that moves both edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch in
+     - D0
+     - D2
+     - D2 against D0
+     - mean of D0 and D2
+   * - phase_rotator
+     - 3.90
+     - 4.03
+     - 7.83
+     - 0.66
+   * - clock_mixer and edge_mixer
+     - 1.88
+     - 1.99
+     - 3.85
+     - 0.23
+   * - cml_to_cmos, its two stages
+     - 1.74
+     - 3.28
+     - 3.90
+     - 1.75
+   * - cml_to_cmos, its kit inverters
+     - 6.24
+     - 3.82
+     - 5.85
+     - 4.27
+   * - every cell, 40 chains
+     - 7.55
+     - 8.06
+     - 12.59
+     - 4.62
+
+The kit's cards give 3.9 mV um of threshold mismatch for the thin NMOS,
+2.2 mV um for the PMOS, 4 nm on the width and 2 nm on the length, and 150
+instances gave 0.54 % for an rppd of 2 by 5.6 um and 1.43 % for an rhigh of 4
+by 2.5 um. A nominal chain at typical crosses at 1.46 mV/ps at the rotator's
+gates, 1.20 at its output, 1.37 at the mixer's output, 2.95 after the
+converter's first stage and 4.4 single-ended at the first inverter. An offset
+moves the two crossings apart by twice the offset over the slope, so the
+rotator's pairs (4.1 mV, about 6.0 by 0.3 um of slices on each at code 16)
+and its loads give 6.6 ps, the mixers 4.3 ps and the converter's stages
+3.4 ps of D2 against D0, near the runs. The inverters were expected at 2.3 ps
+and gave 5.85 ps. The first inverter (sg13g2_inv_1, 12.6 mV on its NMOS)
+turns on from a second-stage output that peaks at 1.03 V and rises at
+4.4 mV/ps, so its delay follows its threshold, and it moves D0 and D2 each on
+its own, which is most of the part common to both edges.
+
+Three attempts were judged by the 40 chains at typical and slow -40 C, with
+the strobe buffers' and rotators' swings read in a nominal run of the loaded
+tree (D at 16, single-ended peak to peak). The attempts keep the device count
+and order, so each is judged on the same normalised draws as the first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - typical: D0, D2 against D0, 3-sigma skew (ps)
+     - slow -40 C: the same
+     - swings, buffer and DTL rotator output (V)
+   * - none
+     - 7.55, 12.59, 48.5
+     - 8.63, 14.18, 54.7
+     - 0.411, 0.325 at typical, 0.367, 0.240 at slow
+   * - 1: loads of rotator, mixers and converter at four times the area and the
+       same resistance, converter's first inverters sg13g2_inv_4
+     - 4.46, 9.81, 37.8
+     - 4.87, 10.90, 42.0
+     - 0.411, 0.324 at typical, 0.410, 0.314 at slow -40 C
+   * - 2: as 1, rotator slices 1.6 times wider and 0.5 um long (2.5 mV a pair)
+     - 4.83, 10.62, 40.9
+     - 5.11, 11.43, 44.0
+     - 0.314, 0.266 at typical, 0.279, 0.189 at slow
+   * - 3: as 1, mixer pairs 16/0.65 um (1.7 mV), the rotator's output
+       capacitors removed
+     - 5.13, 8.80, 33.9
+     - 6.13, 9.97, 38.4
+     - 0.412, 0.260 at typical, 0.366, 0.192 at slow
+
+Larger slices took a quarter of the buffers' swing and a fifth of the
+rotator's, so the slopes fell about as fast as the offsets. Larger mixer pairs
+load the rotator more than the capacitors they replace. The converter bench at
+slow showed that the inverters of attempts 1 and 3 break the converter: its
+duty cycle fell from 48.93 to 46.42 % at slow and from 48.13 to 45.29 % at
+slow -40 C, where its settling grew to 1.08 ns. With attempt 3's mixers the
+bench at slow -40 C stopped, because its smallest mixer swing (0.255 V) no
+longer reaches down to 0.25 V. With the converter's loads widened and its
+inv_1 kept, the duty was 48.52 and 47.72 %, so the inverters moved it.
+
+Wider loads of the rotator and the mixers alone (rppd 4 by 11.44 and 4 by
+11.24 um, 0.24 and 0.26 % mismatch) gave 47.1 ps at typical and 53.2 ps at
+slow -40 C, and left the converter bench at slow within 0.1 point of duty and
+0.1 ps of delay change. Hand runs of the rotator bench at slow before and
+after that change gave 0 reversals, a mean step of 12.52 and 12.54 ps, 4.46
+and 4.81 ps of INL and a largest reversal of 2.95 and 3.11 ps across code 32.
+Every edge came 2.5 to 3.0 ps later. The wider loads are not in the design
+yet, since they buy 1.4 ps of a 31 ps miss and no lane ran with them.
+
+Sizing cannot close the row. The offsets of the rotator and the mixers are
+about half the variance of D2 against D0 and would go with an AC-coupled
+converter input or a duty-cycle correction, whatever their size. The part of
+both edges needs a stronger first inverter with the converter's duty centred
+again at every corner.
