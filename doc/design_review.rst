@@ -324,8 +324,10 @@ had one more reviewer (A1 to A4).
      - The clock path is swept in the whole loaded tree, coarsely for the
        model and lane, every code of two quadrants for the rotator rows.
      - Now: the rotator bench prints the coarse sweep's interpolation error,
-       held within 1 ps by rotator_interpolation; it misses at slow and slow
-       -40 C (signoff/pending).
+       held within 1 ps by rotator_interpolation and met at slow and slow
+       -40 C (0.887 and 0.927 ps in signoff sim at 07fea41), once quadrant
+       boundary codes were read a period later and every edge from both
+       sides of its window's start (failure note 36).
    * - A2
      - The revised CPU budget did not close, and a boundary code needed ten
        periods because the idle pair floats.
@@ -334,7 +336,11 @@ had one more reviewer (A1 to A4).
        keeper on the idle pair.
      - Now: every bench prints its CPU seconds and the CI log ends with their
        sum. The keeper made the boundary worse and was dropped (failure note
-       25); a code is read 1.5 ns after its change reaches the clocks.
+       25); a code is read 1.5 ns after its change reaches the clocks and a
+       boundary code a period later. The lane's settling, time step and
+       the chains' length were cut instead (failure note 31); the model and
+       rotator benches still take about 25 CPU minutes a corner against 10
+       and 12 (signoff/pending, block_run_cpu).
    * - A3
      - One differential stage into an inverter cannot meet the converter's
        requirement (22 ps of delay change at ff -40 C, 1.8 % duty error).

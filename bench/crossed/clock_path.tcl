@@ -45,40 +45,12 @@ proc script_output {channel who} {
   }
 }
 
-# every process below the given ones, deepest first
-proc descendants {pids} {
-  set children [dict create]
-  foreach {pid parent} [exec ps -e -o pid= -o ppid=] { dict lappend children $parent $pid }
-  set found {}
-  foreach pid $pids {
-    if {[dict exists $children $pid]} {
-      set found [concat [descendants [dict get $children $pid]] $found]
-    }
-  }
-  return [concat $found $pids]
-}
-
-# A script that is still starting can start an ngspice run between the
-# process list and the signal, which then outlives it. Every process found
-# is therefore stopped until no new one appears, and only then ended.
 proc stop_scripts {args} {
   global scripts
   set pids {}
   foreach channel $scripts { lappend pids {*}[pid $channel] }
   set scripts {}
-  if {[llength $pids] == 0} return
-  set stopped {}
-  while {1} {
-    set new {}
-    foreach pid [descendants $pids] {
-      if {$pid ni $stopped} { lappend new $pid }
-    }
-    if {[llength $new] == 0} break
-    catch {exec kill -STOP {*}$new}
-    lappend stopped {*}$new
-  }
-  catch {exec kill -TERM {*}$stopped}
-  catch {exec kill -CONT {*}$stopped}
+  end_processes $pids
 }
 trace add execution exit enter stop_scripts
 
