@@ -68,52 +68,48 @@ retiming margins and the untrimmed offset over 40 fixed-seed mismatch samples.
 ## 3 Results
 
 The figures below come from one CI run (`.ci/run` with an empty HOME) on a clean clone of
-commit b9c98fd, on the schematic netlists; no layout is extracted yet. Each lane figure is
-from the transistor lane on the codes that the logic found on the model at that corner,
-each model figure from the Python model and the logic in Icarus on that corner's own block
-runs. That run ended SIGNOFF FAIL, for two faults of bench code that later commits mend:
-the model bench at fast stopped on its check that mismatch chains differ (two of 20 met
-within 0.01 ps by chance), and the lane bench at fast simulated both segments and then
-stopped on its log check, because ngspice had found the operating point through its
-transient-op fallback, which the check did not yet accept. The fast figures marked below
-therefore come from other runs, as named. Every run is one ngspice transient, whose devices
-are silent, so a bit count proves no error rate.
+commit d8968a9, on the schematic netlists; no layout is extracted yet. It ended SIGNOFF
+OPEN, with every failing item on signoff/pending, and its four faults were caught. Each
+lane figure is from the transistor lane on the codes that the logic found on the model at
+that corner, each model figure from the Python model and the logic in Icarus on that
+corner's own block runs. Every run is one ngspice transient, whose devices are silent, so
+a bit count proves no error rate.
 
 | Figure | Unit | typical | slow | fast | slow, -40 C |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, lane |  | 0 | 0 | 0 (a) | 0 |
-| bits compared, lane (two segments) |  | 256 | 272 | 256 (a) | 272 |
-| eye width at the sampler input, lane | UI | 0.919 | 0.882 | 0.953 (a) | 0.881 |
-| eye height about VREF, lane | mV | 1171 | 1115 | 1214 (a) | 1104 |
-| energy per bit (receiver and victim driver), lane | pJ | 7.09 | 6.25 | 7.98 (a) | 6.19 |
-| model against lane eye width | % | 4.10 | 6.79 | 2.54 (a) | 6.66 |
-| D0 offset from the E votes, lane | codes | 1.83 | 2.39 | 0.99 (a) | 0.71 |
-| D code and L, R offsets from the logic |  | 119, -15, +15 | 16, -14, +14 | 126, -15, +15 | 114, -14, +14 |
-| lock from reset, 16 bits, model and logic | words | 1543 | 1530 | 1419 (b) | 1538 |
-| centre error under asymmetric jitter, model and logic | codes | 1.826 | 1.470 | 2.249 (b) | 1.666 |
-| 3-sigma skew between two D clocks, 40 samples | ps | 48.5 | 76.3 | 38.8 (b) | 54.7 |
-| mean offset of D1 to D3 from their places | ps | 6.13 | 4.44 | 8.23 | 6.10 |
-| mean offset of E from the middle of its D pair | ps | 5.12 | 3.69 | 8.47 | 2.69 |
-| timing margin, model | ps | 64.9 | 17.3 | 48.4 (b) | 29.5 |
+| PRBS7 bit errors, lane |  | 0 | 0 | 0 | 0 |
+| bits compared, lane (two segments) |  | 272 | 264 | 272 | 272 |
+| eye width at the sampler input, lane | UI | 0.910 | 0.875 | 0.946 | 0.868 |
+| eye height about VREF, lane | mV | 1175 | 1105 | 1214 | 1111 |
+| energy per bit (receiver and victim driver), lane | pJ | 7.10 | 6.25 | 7.99 | 6.20 |
+| model against lane eye width | % | 5.24 | 7.80 | 3.46 | 8.39 |
+| D0 offset from the E votes, lane | codes | 1.69 | 0.64 | 1.23 | 0.81 |
+| D code and L, R offsets from the logic |  | 119, -14, +16 | 14, -14, +14 | 125, -15, +15 | 115, -15, +14 |
+| lock from reset, 16 bits, model and logic | words | 1617 | 1528 | 1430 | 1504 |
+| centre error under asymmetric jitter, model and logic | codes | 1.422 | 1.470 | 2.475 | 1.993 |
+| 3-sigma skew between two D clocks, 40 samples | ps | 48.6 | 76.2 | 38.9 | 54.6 |
+| mean offset of D1 to D3 from their places | ps | 6.15 | 4.41 | 8.03 | 6.18 |
+| mean offset of E from the middle of its D pair | ps | 5.16 | 3.57 | 8.47 | 2.66 |
+| timing margin, model | ps | 81.6 | 46.8 | 53.5 | 56.0 |
 | converter delay change over 0.25 to 0.45 V | ps | 5.34 | 17.59 | 3.44 | 3.71 |
 | converter duty cycle | % | 49.12 | 48.93 | 50.73 | 48.13 |
-| CPU of the model bench | s | 1482 | 1452 | | 1567 |
-| CPU of the lane bench | s | 3035 | 2692 | 3661 | 2873 |
+| CPU of the model bench | s | 1485 | 1450 | 1554 | 1508 |
+| CPU of the lane bench | s | 2717 | 2539 | 3213 | 2782 |
 
-(a) bench/measure.py run by hand on the waveforms that the CI run's fast lane wrote before
-its log check stopped it. (b) `signoff sim` of the model bench at fast on fd801c8, which
-carries the mended chain check.
-
-The rotator bench gave 0 reversals at slow and slow -40 C, worst 16-code windows of 12.52
-and 12.97 ps of mean step (limits 9.76 and 14.64 ps), 4.46 and 9.00 ps of INL, 4.79 and
-11.43 ps of INL over quadrants 0 and 1, and a largest reversal of 2.95 and 2.04 ps when L
-stepped across code 32 at word rate. Its coarse-sweep interpolation error was 4.50 and
-5.55 ps against 1 ps, the L rotator's gate swing 0.942 and 0.888 of the strobe buffer's,
-44.7 and 44.8 ps late, and its lowest unit source drain 0.068 and 0.044 V. The converter
+The rotator bench gave 0 reversals at slow and slow -40 C, worst 16-code windows of 12.53
+and 12.97 ps of mean step (limits 9.76 and 14.64 ps), 4.46 and 9.05 ps of INL, 5.14 and
+11.95 ps of INL over quadrants 0 and 1, and a largest reversal of 2.95 and 2.04 ps when L
+stepped across code 32 at word rate. Its coarse-sweep interpolation error was 0.887 and
+0.927 ps against 1 ps, the L rotator's gate swing 0.942 and 0.887 of the strobe buffer's,
+44.7 and 45.0 ps late, and its lowest unit source drain 0.068 and 0.044 V. The converter
 settled within 0.45 ns of a phase step at every corner, with an offset sigma of 1.40 to
-2.17 mV over 40 instances and 0.57 mA at typical. The logic bench passed its ten cases at
-the ideal clock path and the reset test found 0 unknown outputs. The rows that the run
-missed, and the parts not built, are on signoff/pending with their reasons.
+2.17 mV over 40 instances. The logic bench passed its ten cases at the ideal clock path
+and the reset test found 0 unknown outputs. The D0 offset from the E votes at slow fell
+from 2.39 codes in the CI run of b9c98fd to 0.64 codes because the logic on the model
+now places D two codes earlier there (14 against 16), after the aggressor copies and the
+tree sweep changed (failure notes 31 and 36); the circuit did not change. The rows that
+the run missed, and the parts not built, are on signoff/pending with their reasons. The
+crossed corners are in doc/crossed_corners.rst.
 
 The plots doc/channel_loss.png, doc/eye_typical.png and doc/eye_slow.png show the
 channel's loss and the first lane segment's eye at typical and slow from the CI run of
@@ -133,8 +129,8 @@ make test
 ```
 
 `make lane` netlists every schematic and runs the `lane` bench through `signoff sim` at
-the typical corner, about 51 CPU minutes (3,035 CPU s at typical in the CI run of
-b9c98fd). `make test` runs the tests of the measurement code, the model and the logic
+the typical corner, about 45 CPU minutes (2,717 CPU s at typical in the CI run of
+d8968a9). `make test` runs the tests of the measurement code, the model and the logic
 bench's checks. CI (`.ci/run`) installs what it uses, runs `make test`, netlists every
 schematic from its source, runs `signoff run` whole on each configuration in signoff/,
 and ends with the sum of the CPU seconds that the bench runs printed. `make logic` runs
@@ -142,14 +138,15 @@ the logic bench alone, `make reset-test` the reset test, `make rotator` the rota
 bench over codes 0 to 64 at slow and slow -40 C, and `make converter` the converter
 bench at slow; CI runs both benches too.
 
-CI took 4,034 s of wall time on 8 cores in the run of b9c98fd (section 3), over the hour
-that the project holds it to, and its bench runs printed 25,667 CPU s in all (the fault
-runs, 663 s of wall time, not counted). Each of the four lane benches took 2,692 to
-3,661 CPU s with its own coarse tree sweep (796 to 864 CPU s), against 5,060 to 6,478 in
-the run of 2430640 with the shared full sweep; the four model benches took 1,452 to
-1,579 CPU s each, and the two rotator benches 1,464 and 1,513. The lane segments remain
-the longest runs, and a code read 1.5 ns after its change makes the sweeps about twice
-the plan's cost (signoff/pending, block_run_cpu and ci_time).
+CI took 3,534 s of wall time on 8 cores in the run of d8968a9 (section 3), within the
+hour that the project holds it to by about a minute and far over the 30 minutes it aims
+at. Its bench runs printed 24,377 CPU s in all, the three fault runs that print CPU
+included (3,331 CPU s); the sampler deck prints none. All 8 cores stay busy until the
+lanes' segments are the only runs left, so the CPU seconds set the time. The four lane
+benches took 2,539 to 3,213 CPU s and started their segments 23 to 25 minutes in, the
+four model benches 1,450 to 1,554 CPU s and the two rotator benches 1,576 and 1,638, and
+the faults ran for 541 s after the benches. A machine with fewer cores takes longer in
+proportion (signoff/pending, ci_time and block_run_cpu).
 
 The project needs these tools on the machine: ngspice 45, xschem, tclsh 8.6, Icarus
 Verilog, Python 3 with NumPy, matplotlib and cocotb, GNU make and flock, and `signoff`, the
