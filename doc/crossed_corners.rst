@@ -575,7 +575,11 @@ the crossings, on both sides of the window.
 - The interpolation error of the coarse sweep is 9.06 ps at slow_cold_bcs,
   6.28 ps at fast_hot_low, 3.26 ps at fast_wcs and 3.61 ps at slow_bcs against
   1 ps (``rotator_interpolation``), against 4.50 at slow and 5.55 at slow at
-  -40 C.
+  -40 C. These runs read the sweep before boundary codes were read a period
+  later and before every edge was read from both sides of its window start
+  (failure note 36), which brought the locked corners to 0.887 and 0.927 ps,
+  so the crossings' interpolation errors, E offsets and INL figures include
+  the early reads and slow boundary codes of that note. They are not rerun.
 
 The E offset at slow_cold_bcs is 7.995 ps against 8 ps (``clock_e_offset``),
 so it meets the row by 0.005 ps, where slow at -40 C has 2.7 ps. At fast_wcs
