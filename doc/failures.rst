@@ -745,3 +745,48 @@ about half the variance of D2 against D0 and would go with an AC-coupled
 converter input or a duty-cycle correction, whatever their size. The part of
 both edges needs a stronger first inverter with the converter's duty centred
 again at every corner.
+
+38. E clocks late of the middle of their D pair
+------------------------------------------------
+
+After failure note 36 the tree sweep put every E clock late of the middle of
+its D pair, by a mean of 8.47 ps at fast against 8 ps, 5.16 at typical, 3.57
+at slow and 2.66 at slow -40 C (CI run of d8968a9). An edge mixer's load and
+the converter input form its pole, about a quarter of a period behind the
+crossing, so a shorter load moves E earlier with little change of its swing
+when the tail grows by as much. Two trims, each swept in the whole tree at
+the four corners (bench/tree_sweep.tcl through `signoff sim` on a copy of the
+model bench's clock-path configuration, schematic, about 800 CPU s a corner),
+gave the E offsets below (mean over the codes, E0 and E1; E2 and E3 within
+0.03 ps of them).
+
+.. list-table::
+   :header-rows: 1
+
+   * - edge_mixer load, tails
+     - typical (ps)
+     - slow (ps)
+     - fast (ps)
+     - slow -40 C (ps)
+   * - rppd 2/5.5 um, 66.2 um (before)
+     - largest 5.16
+     - largest 3.57
+     - 8.47
+     - largest 2.66
+   * - rppd 2/5.2 um, 70 um
+     - 0.13, -2.32
+     - -1.23, -4.21
+     - 3.40, 1.25
+     - -2.14, -2.92
+   * - rppd 2/4.9 um, 74.3 um
+     - -4.77, -7.55
+     - largest 9.03
+     - -1.80, -4.11
+     - largest 8.04
+
+Fix: the first trim. The D offsets moved by 0.1 ps or less. The model bench
+at fast with it (signoff sim, schematic) gave an E offset of 3.40 ps, a timing
+margin of 65.6 ps (53.5 before) and a centre error under asymmetric jitter of
+2.004 codes against 2 (2.475 before): the centring loop leaves D anywhere
+within a code of the L and R midpoint, so moving E moves D by as much. That
+run is the third record of the centring row at fast.
