@@ -787,6 +787,7 @@ gave the E offsets below (mean over the codes, E0 and E1; E2 and E3 within
 Fix: the first trim. The D offsets moved by 0.1 ps or less. The model bench
 at fast with it (signoff sim, schematic) gave an E offset of 3.40 ps, a timing
 margin of 65.6 ps (53.5 before) and a centre error under asymmetric jitter of
-2.004 codes against 2 (2.475 before): the centring loop leaves D anywhere
-within a code of the L and R midpoint, so moving E moves D by as much. That
-run is the third record of the centring row at fast.
+2.004 codes against 2 (2.475 before). The centring loop steps D only at a
+code of midpoint error or more, so within that code D stays where the DTL put
+it, and the 5.1 ps that E moved at fast moved the centre error by 0.47 codes.
+That run is the third record of the centring row at fast.
