@@ -1,12 +1,14 @@
 // ============================================================================
-// word_fifo.sv : four-word FIFO from a bit clock to the group clock
+// word_fifo.sv : eight-word FIFO from a bit clock to the group clock
 // ============================================================================
 
 // The writer never stalls, because the words keep coming. The bit and group
 // clocks share one frequency, so the fill stays where it is once the reader
 // reads every word. Until the words are aligned the reader drops a word
 // whenever it sees two, which brings the fill down to the synchroniser delay
-// whatever order the two resets were released in.
+// whatever order the two resets were released in. That leaves two or three
+// words in the slots, and eight slots give room for the two words of a frame
+// wait and a later stall of the group read.
 module word_fifo (
   input  logic        write_clk,
   input  logic        write_rst_n,
@@ -21,20 +23,20 @@ module word_fifo (
 
   import apaeyetrack_pkg::*;
 
-  logic [15:0] slots [4];
-  logic [2:0]  write_pointer;
-  logic [2:0]  write_next;
-  logic [2:0]  write_gray;
-  logic [2:0]  write_gray_sync;
-  logic [2:0]  read_pointer;
-  logic [2:0]  fill;
+  logic [15:0] slots [8];
+  logic [3:0]  write_pointer;
+  logic [3:0]  write_next;
+  logic [3:0]  write_gray;
+  logic [3:0]  write_gray_sync;
+  logic [3:0]  read_pointer;
+  logic [3:0]  fill;
   logic        skip;
 
   // write side
-  assign write_next = write_pointer + 3'd1;
+  assign write_next = write_pointer + 4'd1;
 
   always_ff @(posedge write_clk)
-    slots[write_pointer[1:0]] <= write_word;
+    slots[write_pointer[2:0]] <= write_word;
 
   always_ff @(posedge write_clk or negedge write_rst_n)
     if (!write_rst_n) begin
@@ -42,11 +44,11 @@ module word_fifo (
       write_gray    <= '0;
     end else begin
       write_pointer <= write_next;
-      write_gray    <= 3'(to_gray(7'(write_next)));
+      write_gray    <= 4'(to_gray(7'(write_next)));
     end
 
   // read side
-  sync_bus #(.WIDTH(3)) u_pointer (
+  sync_bus #(.WIDTH(4)) u_pointer (
     .clk   (read_clk),
     .rst_n (read_rst_n),
     .d     (write_gray),
@@ -54,9 +56,9 @@ module word_fifo (
   );
 
   always_comb begin
-    fill  = 3'(from_gray(7'(write_gray_sync))) - read_pointer;
-    empty = fill == 3'd0;
-    skip  = drop && fill >= 3'd2;
+    fill  = 4'(from_gray(7'(write_gray_sync))) - read_pointer;
+    empty = fill == 4'd0;
+    skip  = drop && fill >= 4'd2;
   end
 
   always_ff @(posedge read_clk or negedge read_rst_n)
@@ -64,8 +66,8 @@ module word_fifo (
       read_pointer <= '0;
       read_word    <= '0;
     end else if (pop && !empty) begin
-      read_pointer <= read_pointer + (skip ? 3'd2 : 3'd1);
-      read_word    <= slots[read_pointer[1:0] + (skip ? 2'd1 : 2'd0)];
+      read_pointer <= read_pointer + (skip ? 4'd2 : 4'd1);
+      read_word    <= slots[read_pointer[2:0] + (skip ? 3'd1 : 3'd0)];
     end
 
 endmodule
