@@ -57,7 +57,9 @@ CTRL starts and restarts training. Its fields are given in the following table.
 Bits   Field         Reset  Description
 =====  ============  =====  ==========================================================
 0      train_enable  1      1 lets the sequencer leave its reset state 64 words after
-                            reset or restart; 0 holds every bit in reset mode
+                            reset, restart or enable; 0 takes the sequencer to its
+                            reset state from any state, clears the fail flags and
+                            holds every bit in reset mode
 1      restart       0      write 1 to restart training from the reset state and clear
                             the fail flags; reads 0
 2      dtl_enable    1      0 stops every DTL from stepping D
@@ -126,7 +128,10 @@ and the DTL follows only a drift of the edges.
 Each time-out register holds a count of word clocks (6.25 ns) in bits 12:0. A
 state that has not seen every included bit finish when its count is reached
 flags the bits still waiting and moves on. The marker and frame states share
-TIMEOUT_ALIGN. The reset values are given in the following table.
+TIMEOUT_ALIGN. Once an included FIFO shows the frame word, the other included
+FIFOs have two more group words to show it, those that do not are flagged,
+and the rest are released together. Tracking starts only then. The reset
+values are given in the following table.
 
 ================  =====  ===========
 Register          Reset  Duration
@@ -170,8 +175,10 @@ following table.
 ======  ======  ================================================================
 Bits    Field   Description
 ======  ======  ================================================================
-15:0    flags   bit b timed out in a training state or its eye width fell below
-                8 codes from centring on; cleared by a restart
+15:0    flags   bit b timed out in a training state, its eye width fell below
+                8 codes from centring on, or its frame word came more than two
+                group words after the first; cleared by a restart or while
+                train_enable is 0
 31:16   locked  bit b ended training unflagged and its FIFO is aligned
 ======  ======  ================================================================
 

@@ -54,6 +54,7 @@ module apaeyetrack_group (
   logic [6:0]        override_code;
   logic              override_force;
   logic [15:0]       override_mask;
+  logic [15:0]       force_bits;
 
   logic [2:0]        mode;
   logic [2:0]        state;
@@ -67,6 +68,7 @@ module apaeyetrack_group (
   logic [15:0][15:0] fifo_word;
   logic [15:0]       pop;
   logic [15:0]       showing_frame;
+  logic [15:0]       missed;
   logic              drain;
 
   logic [15:0]       bit_acq_locked;
@@ -92,6 +94,12 @@ module apaeyetrack_group (
 
   reset_sync u_group_rst (.clk(clk), .rst_n, .rst_sync_n(group_rst_n));
 
+  // Force and mask are written in one word, so their AND is registered before
+  // the bits synchronise it, or a glitch of the gate could be caught as a force.
+  always_ff @(posedge clk or negedge group_rst_n)
+    if (!group_rst_n) force_bits <= '0;
+    else              force_bits <= {16{override_force}} & override_mask;
+
   // ---------------------------------------------------------------------------
   // Bits
   // ---------------------------------------------------------------------------
@@ -113,7 +121,7 @@ module apaeyetrack_group (
       .threshold_group  (threshold),
       .dtl_enable_group (dtl_enable),
       .etl_enable_group (etl_enable),
-      .force_group      (override_force && override_mask[b]),
+      .force_group      (force_bits[b]),
       .start_group      (override_mask[b]),
       .code_group       (override_code),
       .word_rst_n       (word_rst_n[b]),
@@ -181,6 +189,7 @@ module apaeyetrack_group (
     .narrow         (narrow),
     .showing_frame  (showing_frame),
     .aligned        (aligned),
+    .missed         (missed),
     .mode           (mode),
     .state          (state),
     .frame_wait     (frame_wait),
@@ -203,6 +212,7 @@ module apaeyetrack_group (
     .words         (fifo_word),
     .pop           (pop),
     .showing_frame (showing_frame),
+    .missed        (missed),
     .aligned       (aligned),
     .rd_valid      (rd_valid)
   );

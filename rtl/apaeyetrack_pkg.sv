@@ -9,8 +9,13 @@ package apaeyetrack_pkg;
   // ---------------------------------------------------------------------------
   // Training modes
   // ---------------------------------------------------------------------------
-  // Gray-coded in the order the sequencer enters them, so each change moves
-  // one wire of the synchronised mode bus.
+  // Gray-coded in the order the sequencer enters them, so each step forward
+  // moves one wire of the synchronised mode bus. A restart, or train_enable
+  // cleared, goes back to reset from any mode and moves up to three wires at
+  // once (tracking 111 to reset 000), so a bit may read one torn mode for one
+  // clock. That is safe because a torn read lasts one clock and is followed by
+  // at least 64 words of reset, which clears every loop, code and rotation
+  // that the torn mode could have moved. Codes that are no mode read as reset.
   localparam logic [2:0] MODE_RESET  = 3'b000;
   localparam logic [2:0] MODE_ACQ    = 3'b001;
   localparam logic [2:0] MODE_SEARCH = 3'b011;

@@ -4,7 +4,10 @@
 
 // Each state waits for every bit that is not flagged, or for its time-out in
 // word clocks, which flags the bits still waiting. Marker and frame share the
-// alignment time-out.
+// alignment time-out. Tracking starts only once the included bits are
+// aligned, and bits that miss the frame word by more than two group words are
+// flagged by the alignment. Clearing train_enable acts as a restart held for
+// as long as it stays clear.
 module training_sequencer (
   input  logic        clk,
   input  logic        rst_n,
@@ -21,6 +24,7 @@ module training_sequencer (
   input  logic [15:0] narrow,
   input  logic [15:0] showing_frame,
   input  logic        aligned,
+  input  logic [15:0] missed,
   output logic [2:0]  mode,
   output logic [2:0]  state,
   output logic        frame_wait,
@@ -69,7 +73,7 @@ module training_sequencer (
       state <= S_RESET;
       timer <= '0;
       flags <= '0;
-    end else if (restart) begin
+    end else if (restart || !train_enable) begin
       state <= S_RESET;
       timer <= '0;
       flags <= '0;
@@ -78,7 +82,7 @@ module training_sequencer (
       if (watch_width) flags <= flags | narrow;
       case (state)
         S_RESET:
-          if (timer >= 13'd63 && train_enable) begin
+          if (timer >= 13'd63) begin
             state <= S_ACQ;
             timer <= '0;
           end
@@ -89,10 +93,11 @@ module training_sequencer (
             flags <= flags | waiting | (watch_width ? narrow : '0);
           end
         S_FRAME:
-          if (aligned) begin
+          if (aligned || included == '0) begin
             state <= S_TRACK;
-          end else if (timed_out) begin
-            state <= S_TRACK;
+          end else if (missed != '0) begin
+            flags <= flags | missed | narrow;
+          end else if (timed_out && (included & showing_frame) == '0) begin
             flags <= flags | waiting | narrow;
           end
         default: ;

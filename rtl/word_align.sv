@@ -2,10 +2,12 @@
 // word_align.sv : read-pointer alignment of the word FIFOs on the frame word
 // ============================================================================
 
-// While the frame is awaited, a FIFO that shows the frame word is not read
-// until every included bit shows it in the same cycle. From then on the
-// included FIFOs are read together, and flagged bits are read on their own
-// so their FIFOs never fill.
+// While the frame is awaited, a FIFO that shows the frame word is not read.
+// From the first included FIFO that shows it, the others have two more group
+// words to show it. The included FIFOs that show it are then released
+// together, and the rest are reported as missed, so one lost frame word costs
+// its own bit and not the group. Flagged bits are read on their own so their
+// FIFOs never fill.
 module word_align (
   input  logic             clk,
   input  logic             rst_n,
@@ -16,28 +18,45 @@ module word_align (
   input  logic [15:0][15:0] words,
   output logic [15:0]      pop,
   output logic [15:0]      showing_frame,
+  output logic [15:0]      missed,
   output logic             aligned,
   output logic             rd_valid
 );
 
   import apaeyetrack_pkg::*;
 
-  logic all_frame;
-  logic all_ready;
-  logic release_all;
+  logic [15:0] framed;
+  logic [15:0] released;
+  logic [1:0]  frame_age;
+  logic        any_frame;
+  logic        all_frame;
+  logic        frame_due;
+  logic        released_ready;
+  logic        release_all;
 
   always_comb begin
     for (int b = 0; b < 16; b++) showing_frame[b] = words[b] == FRAME;
-    all_frame   = (showing_frame | ~included) == '1;
-    all_ready   = (~empty | ~included) == '1;
-    release_all = aligned ? all_ready : (frame_wait && all_frame && all_ready);
+    framed         = showing_frame & included;
+    any_frame      = framed != '0;
+    all_frame      = framed == included;
+    frame_due      = frame_wait && any_frame && (all_frame || frame_age == 2'd2);
+    released       = aligned ? included : framed;
+    released_ready = (~empty | ~released) == '1;
+    release_all    = aligned ? released_ready : (frame_due && released_ready);
+    missed         = (!aligned && release_all) ? included & ~framed : '0;
     for (int b = 0; b < 16; b++) begin
       if (!included[b])    pop[b] = 1'b1;
-      else if (aligned)   pop[b] = release_all;
+      else if (aligned)    pop[b] = release_all;
       else if (frame_wait) pop[b] = release_all || !showing_frame[b];
-      else                pop[b] = 1'b1;
+      else                 pop[b] = 1'b1;
     end
   end
+
+  // group words since the first frame word
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)                              frame_age <= '0;
+    else if (!frame_wait || aligned)         frame_age <= '0;
+    else if (any_frame && frame_age != 2'd2) frame_age <= frame_age + 2'd1;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
