@@ -14,12 +14,17 @@ iverilog -g2012 -o "$work/reset_test.vvp" -s reset_test \
 
 # one run per seed, each with its own divider phases
 total=0
+undone=0
 for seed in 1 2 3 4; do
   vvp -n "$work/reset_test.vvp" +seed=$seed >"$work/seed$seed.log" 2>&1 || { cat "$work/seed$seed.log"; exit 1; }
   grep -E '^seed ' "$work/seed$seed.log"
   count=$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$work/seed$seed.log")
   [ -n "$count" ] || { echo "reset_test: seed $seed printed no count"; exit 1; }
   total=$((total + count))
+  done_word=$(sed -n 's/^train_done_word = \(-\{0,1\}[0-9][0-9]*\)$/\1/p' "$work/seed$seed.log")
+  [ -n "$done_word" ] || { echo "reset_test: seed $seed printed no training end"; exit 1; }
+  [ "$done_word" -ge 0 ] || undone=$((undone + 1))
 done
 echo "unknown_outputs = $total"
-[ "$total" -eq 0 ]
+echo "untrained_seeds = $undone"
+[ "$total" -eq 0 ] && [ "$undone" -eq 0 ]

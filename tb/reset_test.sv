@@ -7,6 +7,7 @@
 module reset_test;
 
   localparam int WORD_PS = 6250;
+  localparam int TIMEOUT = 48;
 
   logic [15:0]       clk320;
   logic [15:0]       clk160;
@@ -81,13 +82,35 @@ module reset_test;
   end
 
   // ---------------------------------------------------------------------------
+  // APB write on the group clock
+  // ---------------------------------------------------------------------------
+  task automatic apb_write(input logic [11:0] address, input logic [31:0] data);
+    @(negedge clk160[0]);
+    psel    = 1'b1;
+    penable = 1'b0;
+    pwrite  = 1'b1;
+    paddr   = address;
+    pwdata  = data;
+    @(negedge clk160[0]);
+    penable = 1'b1;
+    @(negedge clk160[0]);
+    psel    = 1'b0;
+    penable = 1'b0;
+    pwrite  = 1'b0;
+  endtask
+
+  // ---------------------------------------------------------------------------
   // Reset, then count unknown output bits every word
   // ---------------------------------------------------------------------------
+  // Random samples train no bit, so every state ends on its time-out. Short
+  // time-outs bring the end of training into the words that are watched.
   logic [543:0]      unknown_d, unknown_l, unknown_r;
   logic [255:0]      unknown_data;
   logic [31:0]       unknown_prdata;
   logic [5:0]        unknown_single;
   int                count;
+  int                word;
+  int                done_word;
 
   initial begin
     rst_n   = 1'b0;
@@ -102,11 +125,20 @@ module reset_test;
     unknown_data   = '0;
     unknown_prdata = '0;
     unknown_single = '0;
+    done_word      = -1;
+    word           = 0;
     #(release_ps);
     rst_n = 1'b1;
     #(8 * WORD_PS);
+
+    // short time-outs
+    for (int address = 12'h00C; address <= 12'h018; address += 4)
+      apb_write(12'(address), TIMEOUT);
+
     repeat (512) begin
       #(WORD_PS);
+      word++;
+      if (train_done === 1'b1 && done_word < 0) done_word = word;
       for (int i = 0; i < 544; i++) begin
         if ($isunknown(rot_d[i])) unknown_d[i] = 1'b1;
         if ($isunknown(rot_l[i])) unknown_l[i] = 1'b1;
@@ -123,8 +155,10 @@ module reset_test;
     end
     count = $countones(unknown_d) + $countones(unknown_l) + $countones(unknown_r)
           + $countones(unknown_data) + $countones(unknown_prdata) + $countones(unknown_single);
-    $display("seed %0d: release at %0d ps, unknown output bits %0d", seed, release_ps, count);
+    $display("seed %0d: release at %0d ps, unknown output bits %0d, training done at word %0d",
+             seed, release_ps, count, done_word);
     $display("unknown_outputs = %0d", count);
+    $display("train_done_word = %0d", done_word);
     $finish;
   end
 
