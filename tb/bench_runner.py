@@ -24,6 +24,7 @@ WORD_PS = 6250
 
 CASES = ["lock", "asymmetric_jitter", "two_valued_jitter", "constant_data", "sparse_sides",
          "clean_eye", "wrap", "word_alignment", "sign_sequence", "closed_eye"]
+CASES += ["frame_lost", "word_alignment_stall", "restart"]
 
 
 def sources():

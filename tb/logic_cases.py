@@ -593,3 +593,211 @@ async def closed_eye(dut):
             result.check(limit is not None and abs(lasted - limit) <= 2,
                          f"flag set after {lasted} words of {STATE_NAMES[before[1]]}, time-out {limit}")
     result.write(bench)
+
+
+# ----------------------------------------------------------------------------
+# Group faults: a lost frame word, FIFO room, restart
+# ----------------------------------------------------------------------------
+A_STATUS = 0x004
+CTRL_RESTART = 0x02
+STATUS_ALIGNED = 1 << 10
+
+
+def prbs_check_bits(bench, result, first_word, bits, last_word=None):
+    """rd_data of the listed bits against their PRBS7 words, one index for all."""
+    reads = [(w, v) for w, v in bench.read_words
+             if w >= first_word and (last_word is None or w < last_word)]
+    result.figures["words_compared"] = result.figures.get("words_compared", 0) + len(reads)
+    result.check(len(reads) >= 64, f"only {len(reads)} rd_valid words to check")
+    if not reads:
+        return
+    streams = {b: [(v >> (16 * b)) & 0xFFFF for _, v in reads] for b in bits}
+    first = bits[0]
+    index = next((start for start in range(127)
+                  if streams[first][0] == checks.prbs7_words(first + 1, start + 1)[start]), None)
+    result.check(index is not None, f"bit {first} does not read a PRBS7 word")
+    if index is None:
+        return
+    bad = 0
+    for b in bits:
+        expected = checks.prbs7_words(b + 1, index + len(reads))[index:]
+        wrong = [n for n, (got, want) in enumerate(zip(streams[b], expected)) if got != want]
+        if wrong:
+            result.notes.append(f"bit {b}: {len(wrong)} wrong words, first at read {wrong[0]}: "
+                                f"{streams[b][wrong[0]]:04x} against {expected[wrong[0]]:04x}")
+        bad += len(wrong)
+    result.figures["read_word_errors"] = result.figures.get("read_word_errors", 0) + bad
+    result.check(bad == 0, f"{bad} read words differ from the words sent")
+
+
+async def watch_frame(bench, record):
+    """First word each bit shows the frame, and the words each included FIFO
+    is held on it, in every frame state."""
+    align = bench.top.u_align
+    tick = RisingEdge(bench.dut.tick)
+    waiting = False
+    while True:
+        await tick
+        if not bool(align.frame_wait.value) or bool(align.aligned.value):
+            waiting = False
+            continue
+        if not waiting:
+            record.append({"word": bench.word, "first": [None] * BITS, "held": [0] * BITS})
+            waiting = True
+        entry = record[-1]
+        showing = align.showing_frame.value.to_unsigned()
+        pop = align.pop.value.to_unsigned()
+        included = align.included.value.to_unsigned()
+        for b in range(BITS):
+            if (showing >> b) & 1 and entry["first"][b] is None:
+                entry["first"][b] = bench.word
+            if (showing & included & ~pop) >> b & 1:
+                entry["held"][b] += 1
+
+
+def done_again(bench, since):
+    """Word at which train_done rose again after falling at or after since."""
+    fell = next((n for n in range(since, len(bench.done)) if not bench.done[n]), None)
+    if fell is None:
+        return None
+    return next((n for n in range(fell, len(bench.done)) if bench.done[n]), None)
+
+
+async def retrain(bench, result, since, limit, name):
+    """Words from since until training ends again, checked against limit."""
+    while done_again(bench, since) is None and bench.word - since < limit:
+        await bench.words(1)
+    again = done_again(bench, since)
+    result.check(again is not None, f"{name}: training did not end again within {limit} words")
+    if again is None:
+        return None
+    words = again - since
+    result.figures[f"{name}_words"] = words
+    await bench.words(2)
+    result.check(not bench.fail[-1], f"{name}: training ended with train_fail")
+    flags = await bench.apb_read(A_FLAGS)
+    result.check(flags >> 16 == 0xFFFF, f"{name}: locked bits {flags >> 16:#06x}, flags {flags & 0xFFFF:#06x}")
+    return again
+
+
+@cocotb.test()
+async def frame_lost(dut):
+    """Bit 9's frame word arrives with one bit wrong: bit 9 is flagged, the others align."""
+    result = Result("frame_lost")
+    victim = 9
+    links = stimulus.links(SETTINGS, seed())
+    links[victim].pattern = stimulus.FrameError(links[victim].pattern)
+    bench = start_bench(dut, links)
+    frames = []
+    cocotb.start_soon(watch_frame(bench, frames))
+    words = await train(bench, result, failing=True)
+    if words is not None:
+        result.figures["lock_words"] = words
+        await bench.words(2)
+        result.check(bench.fail[-1], "train_fail is not asserted")
+        flags = await bench.apb_read(A_FLAGS)
+        result.figures["flags"] = flags & 0xFFFF
+        result.check(flags & 0xFFFF == 1 << victim, f"flags {flags & 0xFFFF:#06x}")
+        result.check(flags >> 16 == 0xFFFF & ~(1 << victim), f"locked bits {flags >> 16:#06x}")
+        status = await bench.apb_read(A_STATUS)
+        result.check(bool(status & STATUS_ALIGNED), "the group is not aligned in tracking")
+        names = [STATE_NAMES[s] for _, s, _ in bench.states]
+        if "frame" in names and "tracking" in names:
+            lasted = bench.states[names.index("tracking")][0] - bench.states[names.index("frame")][0]
+            result.figures["frame_state_words"] = lasted
+            result.check(lasted < TIMEOUTS[4] // 4, f"the frame state lasted {lasted} words")
+        else:
+            result.check(False, "no frame state before tracking")
+        if frames:
+            result.notes.append("frame shown at words " + " ".join(
+                "-" if w is None else str(w - frames[-1]["word"]) for w in frames[-1]["first"]))
+        start = bench.word
+        await bench.apb_write(A_CTRL, CTRL_RUN | CTRL_CLEAR_ERRORS)
+        await bench.words(2000)
+        included = [b for b in range(BITS) if b != victim]
+        prbs_check_bits(bench, result, start, included)
+        errors = [(await bench.bit_registers(b))["errors"] for b in included]
+        result.figures["prbs_errors"] = sum(errors)
+        result.check(sum(errors) == 0, f"PRBS7 checkers of the included bits count {sum(errors)} error words")
+    result.write(bench)
+
+
+@cocotb.test()
+async def word_alignment_stall(dut):
+    """Training again with the last bit's frame late, so a FIFO waits two words on its frame."""
+    result = Result("word_alignment_stall")
+    targets = [0, 0, 0, 0, 32, 32, 32, 32] + spread(8, -6, 6)
+    links = stimulus.links(SETTINGS, seed())
+    links = stimulus.links(SETTINGS, seed(), skews=centre_targets(links, targets))
+    late = [stimulus.LateFrame(link.pattern) for link in links]
+    for link, pattern in zip(links, late):
+        link.pattern = pattern
+    bench = start_bench(dut, links)
+    frames = []
+    cocotb.start_soon(watch_frame(bench, frames))
+    start_32 = 0x00F0 << 16 | 32
+    words = await train(bench, result, setup=[(A_OVERRIDE, start_32)])
+    if words is not None and frames:
+        first = [None if w is None else w - frames[0]["word"] for w in frames[0]["first"]]
+        result.notes.append("first training: frame shown at words " + " ".join(str(w) for w in first))
+        try:
+            bit, delay = stimulus.late_bit(first)
+        except ValueError as error:
+            result.check(False, f"first training: {error}")
+            result.write(bench)
+            return
+        result.notes.append(f"second training: bit {bit} sends its frame {delay} words late")
+        late[bit].late = delay
+        restart = bench.word
+        await bench.apb_write(A_CTRL, CTRL_RUN | CTRL_RESTART)
+        again = await retrain(bench, result, restart, 4096, "retrain")
+        if again is not None:
+            held = frames[-1]["held"] if len(frames) > 1 else []
+            result.figures["longest_frame_hold_words"] = max(held, default=0)
+            result.notes.append("second training: words held on the frame " + " ".join(str(h) for h in held))
+            result.check(max(held, default=0) == 2, f"the longest frame hold is {max(held, default=0)} words, not 2")
+            await bench.words(2000)
+            prbs_check_bits(bench, result, again, list(range(BITS)))
+            result.notes.append("divider phases " + " ".join(str(p) for p in SETTINGS.get("divider", [])))
+    else:
+        result.check(False, "no frame state seen in the first training")
+    result.write(bench)
+
+
+@cocotb.test()
+async def restart(dut):
+    """Restart from tracking, then train_enable cleared and set: every bit trains again."""
+    result = Result("restart")
+    links = stimulus.links(SETTINGS, seed())
+    bench = start_bench(dut, links)
+    words = await train(bench, result)
+    if words is not None:
+        result.figures["lock_words"] = words
+        await bench.words(256)
+        prbs_check_bits(bench, result, bench.done_word, list(range(BITS)))
+
+        # restart from tracking
+        since = bench.word
+        await bench.apb_write(A_CTRL, CTRL_RUN | CTRL_RESTART)
+        again = await retrain(bench, result, since, 4096, "restart")
+        resets = [w for w, s, _ in bench.states if s == 0 and w >= since]
+        result.check(bool(resets), "no reset state after the restart")
+        if again is not None:
+            await bench.words(512)
+            prbs_check_bits(bench, result, again, list(range(BITS)))
+
+        # train_enable cleared in tracking, then set
+        since = bench.word
+        await bench.apb_write(A_CTRL, CTRL_RUN & ~1)
+        await bench.words(256)
+        held = [s for w, s, _ in bench.states if w >= since + 8]
+        result.check(bench.states[-1][1] == 0 and all(s == 0 for s in held),
+                     f"states {[STATE_NAMES[s] for s in held]} while train_enable is clear")
+        result.check(not any(bench.done[since + 8:]), "train_done while train_enable is clear")
+        since = bench.word
+        await bench.apb_write(A_CTRL, CTRL_RUN)
+        again = await retrain(bench, result, since, 4096, "enable")
+        if again is not None:
+            await bench.words(512)
+            prbs_check_bits(bench, result, again, list(range(BITS)))
+    result.write(bench)

@@ -113,3 +113,56 @@ def controls(word):
 
 def step(link, rot_d, rot_l, rot_r, marker):
     return link.step(controls(rot_d), controls(rot_l), controls(rot_r), train_marker=marker)
+
+
+class FrameError:
+    """One pin's frame word sent with one bit wrong; PRBS7 never holds
+    16'hFF00, so every frame word it passes is the frame."""
+
+    def __init__(self, sent, flip=0x0100):
+        if not 0 < flip < 1 << patterns.WORD_BITS:
+            raise ValueError(f"flip {flip:#x} is not a 16-bit mask")
+        self.sent = sent
+        self.command = sent.command
+        self.flip = flip
+
+    def word(self, train_marker=False):
+        value = self.sent.word(train_marker)
+        return value ^ self.flip if value == patterns.FRAME_WORD else value
+
+
+class LateFrame:
+    """One pin that sends the marker for late more words at its next frame,
+    and every word after that frame late words later."""
+
+    def __init__(self, sent):
+        self.sent = sent
+        self.command = sent.command
+        self.late = 0
+        self.queue = []
+
+    def word(self, train_marker=False):
+        value = self.sent.word(train_marker)
+        if not self.queue and value == patterns.FRAME_WORD and self.late > 0:
+            self.queue = [value]
+            self.late -= 1
+            return patterns.MARKER_WORD
+        if self.queue and self.late > 0:
+            self.queue.append(value)
+            self.late -= 1
+            return patterns.MARKER_WORD
+        if self.queue:
+            self.queue.append(value)
+            return self.queue.pop(0)
+        return value
+
+
+def late_bit(first_words):
+    """Bit whose frame reached the group last, and the words to delay it by
+    so that the first FIFO to show the frame waits two words for it."""
+    if len(first_words) != BITS or any(w is None for w in first_words):
+        raise ValueError(f"frame words {first_words} do not cover {BITS} bits")
+    spread = max(first_words) - min(first_words)
+    if spread > 2:
+        raise ValueError(f"frame words spread over {spread} words")
+    return first_words.index(max(first_words)), 2 - spread
