@@ -2,12 +2,6 @@
 // training_sequencer.sv : group training states, time-outs and bit flags
 // ============================================================================
 
-// Each state waits for every bit that is not flagged, or for its time-out in
-// word clocks, which flags the bits still waiting. Marker and frame share the
-// alignment time-out. Tracking starts only once the included bits are
-// aligned, and bits that miss the frame word by more than two group words are
-// flagged by the alignment. Clearing train_enable acts as a restart held for
-// as long as it stays clear.
 module training_sequencer (
   input  logic        clk,
   input  logic        rst_n,
@@ -73,7 +67,7 @@ module training_sequencer (
       state <= S_RESET;
       timer <= '0;
       flags <= '0;
-    end else if (restart || !train_enable) begin
+    end else if (restart || !train_enable) begin  // a cleared enable holds a restart
       state <= S_RESET;
       timer <= '0;
       flags <= '0;
@@ -86,12 +80,15 @@ module training_sequencer (
             state <= S_ACQ;
             timer <= '0;
           end
+        // a time-out flags the bits still waiting
         S_ACQ, S_SEARCH, S_CENTRE, S_MARKER:
           if (all_done || timed_out) begin
             state <= state + 3'd1;
-            if (state != S_MARKER) timer <= '0;
+            if (state != S_MARKER) timer <= '0;  // marker and frame share one time-out
             flags <= flags | waiting | (watch_width ? narrow : '0);
           end
+        // Tracking starts only with the included bits aligned. Bits that miss
+        // the frame word by two group words come flagged from the alignment.
         S_FRAME:
           if (aligned || included == '0) begin
             state <= S_TRACK;

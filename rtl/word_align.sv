@@ -2,12 +2,6 @@
 // word_align.sv : read-pointer alignment of the word FIFOs on the frame word
 // ============================================================================
 
-// While the frame is awaited, a FIFO that shows the frame word is not read.
-// From the first included FIFO that shows it, the others have two more group
-// words to show it. The included FIFOs that show it are then released
-// together, and the rest are reported as missed, so one lost frame word costs
-// its own bit and not the group. Flagged bits are read on their own so their
-// FIFOs never fill.
 module word_align (
   input  logic             clk,
   input  logic             rst_n,
@@ -39,15 +33,17 @@ module word_align (
     framed         = showing_frame & included;
     any_frame      = framed != '0;
     all_frame      = framed == included;
+    // two more group words after the first frame word, then the framed bits
+    // go together and the rest are missed, so a lost frame word costs one bit
     frame_due      = frame_wait && any_frame && (all_frame || frame_age == 2'd2);
     released       = aligned ? included : framed;
     released_ready = (~empty | ~released) == '1;
     release_all    = aligned ? released_ready : (frame_due && released_ready);
     missed         = (!aligned && release_all) ? included & ~framed : '0;
     for (int b = 0; b < 16; b++) begin
-      if (!included[b])    pop[b] = 1'b1;
+      if (!included[b])    pop[b] = 1'b1;  // flagged FIFOs never fill
       else if (aligned)    pop[b] = release_all;
-      else if (frame_wait) pop[b] = release_all || !showing_frame[b];
+      else if (frame_wait) pop[b] = release_all || !showing_frame[b];  // hold on the frame word
       else                 pop[b] = 1'b1;
     end
   end

@@ -2,13 +2,6 @@
 // word_fifo.sv : eight-word FIFO from a bit clock to the group clock
 // ============================================================================
 
-// The writer never stalls, because the words keep coming. The bit and group
-// clocks share one frequency, so the fill stays where it is once the reader
-// reads every word. Until the words are aligned the reader drops a word
-// whenever it sees two, which brings the fill down to the synchroniser delay
-// whatever order the two resets were released in. That leaves two or three
-// words in the slots, and eight slots give room for the two words of a frame
-// wait and a later stall of the group read.
 module word_fifo (
   input  logic        write_clk,
   input  logic        write_rst_n,
@@ -23,6 +16,8 @@ module word_fifo (
 
   import apaeyetrack_pkg::*;
 
+  // The fill settles at two or three words, so eight slots leave room for a
+  // two-word frame wait and a later stall of the group read.
   logic [15:0] slots [8];
   logic [3:0]  write_pointer;
   logic [3:0]  write_next;
@@ -32,7 +27,7 @@ module word_fifo (
   logic [3:0]  fill;
   logic        skip;
 
-  // write side
+  // write side, never stalled since the words keep coming
   assign write_next = write_pointer + 4'd1;
 
   always_ff @(posedge write_clk)
@@ -58,6 +53,8 @@ module word_fifo (
   always_comb begin
     fill  = 4'(from_gray(7'(write_gray_sync))) - read_pointer;
     empty = fill == 4'd0;
+    // Dropping a word while two wait brings the fill down to the synchroniser
+    // delay, whatever order the two resets were released in.
     skip  = drop && fill >= 4'd2;
   end
 
