@@ -123,24 +123,59 @@ def word_vote(data, edges):
     return (early > late) - (late > early), transition
 
 
-def loop_delay(votes, steps, longest=8):
-    """Lag in words from a vote to the rot_d step it causes.
+def side_transitions(words):
+    """Transitions that the L and R sides see over consecutive 16-bit words.
 
-    votes[n] is the vote of the samples of word n, steps[n] the D step seen in
-    the controls of word n. Each step is caused by a vote of its own sign a
-    fixed number of words before it; the lag with the highest agreement wins.
-    Returns (lag, agreement, step count)."""
-    if len(votes) != len(steps):
-        raise ValueError("votes and steps differ in length")
-    moves = [n for n, s in enumerate(steps) if s != 0 and n >= longest]
-    if len(moves) < 10:
-        raise ValueError(f"only {len(moves)} steps to measure the loop delay on")
-    best = None
-    for lag in range(1, longest + 1):
-        agree = sum(1 for n in moves if votes[n - lag] == steps[n]) / len(moves)
-        if best is None or agree > best[1]:
-            best = (lag, agree)
-    return best[0], best[1], len(moves)
+    D0 is bit 0 of each word; L is scored against the bit before it (bit 15
+    of the word before) and R against the bit after it (bit 1). The first
+    word only gives the bit before the second. Returns (left, right)."""
+    if len(words) < 2:
+        raise ValueError("side transitions need two words")
+    left = right = 0
+    for before, word in zip(words, words[1:]):
+        if not 0 <= word < 1 << 16 or not 0 <= before < 1 << 16:
+            raise ValueError(f"data word {word:#x} is not 16 bits")
+        left  += (word & 1) != (before >> 15) & 1
+        right += (word & 1) != (word >> 1) & 1
+    return left, right
+
+
+# ----------------------------------------------------------------------------
+# Loop delay from injected votes
+# ----------------------------------------------------------------------------
+def vote_delays(controls, votes, longest=8):
+    """Words from each injected vote to the D control move that follows it.
+
+    controls[n] is the D control word seen in word n and votes[n] the vote
+    that the samples of word n carry (+1, -1 or 0). Votes must lie more than
+    longest words apart, so that each move has one vote to answer. Returns
+    (word of the vote, vote, delay, move in codes) for the first move after
+    each vote that makes one."""
+    if len(controls) != len(votes):
+        raise ValueError("controls and votes differ in length")
+    if any(v not in (-1, 0, 1) for v in votes):
+        raise ValueError("a vote is not -1, 0 or +1")
+    voted = [n for n, v in enumerate(votes) if v]
+    if any(b - a <= longest for a, b in zip(voted, voted[1:])):
+        raise ValueError(f"votes lie {longest} words apart or closer")
+    moves = []
+    answered = set()
+    for n in range(1, len(controls)):
+        if controls[n] == controls[n - 1]:
+            continue
+        before = [w for w in voted if n - longest <= w < n]
+        if not before:
+            raise ValueError(f"the controls move in word {n} with no vote in the {longest} words before")
+        # the second word of a two-word boundary step belongs to the same vote
+        word = before[-1]
+        if word in answered:
+            continue
+        answered.add(word)
+        move = wrap_difference(control_phase(controls[n]), control_phase(controls[n - 1]))
+        moves.append((word, votes[word], n - word, move))
+    if not moves:
+        raise ValueError("the controls never move")
+    return moves
 
 
 # ----------------------------------------------------------------------------
@@ -174,6 +209,43 @@ def sequence_faults(words, direction):
         if sb_b != sb_a and (b_before > 1e-9 or b_after > 1e-9):
             faults.append(f"word {n}: sb changes while pair b carries current")
     return faults
+
+
+def step_faults(words):
+    """Faults of a run of control words moved by single steps in either direction.
+
+    Words that change back to back form one step, which ends where the
+    controls rest for a word. Each step must move the phase one code one
+    way, and within it obey the rules of sequence_faults. Returns the faults
+    and the steps as (first word, code before, code after)."""
+    if len(words) < 2:
+        raise ValueError("a sequence needs two words")
+    faults, steps = [], []
+    n = 1
+    while n < len(words):
+        if words[n] == words[n - 1]:
+            n += 1
+            continue
+        first = n - 1
+        while n < len(words) and words[n] != words[n - 1]:
+            n += 1
+        run = words[first:n]
+        before, after = control_phase(run[0]), control_phase(run[-1])
+        net = wrap_difference(after, before)
+        if abs(abs(net) - 1) > 1e-6:
+            faults.append(f"word {first}: a step moves {net:+.3f} codes")
+        if abs(net) > 1e-6:
+            faults += [f"word {first}: {fault}" for fault in sequence_faults(run, 1 if net > 0 else -1)]
+        steps.append((first, int(round(before)) % 128, int(round(after)) % 128))
+    return faults, steps
+
+
+def boundary_steps(steps, boundary):
+    """Steps between boundary - 1 and boundary, (upwards, downwards)."""
+    below = (boundary - 1) % 128
+    up = sum(1 for _, a, b in steps if (a, b) == (below, boundary))
+    down = sum(1 for _, a, b in steps if (a, b) == (boundary, below))
+    return up, down
 
 
 # ----------------------------------------------------------------------------

@@ -22,6 +22,9 @@ for folder in (str(ROOT), str(TB)):
 BITS = 16
 WORD_PS = 6250
 
+# Test modules other than logic_cases, by case
+MODULES = {"loop_delay": "loop_delay"}
+
 CASES = ["lock", "asymmetric_jitter", "two_valued_jitter", "constant_data", "sparse_sides",
          "clean_eye", "wrap", "word_alignment", "sign_sequence", "closed_eye"]
 
@@ -72,7 +75,7 @@ def run_case(runner, work, case, seed, corner_dir=None):
     plusargs = [f"+phase{b}={clock[b]}" for b in range(BITS)] + [f"+tick={tick}"]
     env = {"LOGIC_CASE": json.dumps(settings), "COCOTB_RANDOM_SEED": str(seed)}
     try:
-        runner.test(test_module="logic_cases", hdl_toplevel="bench_top", testcase=case,
+        runner.test(test_module=MODULES.get(case, "logic_cases"), hdl_toplevel="bench_top", testcase=case,
                     plusargs=plusargs, extra_env=env, build_dir=work / "build",
                     test_dir=folder, results_xml=str(folder / "results.xml"),
                     log_file=folder / "sim.log", timescale=("1ps", "1ps"))
@@ -119,6 +122,11 @@ def cpu_seconds():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def failed_cases(records):
+    """Names of the cases with a failed check, in the order run."""
+    return [r["case"] for r in records if r["failures"]]
 
 
 def report(record):

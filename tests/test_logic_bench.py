@@ -71,31 +71,79 @@ class VoteTest(unittest.TestCase):
         self.assertEqual(checks.word_vote(0b11111, 0b0101), (0, False))
 
 
-class LoopDelayTest(unittest.TestCase):
-    def setUp(self):
-        rng = random.Random(3)
-        self.votes = [rng.choice((-1, 0, 1)) for _ in range(2000)]
+class SideTransitionTest(unittest.TestCase):
+    def test_each_side_on_its_own_bits(self):
+        # 1100 with D0 on the first 1: the bit before differs, the bit after not
+        self.assertEqual(checks.side_transitions([0x3333] * 5), (4, 0))
+        # 1001 with D0 on the first 1: the bit after differs, the bit before not
+        self.assertEqual(checks.side_transitions([0x9999] * 5), (0, 4))
 
-    def steps_after(self, lag):
-        rng = random.Random(5)
-        steps = [0] * len(self.votes)
-        for n in range(lag, len(self.votes)):
-            if self.votes[n - lag] and rng.random() < 0.2:
-                steps[n] = self.votes[n - lag]
-        return steps
+    def test_word_boundary_counts(self):
+        # bit 15 of the word before against bit 0, and bit 0 against bit 1
+        self.assertEqual(checks.side_transitions([0x8000, 0x0001]), (0, 1))
+        self.assertEqual(checks.side_transitions([0x0000, 0x0001]), (1, 1))
+        self.assertEqual(checks.side_transitions([0x0001, 0x8000]), (0, 0))
 
-    def test_known_lags(self):
+    def test_garbled_words(self):
+        with self.assertRaises(ValueError):
+            checks.side_transitions([0x3333])
+        with self.assertRaises(ValueError):
+            checks.side_transitions([0x3333, 1 << 16])
+
+
+class VoteDelayTest(unittest.TestCase):
+    def run_of(self, lag, sign, start=16, count=6, spacing=16):
+        """Controls that step one code in the vote's direction lag words after it."""
+        code = start
+        controls, votes = [], []
+        length = count * spacing + 2 * spacing
+        moves_at = {}
+        for k in range(count):
+            moves_at[spacing + k * spacing + lag] = sign
+        for n in range(length):
+            votes.append(sign if n in [m - lag for m in moves_at] else 0)
+            code += moves_at.get(n, 0)
+            controls.append(checks.code_controls(code % 128))
+        return controls, votes
+
+    def test_known_lags_both_signs(self):
         for lag in (2, 3, 5):
-            found, agree, count = checks.loop_delay(self.votes, self.steps_after(lag))
-            self.assertEqual(found, lag)
-            self.assertEqual(agree, 1.0)
-            self.assertGreater(count, 100)
+            for sign in (1, -1):
+                moves = checks.vote_delays(*self.run_of(lag, sign))
+                self.assertEqual(len(moves), 6)
+                self.assertEqual({m[2] for m in moves}, {lag})
+                for word, vote, delay, move in moves:
+                    self.assertEqual(vote, sign)
+                    self.assertAlmostEqual(move, sign, places=9)
+
+    def test_vote_without_move_counts_nothing(self):
+        controls, votes = self.run_of(3, 1)
+        votes[4] = -1
+        self.assertEqual(len(checks.vote_delays(controls, votes)), 6)
+
+    def test_two_word_boundary_step_is_one_move(self):
+        c = checks.code_controls
+        controls = [c(31)] * 5 + [c(32)] + [with_signs(c(32), 0, 1)] * 5
+        controls[6:] = [c(32)] * 5
+        controls[5] = with_signs(c(32), 1, 1)
+        votes = [0, 0, 1] + [0] * 8
+        moves = checks.vote_delays(controls, votes)
+        self.assertEqual([(w, v, d) for w, v, d, _ in moves], [(2, 1, 3)])
 
     def test_garbled_inputs(self):
+        controls, votes = self.run_of(3, 1)
         with self.assertRaises(ValueError):
-            checks.loop_delay(self.votes, self.steps_after(3)[:-1])
+            checks.vote_delays(controls, votes[:-1])
         with self.assertRaises(ValueError):
-            checks.loop_delay(self.votes, [0] * len(self.votes))
+            checks.vote_delays(controls, [0] * len(votes))
+        with self.assertRaises(ValueError):
+            checks.vote_delays([controls[0]] * len(votes), votes)
+        close = list(votes)
+        close[close.index(1) + 4] = 1
+        with self.assertRaises(ValueError):
+            checks.vote_delays(controls, close)
+        with self.assertRaises(ValueError):
+            checks.vote_delays(controls, [2] + votes[1:])
 
 
 class SequenceTest(unittest.TestCase):
@@ -130,6 +178,43 @@ class SequenceTest(unittest.TestCase):
             checks.sequence_faults(self.good_up(), 0)
         with self.assertRaises(ValueError):
             checks.sequence_faults([checks.code_controls(3)], 1)
+
+
+class StepTest(unittest.TestCase):
+    def dither(self):
+        # 62 -> 63 -> 64 (unit, then sign) -> 63 (sign, then unit) -> 63 rests
+        c = checks.code_controls
+        return ([c(62)] * 3 + [c(63)] * 3 + [with_signs(c(64), 0, 1), c(64), c(64)]
+                + [with_signs(c(64), 0, 1), c(63), c(63)])
+
+    def test_steps_both_ways_pass(self):
+        faults, steps = checks.step_faults(self.dither())
+        self.assertEqual(faults, [])
+        self.assertEqual([(a, b) for _, a, b in steps], [(62, 63), (63, 64), (64, 63)])
+        self.assertEqual(checks.boundary_steps(steps, 64), (1, 1))
+        self.assertEqual(checks.boundary_steps(steps, 96), (0, 0))
+
+    def test_late_sign_on_the_way_down_fails(self):
+        # 33 -> 32, then 32 -> 31 with 32's sign kept for a word: phase 33 between
+        c = checks.code_controls
+        words = [c(33)] * 2 + [c(32)] * 3 + [with_signs(c(31), 0, 1), c(31), c(31)]
+        faults, _ = checks.step_faults(words)
+        self.assertTrue(any("moves back" in f for f in faults), faults)
+
+    def test_two_code_jump_fails(self):
+        c = checks.code_controls
+        faults, _ = checks.step_faults([c(10), c(10), c(12), c(12)])
+        self.assertTrue(any("+2.000 codes" in f for f in faults), faults)
+        self.assertTrue(any("2 units" in f for f in faults), faults)
+
+    def test_boundary_across_the_wrap(self):
+        c = checks.code_controls
+        _, steps = checks.step_faults([c(127), c(127), with_signs(c(0), 1, 0), c(0), c(0)])
+        self.assertEqual(checks.boundary_steps(steps, 0), (1, 0))
+
+    def test_short_run(self):
+        with self.assertRaises(ValueError):
+            checks.step_faults([checks.code_controls(3)])
 
 
 class Prbs7Test(unittest.TestCase):
