@@ -1,5 +1,5 @@
 # ============================================================================
-# codes.tcl : phase_rotator control levels for a 7-bit phase code
+# codes.tcl : rotator control levels and the logic's codes
 # ============================================================================
 
 # controls of one code
@@ -37,4 +37,38 @@ proc rotator_sources {prefix code vdd} {
         lappend lines [format "V%-10s %-10s 0  %s" ${prefix}$name ${prefix}$name $volts]
     }
     return [join $lines \n]
+}
+
+# D code and L, R offsets that the logic found on the model, from the output
+# of tb/run_corner.py. The lane must not run on the codes of a lock case that
+# failed, so every failed case has to be named and the lock must not be one.
+proc logic_codes {output} {
+    if {![regexp -line {^failed_cases = (\d+)$} $output -> count]} {
+        error "logic_codes: the logic printed no failed_cases"
+    }
+    set names {}
+    foreach {line name} [regexp -all -inline -line {^failed case: (\S+)$} $output] {
+        lappend names $name
+    }
+    if {[llength $names] != $count} {
+        error "logic_codes: failed_cases = $count, but [llength $names] cases are named"
+    }
+    if {"lock" in $names} {
+        error "logic_codes: the lock case failed, so its codes are not used"
+    }
+    set limits {code_d {0 127} offset_l {-16 -1} offset_r {1 16}}
+    set codes [dict create]
+    dict for {name range} $limits {
+        set found [regexp -all -inline -line "^$name = (\\S+)\$" $output]
+        if {[llength $found] != 2} {
+            error "logic_codes: $name is missing or printed twice"
+        }
+        set value [lindex $found 1]
+        lassign $range low high
+        if {![string is integer -strict $value] || $value < $low || $value > $high} {
+            error "logic_codes: $name = $value is not an integer in $low..$high"
+        }
+        dict set codes $name $value
+    }
+    return $codes
 }

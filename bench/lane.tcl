@@ -305,6 +305,10 @@ if {$mode eq "model"} {
   exit 0
 }
 puts "lane: no timing or voltage budget here; the lane bench runs no mismatch samples, and the model bench gives the budget"
+set codes    [logic_codes $output]
+set code_d   [dict get $codes code_d]
+set offset_l [dict get $codes offset_l]
+set offset_r [dict get $codes offset_r]
 
 # ----------------------------------------------------------------------------
 # The whole transistor lane, two segments side by side

@@ -121,5 +121,47 @@ class CodeTable(unittest.TestCase):
                 self.assertNotEqual(status, 0)
 
 
+
+class LogicCodes(unittest.TestCase):
+    """The lane's reading of the logic's codes from tb/run_corner.py."""
+
+    def read(self, name):
+        path = HERE / "cases" / name
+        return tcl(f"set fh [open {path}]; set text [read $fh]; close $fh\n"
+                   "set codes [logic_codes $text]\n"
+                   "puts \"[dict get $codes code_d] [dict get $codes offset_l] [dict get $codes offset_r]\"")
+
+    # a listed miss of another case leaves the codes in use
+    def test_codes_of_a_good_lock(self):
+        status, out, err = self.read("run_corner_good.txt")
+        self.assertEqual(status, 0, err)
+        self.assertEqual(out.split(), ["119", "-14", "16"])
+
+    # the lane stops on a failed lock, a count without names or no count
+    def test_failed_lock_stops(self):
+        status, _, err = self.read("run_corner_lock_failed.txt")
+        self.assertNotEqual(status, 0)
+        self.assertIn("lock case failed", err)
+
+    def test_unnamed_failure_stops(self):
+        status, _, err = self.read("run_corner_unnamed.txt")
+        self.assertNotEqual(status, 0)
+        self.assertIn("failed_cases = 2", err)
+
+    def test_missing_count_stops(self):
+        status, _, err = self.read("run_corner_no_count.txt")
+        self.assertNotEqual(status, 0)
+        self.assertIn("no failed_cases", err)
+
+    # an L offset of the wrong sign is garbled
+    def test_garbled_offset_stops(self):
+        status, _, err = self.read("run_corner_garbled.txt")
+        self.assertNotEqual(status, 0)
+        self.assertIn("offset_l = 14", err)
+
+    def test_missing_file_stops(self):
+        status, _, _ = self.read("run_corner_absent.txt")
+        self.assertNotEqual(status, 0)
+
 if __name__ == "__main__":
     unittest.main()
