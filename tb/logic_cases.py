@@ -283,11 +283,16 @@ async def lock(dut):
     links = stimulus.links(SETTINGS, seed(), skews=skews)
     bench = start_bench(dut, links)
     start_32 = 0xF000 << 16 | 32
-    words = await train(bench, result, setup=[(A_OVERRIDE, start_32)])
+    # Training may run past the limit, so that a slow lock still gives its
+    # word count; lock_words is kept only where every bit locked and aligned.
+    words = await train(bench, result, setup=[(A_OVERRIDE, start_32)], limit=2 * 4096)
     if words is not None:
-        result.figures["lock_words"] = words
+        flags = await bench.apb_read(A_FLAGS)
+        locked = flags >> 16 == 0xFFFF
+        result.check(locked, f"at train_done locked bits {flags >> 16:#06x}, flags {flags & 0xFFFF:#06x}")
         result.check(words <= 4096, f"lock took {words} words")
-        result.check(not bench.fail[-1], "train_fail is asserted")
+        if locked:
+            result.figures["lock_words"] = words
         await bench.words(256)
         flags = await bench.apb_read(A_FLAGS)
         result.check(flags >> 16 == 0xFFFF, f"locked bits {flags >> 16:#06x}, flags {flags & 0xFFFF:#06x}")
@@ -398,21 +403,39 @@ async def sparse_sides(dut):
     if words is not None:
         await bench.words(start - bench.word + 16)
         offsets = [[] for _ in range(BITS)]
-        while bench.word < start + 2000:
+        data = [[] for _ in range(BITS)]
+        # the link sends a few words ahead, so the last words are left out
+        while bench.word < start + 2000 - 16:
+            staged = bench.dut.stage_d.value.to_unsigned()
             for b in range(BITS):
                 tracker = bench.top.g_bit[b].u_bit.u_etl
                 offsets[b].append((tracker.left.value.to_unsigned(), tracker.right.value.to_unsigned()))
-            await bench.words(16)
+                data[b].append((staged >> (16 * b)) & 0xFFFF)
+            await bench.words(1)
         errors = centre_errors(bench, links, 256)
         worst = max(errors, key=abs)
         result.figures["centre_error_codes"] = abs(worst)
         result.check(abs(worst) <= LIMIT, f"centre error {worst} codes on 1100 data")
+
+        # The side whose own neighbour bit never differs from D0's bit must
+        # hold; the other side has transitions in every word.
         held = 0
         for b in range(BITS):
+            to_left, to_right = checks.side_transitions(data[b])
             left = {pair[0] for pair in offsets[b]}
             right = {pair[1] for pair in offsets[b]}
-            held += len(left) == 1 or len(right) == 1
-            result.notes.append(f"bit {b}: L offsets {sorted(left)}, R offsets {sorted(right)}")
+            result.notes.append(f"bit {b}: transitions L {to_left}, R {to_right}; "
+                                f"L offsets {sorted(left)}, R offsets {sorted(right)}")
+            if (to_left == 0) == (to_right == 0):
+                result.failures.append(f"bit {b}: the data gives transitions L {to_left} and R {to_right}, "
+                                       "not one side without")
+                continue
+            quiet, offsets_quiet = ("L", left) if to_left == 0 else ("R", right)
+            if len(offsets_quiet) == 1:
+                held += 1
+            else:
+                result.failures.append(f"bit {b}: {quiet} has no transitions of its own and moved over "
+                                       f"{sorted(offsets_quiet)}")
         result.figures["sides_held"] = held
         result.check(held == BITS, f"only {held} bits hold the side without transitions")
     result.write(bench)
@@ -420,7 +443,7 @@ async def sparse_sides(dut):
 
 @cocotb.test()
 async def clean_eye(dut):
-    """PRBS7 without jitter, 2,000 words after lock."""
+    """PRBS7 without jitter, 2,000 words after lock; the loop delay is the loop_delay test's."""
     result = Result("clean_eye")
     links = stimulus.links(SETTINGS, seed())
     bench = start_bench(dut, links)
@@ -430,17 +453,6 @@ async def clean_eye(dut):
         swing = max(checks.peak_to_peak(bench.codes["d"][b][-2000:]) for b in range(BITS))
         result.figures["swing_codes"] = swing
         result.check(swing <= 2, f"swing {swing} codes peak to peak")
-        votes, steps = [], []
-        for b in range(BITS):
-            codes = bench.codes["d"][b][bench.release:]
-            votes += bench.votes[b][bench.release:]
-            steps += [0] + [checks.wrap_difference(codes[n], codes[n - 1]) for n in range(1, len(codes))]
-            votes += [0] * 8
-            steps += [0] * 8
-        lag, agree, count = checks.loop_delay(votes, steps)
-        result.figures["vote_to_rot_d_words"] = lag
-        result.notes.append(f"loop delay {lag} words, {agree:.0%} of {count} steps follow a vote of their sign")
-        result.check(lag <= 3, f"vote to rot_d takes {lag} words")
     result.write(bench)
 
 
@@ -473,9 +485,14 @@ async def wrap(dut):
             result.check(code_d == code, f"bit {b}: D code {code_d} in the controls, {code} in the register")
             result.check(code_l == (code + left) % 128, f"bit {b}: L code {code_l}, D {code} and L offset {left}")
             result.check(code_r == (code + right) % 128, f"bit {b}: R code {code_r}, D {code} and R offset {right}")
-            result.check(abs(left + right) <= 2, f"bit {b}: midpoint error {(left + right) / 2} codes")
-            result.check(registers["width"] == right - left, f"bit {b}: width {registers['width']} against {right - left}")
-            crossing += (code + left) % 128 > code or (code + right) % 128 < code
+            # width and midpoint of the rotators themselves, across the wrap
+            to_left = checks.wrap_difference(code_l, code_d)
+            to_right = checks.wrap_difference(code_r, code_d)
+            result.check(to_left < 0 < to_right, f"bit {b}: L at {to_left:+d} and R at {to_right:+d} codes from D")
+            result.check(abs(to_left + to_right) <= 2, f"bit {b}: midpoint of L and R {(to_left + to_right) / 2:+.1f} codes from D")
+            result.check(registers["width"] == to_right - to_left,
+                         f"bit {b}: width register {registers['width']}, rotators {to_right - to_left} codes apart")
+            crossing += code_l > code_d or code_r < code_d
             spans = [checks.wrap_difference(r, l) for l, r in zip(bench.codes["l"][b][-256:], bench.codes["r"][b][-256:])]
             widths.append(sum(spans) / len(spans))
         median = sorted(widths)[BITS // 2]
@@ -537,9 +554,10 @@ def wrap_below(code, boundary):
 
 @cocotb.test()
 async def sign_sequence(dut):
-    """D forced 35 -> 28 -> 35 and 2 -> 125 -> 2 on every bit; controls mapped to phase."""
+    """D forced 35 -> 28 -> 35 and 2 -> 125 -> 2, then stepped by the DTL across 64 and 96 both ways."""
     result = Result("sign_sequence")
     links = stimulus.links(SETTINGS, seed())
+    links = stimulus.links(SETTINGS, seed(), skews=centre_targets(links, spread(BITS, -3, 3)))
     bench = start_bench(dut, links)
     await bench.reset()
     await bench.apb_write(A_CTRL, CTRL_RUN & ~1)
@@ -562,6 +580,48 @@ async def sign_sequence(dut):
                     faults += 1
                     if faults <= 20:
                         result.failures.append(f"bit {b} {'DLR'[side]} to {target}: {fault}")
+
+    # The eye centres lie within 3 codes of a quadrant boundary. From a start
+    # code 6 below and 6 above each boundary, acquisition steps D through
+    # the decoder's up and down inputs into the centre and dithers there.
+    crossings = {64: [0, 0], 96: [0, 0]}
+    steps_taken = 0
+    await bench.apb_write(A_OVERRIDE, 0xFFFF << 16 | 58)
+    await bench.words(80)
+    for start_code in (58, 70, 90, 102):
+        await bench.apb_write(A_OVERRIDE, 0xFFFF << 16 | start_code)
+        await bench.apb_write(A_CTRL, CTRL_RUN | 2)
+        # through the sequencer's reset, where D walks to the start code
+        for wanted in (0, 1):
+            for _ in range(200):
+                if bench.top.u_sequencer.state.value.to_unsigned() == wanted:
+                    break
+                await bench.words(1)
+        bench.keep_controls = True
+        bench.controls = [[] for _ in range(BITS)]
+        await bench.words(256)
+        bench.keep_controls = False
+        state = bench.top.u_sequencer.state.value.to_unsigned()
+        result.check(state in (1, 2), f"from {start_code} the DTL leg ended in state {STATE_NAMES[state]}")
+        for b in range(BITS):
+            run = [words[0] for words in bench.controls[b]]
+            result.check(checks.wrap_difference(bench.codes["d"][b][-256], start_code) == 0,
+                         f"bit {b} started the DTL leg at {bench.codes['d'][b][-256]}, not {start_code}")
+            leg_faults, steps = checks.step_faults(run)
+            steps_taken += len(steps)
+            for fault in leg_faults:
+                faults += 1
+                if faults <= 20:
+                    result.failures.append(f"bit {b} D from {start_code} under the DTL: {fault}")
+            for boundary, count in crossings.items():
+                up, down = checks.boundary_steps(steps, boundary)
+                count[0] += up
+                count[1] += down
+    result.notes.append("DTL steps between boundary - 1 and boundary, up and down: "
+                        + ", ".join(f"{k}: {u}, {d}" for k, (u, d) in crossings.items()))
+    result.figures["dtl_steps"] = steps_taken
+    for boundary, (up, down) in crossings.items():
+        result.check(up > 0 and down > 0, f"the DTL stepped {up} times up into {boundary} and {down} times down out of it")
     result.figures["sequence_faults"] = faults
     result.check(faults == 0, f"{faults} faults in the control sequences")
     result.write(bench)
