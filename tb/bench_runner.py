@@ -74,6 +74,7 @@ def run_case(runner, work, case, seed, corner_dir=None):
         settings["dump"] = str(folder / "codes.json")
     plusargs = [f"+phase{b}={clock[b]}" for b in range(BITS)] + [f"+tick={tick}"]
     env = {"LOGIC_CASE": json.dumps(settings), "COCOTB_RANDOM_SEED": str(seed)}
+    before = cpu_seconds()
     try:
         runner.test(test_module=MODULES.get(case, "logic_cases"), hdl_toplevel="bench_top", testcase=case,
                     plusargs=plusargs, extra_env=env, build_dir=work / "build",
@@ -85,6 +86,7 @@ def run_case(runner, work, case, seed, corner_dir=None):
         return {"case": case, "failures": ["the case wrote no result"], "figures": {}, "notes": []}
     record = json.loads(result_file.read_text())
     record["divider"] = divider
+    record["cpu_s"] = cpu_seconds() - before
     return record
 
 
@@ -138,3 +140,5 @@ def report(record):
         print(f"    failed: {failure}")
     for name, value in record.get("figures", {}).items():
         print(f"    {name}: {value}")
+    if "cpu_s" in record:
+        print(f"    CPU seconds of the case: {record['cpu_s']:.0f}")
