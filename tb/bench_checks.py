@@ -126,8 +126,8 @@ def word_vote(data, edges):
 def side_transitions(words):
     """Transitions that the L and R sides see over consecutive 16-bit words.
 
-    D0 is bit 0 of each word; L is scored against the bit before it (bit 15
-    of the word before) and R against the bit after it (bit 1). The first
+    D0 is bit 0 of each word. L is scored against the bit before it (bit 15
+    of the word before) and R against the bit after it (bit 1), so the first
     word only gives the bit before the second. Returns (left, right)."""
     if len(words) < 2:
         raise ValueError("side transitions need two words")

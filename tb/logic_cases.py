@@ -284,7 +284,7 @@ async def lock(dut):
     bench = start_bench(dut, links)
     start_32 = 0xF000 << 16 | 32
     # Training may run past the limit, so that a slow lock still gives its
-    # word count; lock_words is kept only where every bit locked and aligned.
+    # word count. lock_words is kept only where every bit locked and aligned.
     words = await train(bench, result, setup=[(A_OVERRIDE, start_32)], limit=2 * 4096)
     if words is not None:
         flags = await bench.apb_read(A_FLAGS)
@@ -417,8 +417,8 @@ async def sparse_sides(dut):
         result.figures["centre_error_codes"] = abs(worst)
         result.check(abs(worst) <= LIMIT, f"centre error {worst} codes on 1100 data")
 
-        # The side whose own neighbour bit never differs from D0's bit must
-        # hold; the other side has transitions in every word.
+        # The side whose neighbour bit never differs from D0's bit must hold,
+        # while the other side has a transition in every word.
         held = 0
         for b in range(BITS):
             to_left, to_right = checks.side_transitions(data[b])

@@ -22,8 +22,8 @@ def rtl_sources():
 def cell_count(stat, top=TOP):
     """Cells and flip-flops of one module in the text of Yosys's stat.
 
-    Returns (cells, flip_flops); flip-flops are the $_DFF and $_SDFF kinds
-    and latches the $_DLATCH kinds, which the logic must not hold."""
+    Returns (cells, flip_flops). Flip-flops are the $_DFF, $_SDFF and
+    $_ALDFF kinds. A latch ($_DLATCH) is an error, since the logic holds none."""
     blocks = re.split(r"^=== (\S+) ===\s*$", stat, flags=re.M)
     modules = dict(zip(blocks[1::2], blocks[2::2]))
     if top not in modules:
