@@ -80,6 +80,8 @@ async def loop_delay(dut):
             controls[b].append((rot_d >> (34 * b)) & MASK34)
             votes[b].append(sign[b] if inject else 0)
     state = dut.dut.u_sequencer.state.value.to_unsigned()
+    if state != 1:
+        failures.append(f"the votes ran past acquisition into sequencer state {state}")
 
     delays = set()
     moves_seen = 0
@@ -95,7 +97,9 @@ async def loop_delay(dut):
             if abs(move - vote) > 1e-6:
                 failures.append(f"bit {b}: vote {vote:+d} in word {word} moved D by {move:+.3f} codes")
     notes.append(f"{moves_seen} D steps over 16 bits from {INJECTIONS} single votes each, "
-                 f"votes {SPACING} words apart, start code {START_CODE}, sequencer state {state}")
+                 f"votes {SPACING} words apart, start code {START_CODE}")
+    notes.append("delay in words from the word whose samples carry the vote "
+                 "to the first word sampled with the moved rot_d")
     if len(delays) == 1:
         figures["vote_to_rot_d_words"] = delays.pop()
         if figures["vote_to_rot_d_words"] > LIMIT:

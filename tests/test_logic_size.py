@@ -2,9 +2,12 @@
 # test_logic_size.py : Yosys cell count of the logic from its stat text
 # ============================================================================
 
+import os
 import sys
+import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "tb"))
@@ -38,6 +41,15 @@ class CellCountTest(unittest.TestCase):
             with self.subTest(text=text):
                 with self.assertRaises(ValueError):
                     logic_size.cell_count(text)
+
+
+
+class SynthesiseTest(unittest.TestCase):
+    # without yosys the count fails, never skips
+    def test_missing_yosys_fails(self):
+        with tempfile.TemporaryDirectory() as folder, mock.patch.dict(os.environ, {"PATH": folder}):
+            with self.assertRaises(FileNotFoundError):
+                logic_size.synthesise(Path(folder) / "yosys")
 
 
 if __name__ == "__main__":
