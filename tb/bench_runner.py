@@ -22,9 +22,6 @@ for folder in (str(ROOT), str(TB)):
 BITS = 16
 WORD_PS = 6250
 
-# Test modules other than logic_cases, by case
-MODULES = {"loop_delay": "loop_delay"}
-
 CASES = ["lock", "asymmetric_jitter", "two_valued_jitter", "constant_data", "sparse_sides",
          "clean_eye", "wrap", "word_alignment", "sign_sequence", "closed_eye"]
 
@@ -57,6 +54,10 @@ def phases(case, seed):
     clock = [100 + 1562 * d + rng.randrange(391) for d in divider]
     tick = WORD_PS - 50
     return divider, clock, tick
+
+
+# test modules other than logic_cases, by case
+MODULES = {"loop_delay": "loop_delay"}
 
 
 def run_case(runner, work, case, seed, corner_dir=None):
