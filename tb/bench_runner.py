@@ -57,6 +57,10 @@ def phases(case, seed):
     return divider, clock, tick
 
 
+# test modules other than logic_cases, by case
+MODULES = {"loop_delay": "loop_delay"}
+
+
 def run_case(runner, work, case, seed, corner_dir=None):
     """Run one case in its own simulation; returns its result record."""
     folder = work / case
@@ -72,8 +76,9 @@ def run_case(runner, work, case, seed, corner_dir=None):
         settings["dump"] = str(folder / "codes.json")
     plusargs = [f"+phase{b}={clock[b]}" for b in range(BITS)] + [f"+tick={tick}"]
     env = {"LOGIC_CASE": json.dumps(settings), "COCOTB_RANDOM_SEED": str(seed)}
+    before = cpu_seconds()
     try:
-        runner.test(test_module="logic_cases", hdl_toplevel="bench_top", testcase=case,
+        runner.test(test_module=MODULES.get(case, "logic_cases"), hdl_toplevel="bench_top", testcase=case,
                     plusargs=plusargs, extra_env=env, build_dir=work / "build",
                     test_dir=folder, results_xml=str(folder / "results.xml"),
                     log_file=folder / "sim.log", timescale=("1ps", "1ps"))
@@ -83,6 +88,7 @@ def run_case(runner, work, case, seed, corner_dir=None):
         return {"case": case, "failures": ["the case wrote no result"], "figures": {}, "notes": []}
     record = json.loads(result_file.read_text())
     record["divider"] = divider
+    record["cpu_s"] = cpu_seconds() - before
     return record
 
 
@@ -122,6 +128,11 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def failed_cases(records):
+    """Names of the cases with a failed check, in the order run."""
+    return [r["case"] for r in records if r["failures"]]
+
+
 def report(record):
     state = "pass" if not record["failures"] else "MISS"
     print(f"case {record['case']:<18} {state}")
@@ -131,3 +142,5 @@ def report(record):
         print(f"    failed: {failure}")
     for name, value in record.get("figures", {}).items():
         print(f"    {name}: {value}")
+    if "cpu_s" in record:
+        print(f"    CPU seconds of the case: {record['cpu_s']:.0f}")
