@@ -791,3 +791,54 @@ margin of 65.6 ps (53.5 before) and a centre error under asymmetric jitter of
 code of midpoint error or more, so within that code D stays where the DTL put
 it, and the 5.1 ps that E moved at fast moved the centre error by 0.47 codes.
 That run is the third record of the centring row at fast.
+
+39. A lost frame word lost the group
+------------------------------------
+
+With one bit's only frame word wrong, the sequencer timed out the frame
+state, flagged that bit and entered tracking with the group not aligned, so
+no FIFO was released, rd_valid never rose and all 16 bits read unlocked
+(case frame_lost on the logic before the fix: 0 words read in 468 words of
+frame state). The time-out went to tracking without releasing the FIFOs that
+held the frame word. Fix: from the first included FIFO that shows the frame
+word the others get two more group words, those that miss it are flagged and
+the rest are released together, and tracking starts only with the included
+bits aligned (rtl/word_align.sv, rtl/training_sequencer.sv). The case now
+reads 2,003 words from the other 15 bits without an error.
+
+40. Word FIFOs without room after alignment
+-------------------------------------------
+
+The four-entry word FIFOs settle at two or three words, so a FIFO that held
+for two words of frame wait overflowed and its bit read every later word
+wrong (case word_alignment_stall on the logic before the fix: 12 bits that
+held two words read all 2,006 words wrong). Fix: eight entries with four-bit
+Gray pointers. The case now holds a bit for two words and reads 2,006 words
+without an error.
+
+41. The training enable and the override force
+----------------------------------------------
+
+train_enable acted only in the reset state, where the register map gives it
+from any state; the logic now restarts training whenever it is cleared and
+holds the bits in reset until it is set again. The force and mask of the
+override were ANDed before their synchroniser, so a glitch of that gate could
+be caught as a force; the AND is now registered on the group clock first.
+
+42. Checks of the logic bench that could not fail
+-------------------------------------------------
+
+Three checks passed whatever the logic did. wrap compared a width with one
+computed from the same two offsets, lock checked its 4,096 words on a value
+that was None beyond 4,096, and sparse_sides passed when either side held.
+The loop delay was the peak of a correlation that the rate gates dominated.
+Now wrap compares the width register with the distance between the L and R
+rotators read from their controls, lock trains for up to 8,192 words and
+checks the count, sparse_sides finds from the data the side without
+transitions of its own and requires that side to hold, and tb/loop_delay.py
+injects single votes into every bit and counts words to the move of rot_d
+(3 words on all 96 steps). Each check was run once on a patched copy
+(tests/faults/bench_check_*.patch, by hand, not by CI): the lock patch gave
+5,649 words, the wrap patch a width 3 codes off, the sparse patch 8 bits whose
+side moved without transitions of its own (the old check passed it) and the
+delay patch 4 words.
