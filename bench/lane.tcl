@@ -104,38 +104,6 @@ proc environment_includes {} {
   return "\n[join $lines \n]\n"
 }
 
-# A helper script runs beside the block decks, in its own process, and its
-# figures are printed once it has ended. A bench that fails ends the helpers
-# still running, and their ngspice runs with them, on its way out.
-set helpers {}
-
-proc start_script {args} {
-  global helpers
-  set channel [open "|$args 2>@1" r]
-  lappend helpers $channel
-  return $channel
-}
-
-proc finish_script {channel who} {
-  global helpers
-  set output [read $channel]
-  set helpers [lsearch -all -inline -not -exact $helpers $channel]
-  if {[catch {close $channel} message]} {
-    puts $output
-    error "$who failed: $message"
-  }
-  return $output
-}
-
-proc stop_scripts {args} {
-  global helpers
-  set pids {}
-  foreach channel $helpers { lappend pids {*}[pid $channel] }
-  set helpers {}
-  end_processes $pids
-}
-trace add execution exit enter stop_scripts
-
 write_spiceinit $rundir
 write_kit_cells [file join $rundir kit_cells.spice] $cells
 set corner_dir [file join $rundir corner]
@@ -145,14 +113,14 @@ puts "lane: corner $corner, vdd $vdd V, temperature $env(SIGNOFF_TEMP) C, schema
 # ----------------------------------------------------------------------------
 # Block runs: clock tree and pulses beside data arrival and sampler
 # ----------------------------------------------------------------------------
-set clock_tree [start_script bash [file join $root bench cpu.sh] tclsh [file join $root bench tree_sweep.tcl] $corner_dir]
-set pulses     [start_script tclsh [file join $root bench pulses.tcl] $corner_dir]
+set clock_tree [start_script "clock tree" bash [file join $root bench cpu.sh] tclsh [file join $root bench tree_sweep.tcl] $corner_dir]
+set pulses     [start_script "pulse runs" tclsh [file join $root bench pulses.tcl] $corner_dir]
 
 # mismatch samples of the clock stages and the sampler, for the model's budget
 if {$mode eq "model"} {
-  set clock_samples   [start_script bash [file join $root bench cpu.sh] \
+  set clock_samples   [start_script "clock samples" bash [file join $root bench cpu.sh] \
     tclsh [file join $root bench clock_samples.tcl] $corner_dir]
-  set sampler_samples [start_script bash [file join $root bench cpu.sh] \
+  set sampler_samples [start_script "sampler samples" bash [file join $root bench cpu.sh] \
     tclsh [file join $root bench sampler_samples.tcl] $corner_dir]
 }
 
@@ -241,12 +209,12 @@ puts [format "block.aperture_ps = %.1f" [expr {$aperture * 1e12}]]
 
 # The sweep's own CPU seconds are printed under another name, since the
 # bench prints its whole cost as cpu_s.
-puts -nonewline [regsub -line -all {^cpu_s =} [finish_script $clock_tree "clock tree"] {block.tree_cpu_s =}]
-puts -nonewline [finish_script $pulses "pulse runs"]
+puts -nonewline [regsub -line -all {^cpu_s =} [finish_script $clock_tree] {block.tree_cpu_s =}]
+puts -nonewline [finish_script $pulses]
 if {$mode eq "model"} {
-  puts -nonewline [regsub -line -all {^cpu_s =} [finish_script $clock_samples "clock samples"] \
+  puts -nonewline [regsub -line -all {^cpu_s =} [finish_script $clock_samples] \
     {block.clock_samples_cpu_s =}]
-  puts -nonewline [regsub -line -all {^cpu_s =} [finish_script $sampler_samples "sampler samples"] \
+  puts -nonewline [regsub -line -all {^cpu_s =} [finish_script $sampler_samples] \
     {block.sampler_samples_cpu_s =}]
 }
 

@@ -223,3 +223,61 @@ proc end_processes {pids} {
   catch {exec kill -TERM {*}$stopped}
   catch {exec kill -CONT {*}$stopped}
 }
+
+# ----------------------------------------------------------------------------
+# Helper scripts beside a bench's own runs
+# ----------------------------------------------------------------------------
+# A helper script runs in its own process and its output is read as it comes,
+# so the first helper to fail is seen at once. A bench that fails, or exits,
+# ends the helpers still running, and their ngspice runs with them.
+set helper_channels {}
+set helper_outputs  [dict create]
+set helper_failure  ""
+
+proc start_script {who args} {
+  global helper_channels helper_outputs
+  set channel [open "|$args 2>@1" r]
+  fconfigure $channel -blocking 0
+  fileevent $channel readable [list helper_output $channel $who]
+  lappend helper_channels $channel
+  dict set helper_outputs $who [dict create text "" done 0]
+  return $who
+}
+
+proc helper_output {channel who} {
+  global helper_channels helper_outputs helper_failure
+  dict with helper_outputs $who { append text [read $channel] }
+  if {![eof $channel]} return
+
+  # a blocking close waits for the script and gives its exit status
+  fconfigure $channel -blocking 1
+  set helper_channels [lsearch -all -inline -not -exact $helper_channels $channel]
+  if {[catch {close $channel} message] && $helper_failure eq ""} {
+    set helper_failure [list $who $message]
+  }
+  dict set helper_outputs $who done 1
+}
+
+# output of one helper once it has ended; any helper's failure ends the bench
+proc finish_script {who} {
+  global helper_outputs helper_failure
+  while {$helper_failure eq "" && ![dict get $helper_outputs $who done]} {
+    vwait helper_outputs
+  }
+  if {$helper_failure ne ""} {
+    lassign $helper_failure failed message
+    puts -nonewline [dict get $helper_outputs $failed text]
+    stop_scripts
+    error "$failed failed: $message"
+  }
+  return [dict get $helper_outputs $who text]
+}
+
+proc stop_scripts {args} {
+  global helper_channels
+  set pids {}
+  foreach channel $helper_channels { lappend pids {*}[pid $channel] }
+  set helper_channels {}
+  end_processes $pids
+}
+trace add execution exit enter stop_scripts
