@@ -34,18 +34,23 @@ class Link:
     crosstalk and bounce, the case's jitter and the skew. Words are sent two
     to three words ahead of the decisions that reach them, each as the
     pattern gives it at the train_marker of the step that sends it; the
-    pattern may be replaced between steps.
+    pattern may be replaced between steps. A drift, given as a function of
+    the word index, delays every data edge of that word by its value in ps.
     """
 
-    def __init__(self, corner, bit, seed, skew_ui=0.0, jitter=None, pattern=None, divider_phase=0):
+    def __init__(self, corner, bit, seed, skew_ui=0.0, jitter=None, pattern=None, divider_phase=0,
+                 drift=None):
         if divider_phase not in (0, 1, 2, 3):
             raise ValueError(f"divider phase {divider_phase} is not 0..3")
+        if drift is not None and not callable(drift):
+            raise TypeError("drift is a function of the word index")
         self.corner        = corner
         self.bit           = bit
         self.jitter        = jitter if jitter is not None else NoJitter()
         self.pattern       = pattern if pattern is not None else Training(bit)
         self.skew_ps       = skew_ui * UI_PS
         self.divider_phase = divider_phase
+        self.drift         = drift
         self.generator     = np.random.default_rng(seed)
         self.clock         = corner.clock
 
@@ -150,6 +155,8 @@ class Link:
 
         # D0 of the word's first cycle, ps after the earliest crossing of bit 0
         cycle = (4 * self.word_index + self.divider_phase) * PERIOD_PS - self.origin - self.earliest
+        if self.drift is not None:
+            cycle -= self.drift(self.word_index)
         self.word_index += 1
         first = cycle + phase
         if first < 2 * WORD_BITS * UI_PS:
@@ -216,8 +223,8 @@ class Link:
         return (self.corner.data_start_ps + self.skew_ps + self.corner.eye_centre_ps
                 + self.jitter.centre_shift_ps) % UI_PS
 
-    def centre_error_codes(self, d_codes):
+    def centre_error_codes(self, d_codes, drift_ps=0.0):
         """Mean D code's decision instant less the eye centre, in codes, + late."""
         code = unwrapped_mean(d_codes) % 128
         instant = self.clock.instant("d0", code)
-        return wrap(instant - self.eye_centre_ps(), UI_PS) / CODE_STEP_PS
+        return wrap(instant - self.eye_centre_ps() - drift_ps, UI_PS) / CODE_STEP_PS

@@ -127,6 +127,29 @@ class IdealCorner(unittest.TestCase):
         link = Link(self.corner, 0, seed=3, jitter=TwoValued())
         self.assertAlmostEqual(link.centre_error_codes([CENTRE] * 256), -39.0 / (1562.5 / 128), places=9)
 
+    def test_drift_delays_the_edges(self):
+        plain = d_stream(Link(self.corner, 0, seed=3), 80)
+        late = d_stream(Link(self.corner, 0, seed=3, drift=lambda n: 390.625), 80)
+        early = d_stream(Link(self.corner, 0, seed=3, drift=lambda n: -390.625), 80)
+        self.assertEqual(late[1:], plain[:-1])
+        self.assertEqual(early[:-1], plain[1:])
+        # half a UI puts D on the edges
+        edge = d_stream(Link(self.corner, 0, seed=3, drift=lambda n: 195.0), 80)
+        self.assertGreater(errors_against_prbs(edge, 1), 100)
+
+    def test_drift_follows_the_word(self):
+        plain = d_stream(Link(self.corner, 0, seed=3), 80)
+        moving = d_stream(Link(self.corner, 0, seed=3, drift=lambda n: 390.625 * (n >= 40)), 80)
+        self.assertEqual(moving[:40 * 16], plain[:40 * 16])
+        self.assertEqual(moving[40 * 16 + 1:], plain[40 * 16:-1])
+
+    def test_centre_error_of_a_drift(self):
+        link = Link(self.corner, 0, seed=3)
+        step = 1562.5 / 128
+        self.assertAlmostEqual(link.centre_error_codes([CENTRE + 3] * 256, drift_ps=3 * step), 0.0, places=9)
+        self.assertAlmostEqual(link.centre_error_codes([CENTRE] * 256, drift_ps=2 * step), -2.0, places=9)
+        self.assertAlmostEqual(link.centre_error_codes([CENTRE] * 256, drift_ps=-2 * step), 2.0, places=9)
+
     def test_circular_mean_is_exported(self):
         self.assertEqual(circular_mean([126] * 80 + [127] * 80 + [0] * 48 + [1] * 48), 127)
 
@@ -161,6 +184,8 @@ class Jitter(unittest.TestCase):
             Link(Corner.ideal(), 0, seed=3, divider_phase=4)
         with self.assertRaises(ValueError):
             Link(Corner.ideal(), 0, seed=3, jitter=Asymmetric(peak_ui=0.6))
+        with self.assertRaises(TypeError):
+            Link(Corner.ideal(), 0, seed=3, drift=3.0)
 
 
 class ModelCorner(unittest.TestCase):
