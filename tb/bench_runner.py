@@ -23,7 +23,8 @@ BITS = 16
 WORD_PS = 6250
 
 CASES = ["lock", "asymmetric_jitter", "two_valued_jitter", "constant_data", "sparse_sides",
-         "clean_eye", "wrap", "word_alignment", "sign_sequence", "closed_eye"]
+         "clean_eye", "wrap", "word_alignment", "sign_sequence", "closed_eye",
+         "drift", "wander", "etl_off_tracking", "closed_bit_zero"]
 
 
 def sources():

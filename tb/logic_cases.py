@@ -593,3 +593,200 @@ async def closed_eye(dut):
             result.check(limit is not None and abs(lasted - limit) <= 2,
                          f"flag set after {lasted} words of {STATE_NAMES[before[1]]}, time-out {limit}")
     result.write(bench)
+
+
+# ----------------------------------------------------------------------------
+# Drift and wander of the data edges after lock
+# ----------------------------------------------------------------------------
+async def watch_offsets(bench, trace, every=16):
+    """Vote offset b and the L and R offsets of every bit, every few words."""
+    while True:
+        await bench.words(every)
+        row = [bench.word]
+        for b in range(BITS):
+            tracker = bench.top.g_bit[b].u_bit.u_etl
+            row.append((tracker.offset.value.to_signed(), tracker.left.value.to_unsigned(),
+                        tracker.right.value.to_unsigned()))
+        trace.append(row)
+
+
+def write_trace(trace):
+    dump = SETTINGS.get("dump")
+    if dump:
+        with open(dump.replace("codes.json", "offsets.json"), "w") as handle:
+            json.dump(trace, handle)
+
+
+async def tracked_flags(bench, result):
+    flags = await bench.apb_read(A_FLAGS)
+    result.figures["flags"] = flags & 0xFFFF
+    result.check(flags & 0xFFFF == 0, f"bits flagged while the edges moved: {flags & 0xFFFF:#06x}")
+
+
+@cocotb.test()
+async def drift(dut):
+    """After lock the edges move later by a code every 150 words for 20,000 words, then back."""
+    result = Result("drift")
+    moving = stimulus.Drift(stimulus.ramp)
+    links = stimulus.links(SETTINGS, seed(), drift=moving)
+    bench = start_bench(dut, links)
+    words = await train(bench, result)
+    if words is not None:
+        trace = []
+        cocotb.start_soon(watch_offsets(bench, trace))
+        moving.start = bench.word
+        await bench.words(40000)
+        errors = [stimulus.span_errors(links[b], bench.codes["d"][b], moving, moving.start + 2000, bench.word, 256)
+                  for b in range(BITS)]
+        errors = list(zip(*errors))
+        worst = max((max(row, key=abs) for row in errors), key=abs)
+        result.figures["centre_error_codes"] = round(abs(worst), 3)
+        result.check(abs(worst) <= LIMIT, f"mean D over 256 words {worst:+.2f} codes off the moving centre")
+        late = next((n for n, row in enumerate(errors) if max(abs(e) for e in row) > LIMIT), None)
+        if late is not None:
+            result.notes.append(f"first span over the limit starts {2000 + 256 * late} words into the drift")
+        saturated = sum(1 for row in trace for b in range(BITS) if abs(row[1 + b][0]) >= 15)
+        result.figures["offset_b_saturated_share"] = round(saturated / max(1, BITS * len(trace)), 3)
+        await tracked_flags(bench, result)
+        prbs_check(bench, result, bench.done_word + 64)
+        write_trace(trace)
+    result.write(bench)
+
+
+@cocotb.test()
+async def wander(dut):
+    """After lock the edges wander by 1.5 codes x sin(2 pi n / 1000) over word n."""
+    result = Result("wander")
+    moving = stimulus.Drift(stimulus.wander)
+    links = stimulus.links(SETTINGS, seed(), drift=moving)
+    bench = start_bench(dut, links)
+    words = await train(bench, result)
+    if words is not None:
+        trace = []
+        cocotb.start_soon(watch_offsets(bench, trace))
+        moving.start = bench.word
+        await bench.words(4000)
+        first = moving.start
+        followed, held = [], []
+        for b in range(BITS):
+            codes = bench.codes["d"][b][:first + 4000]
+            still = [stimulus.circular_mean(codes[first:])] * len(codes)
+            followed.append(stimulus.rms_error(links[b], codes, moving, first))
+            held.append(stimulus.rms_error(links[b], still, moving, first))
+        result.figures["rms_error_codes"] = round(max(followed), 3)
+        result.figures["rms_error_held_codes"] = round(min(held), 3)
+        result.check(max(followed) <= 1.0, f"rms of D against the moving centre {max(followed):.2f} codes")
+        worse = [b for b in range(BITS) if followed[b] >= held[b]]
+        result.check(not worse, f"bits {worse} follow the wander worse than a D held still")
+        result.notes.append("rms followed " + " ".join(f"{v:.2f}" for v in followed))
+        result.notes.append("rms held " + " ".join(f"{v:.2f}" for v in held))
+        await tracked_flags(bench, result)
+        prbs_check(bench, result, bench.done_word + 64)
+        write_trace(trace)
+    result.write(bench)
+
+
+# ----------------------------------------------------------------------------
+# ETL disabled in a vote-offset window
+# ----------------------------------------------------------------------------
+CTRL_ETL_OFF = CTRL_RUN & ~0x08
+
+
+async def offset_window(bench, limit):
+    """First bit whose vote offset is being measured, or None within limit words."""
+    for _ in range(limit):
+        for b in range(BITS):
+            if int(bench.top.g_bit[b].u_bit.u_etl.measuring.value):
+                return b
+        await bench.words(1)
+    return None
+
+
+async def follows_alone(bench, result, links, moving, bits, label, span=1536):
+    """b at 0, the DTL free, and D on the moving centre after span words."""
+    await bench.words(16)
+    for b in bits:
+        tracker = bench.top.g_bit[b].u_bit.u_etl
+        result.check(bench.vote_offset(b) == 0, f"{label}: bit {b} keeps b = {bench.vote_offset(b)}")
+        result.check(int(tracker.measuring.value) == 0, f"{label}: bit {b} is still in its b window")
+    first = bench.word
+    await bench.words(span)
+    expected = (moving(bench.word) - moving(first)) / stimulus.CODE_STEP_PS
+    worst = 0.0
+    for b in bits:
+        codes = bench.codes["d"][b][first:]
+        moved = checks.wrap_difference(codes[-1], codes[0])
+        result.check(abs(moved - expected) <= 3, f"{label}: bit {b} D moved {moved} codes, edges {expected:.1f}")
+        shift = sum(moving(n) for n in range(bench.word - 256, bench.word)) / 256
+        error = links[b].centre_error_codes(bench.codes["d"][b][-256:], drift_ps=shift)
+        worst = max(worst, abs(error))
+        result.check(abs(error) <= LIMIT, f"{label}: bit {b} mean D {error:+.2f} codes off the edges' centre")
+    return worst
+
+
+@cocotb.test()
+async def etl_off_tracking(dut):
+    """etl_enable cleared in a vote-offset window, then again on a bit forced in one."""
+    result = Result("etl_off_tracking")
+    moving = stimulus.Drift(stimulus.ramp)
+    links = stimulus.links(SETTINGS, seed(), drift=moving)
+    bench = start_bench(dut, links)
+    words = await train(bench, result)
+    if words is not None:
+        moving.start = bench.word
+
+        # cleared in a window
+        bit = await offset_window(bench, 4096)
+        result.check(bit is not None, "no vote-offset window within 4,096 words of tracking")
+        if bit is not None:
+            result.notes.append(f"ETL off in a window of bit {bit}, {bench.word - moving.start} words into tracking")
+            await bench.apb_write(A_CTRL, CTRL_ETL_OFF)
+            worst = await follows_alone(bench, result, links, moving, range(BITS), "ETL off")
+            result.figures["centre_error_codes"] = round(worst, 3)
+
+        # cleared while a bit in a window is forced, then the force released
+        await bench.apb_write(A_CTRL, CTRL_RUN)
+        bit = await offset_window(bench, 4096)
+        result.check(bit is not None, "no vote-offset window within 4,096 words after the ETL came back")
+        if bit is not None:
+            code = bench.codes["d"][bit][-1]
+            result.notes.append(f"bit {bit} forced at code {code} in its window, then the ETL off")
+            await bench.apb_write(A_OVERRIDE, (1 << bit) << 16 | 1 << 8 | code)
+            await bench.words(8)
+            await bench.apb_write(A_CTRL, CTRL_ETL_OFF)
+            await bench.words(8)
+            await bench.apb_write(A_OVERRIDE, 0)
+            worst = await follows_alone(bench, result, links, moving, [bit], "forced")
+            result.figures["forced_centre_error_codes"] = round(worst, 3)
+    result.write(bench)
+
+
+# ----------------------------------------------------------------------------
+# Closed eye on the group clock's bit
+# ----------------------------------------------------------------------------
+@cocotb.test()
+async def closed_bit_zero(dut):
+    """The eye of bit 0 is closed: it is flagged and its loops hold, the others train."""
+    result = Result("closed_bit_zero")
+    links = stimulus.links(SETTINGS, seed(), closed=0)
+    bench = start_bench(dut, links)
+    words = await train(bench, result, limit=4096 + 4096, failing=True)
+    if words is not None:
+        await bench.words(1024)
+        result.check(bench.fail[-1], "train_fail is not asserted")
+        flags = await bench.apb_read(A_FLAGS)
+        result.figures["closed_flags"] = flags & 0xFFFF
+        result.check(flags & 0xFFFF == 1, f"flags {flags & 0xFFFF:#06x}")
+        flagged = next((w for w, _, f in bench.states if f & 1), None)
+        result.check(flagged is not None, "bit 0 was not flagged at the end of a state")
+        if flagged is not None:
+            moved = 0
+            for side in "dlr":
+                codes = bench.codes[side][0][flagged + 16:]
+                moved += len(set(codes)) > 1
+                result.notes.append(f"bit 0 {side.upper()} codes after the flag {sorted(set(codes))[:8]}")
+            result.figures["moved_codes"] = moved
+            result.check(moved == 0, f"{moved} of bit 0's three codes moved after its flag")
+        result.figures["read_words"] = len(bench.read_words)
+        result.check(len(bench.read_words) >= 512, f"only {len(bench.read_words)} words read with bit 0 flagged")
+    result.write(bench)

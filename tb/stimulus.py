@@ -2,8 +2,10 @@
 # stimulus.py : link model objects for each case of the logic bench
 # ============================================================================
 
+import math
 import os
 
+from model.clock import CODE_STEP_PS
 from model.corner import Corner
 from model.link import Link, circular_mean  # noqa: F401  (circular_mean used by the cases)
 from model import jitter as model_jitter
@@ -73,6 +75,51 @@ class Sent:
         return training
 
 
+class Drift:
+    """Delay of the data edges in ps against the word index, from a start word.
+
+    The start is set once training has ended, so the edges hold still until then."""
+
+    def __init__(self, shape):
+        self.shape = shape
+        self.start = None
+
+    def __call__(self, word):
+        if self.start is None or word < self.start:
+            return 0.0
+        return self.shape(word - self.start)
+
+
+def ramp(word, words_per_code=150, turn=20000):
+    """Later by one code every words_per_code words, then earlier at the same rate."""
+    return CODE_STEP_PS * (min(word, turn) - max(0, word - turn)) / words_per_code
+
+
+def wander(word, codes=1.5, period=1000):
+    return codes * CODE_STEP_PS * math.sin(2 * math.pi * word / period)
+
+
+def span_errors(link, codes, moving, first, last, span):
+    """Centre error in codes of the mean D over each whole span of words in
+    first..last, against the centre moved by the mean drift over the span."""
+    if span < 1 or last - first < span:
+        raise ValueError(f"no whole span of {span} words in {first}..{last}")
+    errors = []
+    for start in range(first, last - span + 1, span):
+        shift = sum(moving(n) for n in range(start, start + span)) / span
+        errors.append(link.centre_error_codes(codes[start:start + span], drift_ps=shift))
+    return errors
+
+
+def rms_error(link, codes, moving, first):
+    """Rms over the words from first of each word's D against the moving centre."""
+    words = codes[first:]
+    if not words:
+        raise ValueError(f"no words after {first}")
+    squares = [link.centre_error_codes([code], drift_ps=moving(first + n)) ** 2 for n, code in enumerate(words)]
+    return (sum(squares) / len(squares)) ** 0.5
+
+
 def corner(settings):
     directory = settings.get("corner_dir")
     if directory:
@@ -82,7 +129,7 @@ def corner(settings):
     return Corner.ideal()
 
 
-def links(settings, seed, skews=None, jitter=None, constant=None, sparse=None, closed=None):
+def links(settings, seed, skews=None, jitter=None, constant=None, sparse=None, closed=None, drift=None):
     """16 links with the case's skews, jitter and data."""
     where = corner(settings)
     dividers = settings.get("divider", [0] * BITS)
@@ -98,7 +145,7 @@ def links(settings, seed, skews=None, jitter=None, constant=None, sparse=None, c
         if closed == b:
             edges = model_jitter.ClosedEye()
         made.append(Link(where, b, seed, skew_ui=skews[b] if skews else 0.0,
-                         jitter=edges, pattern=pattern, divider_phase=dividers[b]))
+                         jitter=edges, pattern=pattern, divider_phase=dividers[b], drift=drift))
     return made
 
 
