@@ -2,19 +2,6 @@
 // rotator_decoder.sv : phase code to rotator controls, one unit a word
 // ============================================================================
 
-// The controls follow the target code by one code a word, the shorter way
-// round. Pair a (0/180) and pair b (90/270) change sign only at the quadrant
-// boundaries (codes 0, 32, 64 and 96), where one pair carries no current:
-// entering a boundary the unit moves first and the sign follows a word later,
-// leaving it towards the other sign the sign is set first and the unit moves
-// a word later. Controls are {t[30:0], par, sa, sb}; par = 1 puts the parity
-// unit on pair b, t[j] = 1 puts unit j on pair b, and a sign bit of 1 is +.
-// The units form a shift register, filled from below in quadrants 0 and 2
-// and emptied from below in quadrants 1 and 3.
-//
-// The target is base + 1 with up, base - 1 with down, else base. The next
-// state is worked out for all three from the registers, and up and down only
-// pick one of them, so a step decided half a word before the edge still fits.
 module rotator_decoder (
   input  logic        clk,
   input  logic        rst_n,
@@ -35,7 +22,10 @@ module rotator_decoder (
   logic [40:0] next_down;
   logic [40:0] next;
 
-  // Next {code, units, sa, sb} for one target code.
+  // Next {code, units, sa, sb} for one target code. A pair changes sign only
+  // at a boundary code, where it carries no current, so entering a boundary
+  // the unit moves first and the sign follows a word later, and leaving it
+  // towards the other sign the sign is set first and the unit moves a word later.
   function automatic logic [40:0] advance(input logic [40:0] now, input logic [6:0] target);
     logic [6:0]  at;
     logic [30:0] row;
@@ -63,6 +53,7 @@ module rotator_decoder (
       if (at[5]) sa = wanted;
       else       sb = wanted;
     end else if (go_up) begin
+      // units fill from below in quadrants 0 and 2, empty from below in 1 and 3
       if (at[4:0] != 5'd31) row = {row[29:0], !at[5]};
       at = after;
     end else if (go_down) begin
@@ -72,6 +63,8 @@ module rotator_decoder (
     return {at, row, sa, sb};
   endfunction
 
+  // All three targets are worked out from the registers, because up and down
+  // arrive from the filter only half a word before the edge.
   always_comb begin
     state     = {code, units, sign_a, sign_b};
     next_same = advance(state, base);
