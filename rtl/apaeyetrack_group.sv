@@ -116,6 +116,7 @@ module apaeyetrack_group (
       .force_group      (override_force && override_mask[b]),
       .start_group      (override_mask[b]),
       .code_group       (override_code),
+      .hold_group       (flags[b]),
       .word_rst_n       (word_rst_n[b]),
       .word             (bit_word[b]),
       .acq_locked       (bit_acq_locked[b]),

@@ -2,23 +2,6 @@
 // dtl_filter.sv : second-order bang-bang filter of the data clock
 // ============================================================================
 
-// The filter runs on the falling edge of the word clock, half a word after
-// the vote, and its step is taken by the D decoder at the next rising edge,
-// so a sample reaches rot_d three words after its word. Inputs from the
-// rising-edge logic are registered here first to keep every path a whole
-// word long.
-//
-// The filter works on the vote less the vote offset b, in 1/16 of a vote, and
-// moves only in words that hold a transition. One code step is 128 units, so
-// with the proportional gain at its reset value eight agreeing votes make a
-// step. The integral path adds the integrator of the words before, so it is
-// one word behind the proportional path. Tracking takes four times as many
-// units for a step: where the vote is flat between two groups of edges the
-// filter input is zero-mean noise, and its random walk would otherwise move
-// D several codes between centring steps of the ETL. The tracking
-// accumulator also leaks 1/128 a word, so the error of b measured over one
-// window (about 0.1 vote) cannot walk D away from where the ETL put it,
-// while a drift of a few codes still steps D.
 module dtl_filter (
   input  logic              clk,
   input  logic              rst_n,
@@ -29,12 +12,18 @@ module dtl_filter (
   input  logic signed [1:0] vote,
   input  logic              transition,
   input  logic signed [5:0] offset,
+  input  logic              hold_up,
+  input  logic              hold_down,
   input  logic [1:0]        gain_p,
   input  logic [1:0]        gain_i,
   output logic              step_up,
   output logic              step_down
 );
 
+  // The input is in 1/16 of a vote, so eight agreeing votes make a STEP at the
+  // reset gain. Tracking takes four times as many, because where the vote is
+  // flat between two groups of edges its random walk would move D between
+  // the ETL's centring steps.
   localparam logic signed [10:0] STEP  = 11'sd128;
   localparam logic signed [10:0] TRACK = 11'sd512;
   localparam logic signed [11:0] I_MAX = 12'sd2047;
@@ -44,6 +33,8 @@ module dtl_filter (
   logic               active_q;
   logic               tracking_q;
   logic signed [5:0]  offset_q;
+  logic               hold_up_q;
+  logic               hold_down_q;
   logic [1:0]         gain_p_q;
   logic [1:0]         gain_i_q;
 
@@ -62,7 +53,8 @@ module dtl_filter (
   logic               up;
   logic               down;
 
-  // inputs from the rising edge
+  // Inputs from the rising-edge logic are registered first, so every path is
+  // a whole word long although the filter runs half a word after the vote.
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       clear_q             <= 1'b1;
@@ -70,6 +62,8 @@ module dtl_filter (
       active_q            <= 1'b0;
       tracking_q          <= 1'b0;
       offset_q            <= '0;
+      hold_up_q           <= 1'b0;
+      hold_down_q         <= 1'b0;
       gain_p_q            <= '0;
       gain_i_q            <= '0;
     end else begin
@@ -78,6 +72,8 @@ module dtl_filter (
       active_q            <= active;
       tracking_q          <= tracking;
       offset_q            <= offset;
+      hold_up_q           <= hold_up;
+      hold_down_q         <= hold_down;
       gain_p_q            <= gain_p;
       gain_i_q            <= gain_i;
     end
@@ -85,9 +81,13 @@ module dtl_filter (
   // filter input and the step it makes
   always_comb begin
     error         = $signed({vote, 4'b0}) - 7'(offset_q);
+    // no step back across a centring step while its b is measured
+    if ((hold_up_q && error > 0) || (hold_down_q && error < 0)) error = '0;
     proportional  = 11'(error) <<< gain_p_q;
     integral_term = tracking_q ? 11'sd0 : 11'(integral >>> (3'(gain_i_q) + 3'd3));
-    leak          = tracking_q ? (accumulator >>> 7) : 11'sd0;
+    // The tracking leak of 1/128 a word keeps the error of a b measured over
+    // one window from walking D. It rounds towards zero, so both signs leak alike.
+    leak          = tracking_q ? 11'((12'(accumulator) + (accumulator < 0 ? 12'sd127 : 12'sd0)) >>> 7) : 11'sd0;
     sum           = 12'(accumulator) + 12'(proportional) + 12'(integral_term) - 12'(leak);
     integral_sum  = 13'(integral) + 13'(error);
     allowed       = tracking_q ? (since_step == 5'd31) : (since_step >= 5'd7);

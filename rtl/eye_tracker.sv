@@ -2,34 +2,11 @@
 // eye_tracker.sv : eye edges from L and R, centring and vote offset
 // ============================================================================
 
-// L and R are magnitudes of the offsets from D (L sits left of D). Each side
-// keeps a slack of threshold x transitions - 64 x mismatches over a window of
-// 64 words, which is the comparison of its mismatch rate with the threshold
-// in mismatches per 64 transitions without a multiplier. The vote offset b is
-// the mean vote of the 64 words with transitions after a centring step, so
-// the division is a shift; the DTL is held until it is known.
-//
-// Once a side has moved in, it moves out only after four clean windows in a
-// row. A single clean window of about 28 transitions leaves the side near a
-// 2 % mismatch rate, which on the long tail of asymmetric jitter lies about a
-// code outside the eye's edge; four windows take it to about 0.5 %. A
-// side at 16 that stays clean counts as found, so a clock far off centre
-// still leaves the search and centring brings that side in.
-//
-// The midpoint error is a running average of R - L over about four windows.
-// At a code or more D steps towards it. Below a code the error is
-// integrated, D steps each time the integral reaches half a code window, and
-// a step takes a quarter of a code window off the integral. D then
-// alternates between the two codes about the midpoint and its mean follows
-// the fraction, where a dead band would leave up to half a code.
-//
-// A window ends in three words: the side decisions are registered, then the
-// offsets move and the centring step is decided, then D steps and both
-// offsets step back in the same word, so L and R keep their phase.
 module eye_tracker (
   input  logic              clk,
   input  logic              rst_n,
   input  logic              clear,
+  input  logic              enable,
   input  logic              active,
   input  logic              centring,
   input  logic [5:0]        threshold,
@@ -40,17 +17,21 @@ module eye_tracker (
   input  logic              r,
   input  logic signed [1:0] vote,
   input  logic              transition,
-  output logic [4:0]        left,
+  output logic [4:0]        left,          // magnitude, L sits left of D
   output logic [4:0]        right,
   output logic              centre_up,
   output logic              centre_down,
-  output logic              hold_dtl,
+  output logic              hold_up,
+  output logic              hold_down,
   output logic signed [5:0] offset,
   output logic              found_left,
   output logic              found_right,
   output logic              centred
 );
 
+  // A side that has seen its edge moves out only after four clean windows,
+  // because one clean window of about 28 transitions leaves it near a 2 %
+  // mismatch rate, a code outside the edge on the tail of asymmetric jitter.
   localparam logic        [1:0]  FINE_RUN     = 2'd3;
   localparam logic        [5:0]  BLANK        = 6'd8;
   localparam logic signed [10:0] INTEGRAL_MAX = 11'sd32;
@@ -108,6 +89,7 @@ module eye_tracker (
   logic               last_up;
 
   logic               measuring;
+  logic [5:0]         settling;
   logic signed [7:0]  vote_sum;
   logic [5:0]         vote_count;
   logic signed [7:0]  vote_sum_next;
@@ -146,6 +128,9 @@ module eye_tracker (
   // and D moved, about seven words through the decoders, the link and the
   // retimers, so they are not scored. A side that has just moved out would
   // otherwise be charged with the mismatches of the code it left.
+  //
+  // Each side's slack is threshold x transitions - 64 x mismatches, which
+  // compares its mismatch rate with the threshold without a multiplier.
   always_comb begin
     scored           = window >= BLANK;
     left_slack_next  = left_slack
@@ -192,6 +177,14 @@ module eye_tracker (
   // ---------------------------------------------------------------------------
   // Offsets and centring, the two words after a window
   // ---------------------------------------------------------------------------
+  // The side decisions are registered in the word after the window, the
+  // offsets move and the step is decided in the next, and in the third D
+  // steps while both offsets step back, so L and R keep their phase.
+  //
+  // The midpoint error is a running average of R - L over about four windows.
+  // Below a code it is integrated and D steps each time the integral reaches
+  // half a code window, so D alternates about the midpoint and its mean
+  // follows the fraction, where a dead band would leave up to half a code.
   always_comb begin
     left_in     = left_valid  && !left_out;
     right_in    = right_valid && !right_out;
@@ -278,6 +271,8 @@ module eye_tracker (
       if (right_in || right_grows)   right_run  <= '0;
       else if (right_valid)          right_run  <= right_run + 2'd1;
 
+      // a side at 16 that stays clean counts as found, so a clock far off
+      // centre still leaves the search and centring brings that side in
       if (left_in  || (left_valid  && left  == 5'd16)) found_left  <= 1'b1;
       if (right_in || (right_valid && right == 5'd16)) found_right <= 1'b1;
 
@@ -315,30 +310,46 @@ module eye_tracker (
     rounded       = (vote_sum_next + 8'sd2) >>> 2;
   end
 
+  // The votes of the first words after a step were sampled at the old code,
+  // so they are skipped as in the side scores. With the ETL disabled b is 0
+  // and the window ends, so the DTL never waits on a window that cannot close.
+  //
+  // A window whose votes all agree sat on a steep edge, where a third of a
+  // code is a full vote and tells nothing of the distance. Its b is 0, because
+  // a full b bars the DTL from stepping that way at all.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       measuring  <= 1'b0;
+      settling   <= '0;
       vote_sum   <= '0;
       vote_count <= '0;
       offset     <= '0;
-    end else if (clear) begin
+    end else if (clear || !enable) begin
       measuring  <= 1'b0;
+      settling   <= '0;
       vote_sum   <= '0;
       vote_count <= '0;
       offset     <= '0;
     end else if (step_up || step_down) begin
       measuring  <= 1'b1;
+      settling   <= BLANK;
       vote_sum   <= '0;
       vote_count <= '0;
+    end else if (measuring && active && settling != 6'd0) begin
+      settling   <= settling - 6'd1;
     end else if (measuring && active && word_transition) begin
       vote_sum   <= vote_sum_next;
       vote_count <= vote_count + 6'd1;
       if (vote_count == 6'd63) begin
         measuring <= 1'b0;
-        offset    <= 6'(rounded);
+        if (vote_sum_next == 8'sd64 || vote_sum_next == -8'sd64) offset <= '0;
+        else                                                      offset <= 6'(rounded);
       end
     end
 
-  assign hold_dtl = measuring;
+  // The DTL keeps running in the window, so D follows a drift of the edges,
+  // but never the way that would undo the step.
+  assign hold_up   = measuring && !last_up;
+  assign hold_down = measuring &&  last_up;
 
 endmodule

@@ -2,11 +2,6 @@
 // rx_bit.sv : loops of one bit on its own recovered clocks
 // ============================================================================
 
-// Samples of word n reach the logic during word n+1. The vote is taken on the
-// falling edge half a word in, the filter decides on the next falling edge,
-// and the D decoder takes the step at the rising edge after it, so rot_d
-// moves three words after the sampled word. From centring on the filter runs
-// at its tracking rate, so that the ETL alone places D once b is measured.
 module rx_bit (
   input  logic        clk320,
   input  logic        clk160,
@@ -29,6 +24,7 @@ module rx_bit (
   input  logic        force_group,
   input  logic        start_group,
   input  logic [6:0]  code_group,
+  input  logic        hold_group,
 
   output logic        word_rst_n,
   output logic [15:0] word,
@@ -44,6 +40,8 @@ module rx_bit (
 
   import apaeyetrack_pkg::*;
 
+  localparam logic signed [23:0] DRIFT_CODE = 24'sd1048576;
+
   logic        rst160_n;
   logic        rst320_n;
 
@@ -55,6 +53,7 @@ module rx_bit (
   logic        etl_enable;
   logic        force_code;
   logic        start_code;
+  logic        flagged;
   logic [6:0]  code_sync;
   logic [6:0]  code_last;
   logic [6:0]  code_held;
@@ -76,7 +75,8 @@ module rx_bit (
   logic        step_up;
   logic        step_down;
   logic        dtl_active;
-  logic        hold_dtl;
+  logic        hold_up;
+  logic        hold_down;
   logic        centre_up;
   logic        centre_down;
   logic signed [5:0] offset;
@@ -99,6 +99,13 @@ module rx_bit (
   logic [6:0]  applied_r;
   logic [5:0]  width;
 
+  logic        following;
+  logic signed [1:0]  moved;
+  logic signed [23:0] drift_rate;
+  logic signed [23:0] drift_phase;
+  logic        coast_up;
+  logic        coast_down;
+
   logic        last_up;
   logic        stepped;
   logic [1:0]  reversals;
@@ -110,13 +117,13 @@ module rx_bit (
   reset_sync u_rst320 (.clk(clk320), .rst_n, .rst_sync_n(rst320_n));
   assign word_rst_n = rst160_n;
 
-  sync_bus #(.WIDTH(24)) u_config (
+  sync_bus #(.WIDTH(25)) u_config (
     .clk   (clk160),
     .rst_n (rst160_n),
-    .d     ({mode_group, gain_p_group, gain_i_group, threshold_group,
-             dtl_enable_group, etl_enable_group, force_group, start_group, code_group}),
-    .q     ({mode_sync, gain_p, gain_i, threshold,
-             dtl_enable, etl_enable, force_code, start_code, code_sync})
+    .d     ({mode_group, gain_p_group, gain_i_group, threshold_group, dtl_enable_group,
+             etl_enable_group, force_group, start_group, code_group, hold_group}),
+    .q     ({mode_sync, gain_p, gain_i, threshold, dtl_enable,
+             etl_enable, force_code, start_code, code_sync, flagged})
   );
 
   // A code written while forced is taken once it reads the same twice, so a
@@ -140,7 +147,7 @@ module rx_bit (
     in_align   = mode == MODE_ALIGN;
     tracking   = mode == MODE_TRACK;
     centring   = mode == MODE_CENTRE || tracking;
-    etl_active = etl_enable && !force_code && (mode == MODE_SEARCH || centring);
+    etl_active = etl_enable && !force_code && !flagged && (mode == MODE_SEARCH || centring);
     dtl_clear  = in_reset || force_code;
   end
 
@@ -167,7 +174,8 @@ module rx_bit (
     .transition (transition)
   );
 
-  assign dtl_active  = dtl_enable && !force_code && !in_reset && !in_align && !hold_dtl;
+  // A flagged bit holds its loops, so a closed bit 0 never moves the group clock.
+  assign dtl_active  = dtl_enable && !force_code && !flagged && !in_reset && !in_align;
   assign centre_step = centre_up || centre_down;
 
   dtl_filter u_filter (
@@ -176,10 +184,13 @@ module rx_bit (
     .clear             (dtl_clear),
     .clear_accumulator (centre_step),
     .active            (dtl_active),
+    // tracking rate from centring on, where the ETL places D
     .tracking          (centring),
     .vote              (vote),
     .transition        (transition),
     .offset            (offset),
+    .hold_up           (hold_up),
+    .hold_down         (hold_down),
     .gain_p            (gain_p),
     .gain_i            (gain_i),
     .step_up           (step_up),
@@ -193,6 +204,7 @@ module rx_bit (
     .clk         (clk160),
     .rst_n       (rst160_n),
     .clear       (in_reset),
+    .enable      (etl_enable),
     .active      (etl_active),
     .centring    (centring),
     .threshold   (threshold),
@@ -207,7 +219,8 @@ module rx_bit (
     .right       (right),
     .centre_up   (centre_up),
     .centre_down (centre_down),
-    .hold_dtl    (hold_dtl),
+    .hold_up     (hold_up),
+    .hold_down   (hold_down),
     .offset      (offset),
     .found_left  (found_left),
     .found_right (found_right),
@@ -217,20 +230,51 @@ module rx_bit (
   // ---------------------------------------------------------------------------
   // Codes and decoders
   // ---------------------------------------------------------------------------
-  // A centring step of the ETL takes the word over a step of the DTL. The
-  // DTL step arrives half a word before the edge, so it only adds to a base
-  // code set up from the rising edge.
+  // A centring step of the ETL, and after it a drift step, takes the word over
+  // a step of the DTL, which is then dropped. The DTL step arrives half a word
+  // before the edge, so it only adds to a base code set up from the rising edge.
   always_comb begin
-    step_allowed = !force_code && !in_reset && !centre_up && !centre_down;
+    step_allowed = !force_code && !in_reset && !centre_up && !centre_down && !coast_up && !coast_down;
     if (force_code)       code_base = code_held;
     else if (in_reset)    code_base = start_code ? code_held : 7'd0;
     else if (centre_up)   code_base = code_d + 7'd1;
     else if (centre_down) code_base = code_d - 7'd1;
+    else if (coast_up)    code_base = code_d + 7'd1;
+    else if (coast_down)  code_base = code_d - 7'd1;
     else                  code_base = code_d;
     code_up     = step_up && step_allowed;
     code_down   = step_down && step_allowed;
     code_d_next = code_base + (code_up ? 7'd1 : (code_down ? 7'h7f : 7'd0));
   end
+
+  // ---------------------------------------------------------------------------
+  // Drift of the edges
+  // ---------------------------------------------------------------------------
+  // In tracking D keeps stepping at the mean rate of its own moves over about
+  // 512 words, in units of 2^-20 code a word. A bang-bang DTL follows a drift
+  // only while its vote offset leaves it a vote that way, and on a clean eye
+  // one centring step takes the whole vote, so the drift is followed here and
+  // the loops correct what it misses. It steps only in words with a
+  // transition, so it holds with the loops in constant data.
+  always_comb begin
+    following  = tracking && dtl_enable && !force_code && !flagged;
+    moved      = code_d_next == code_d + 7'd1 ? 2'sd1 : (code_d_next == code_d - 7'd1 ? -2'sd1 : 2'sd0);
+    coast_up   = following && transition && drift_phase >=  DRIFT_CODE && !centre_up && !centre_down;
+    coast_down = following && transition && drift_phase <= -DRIFT_CODE && !centre_up && !centre_down;
+  end
+
+  always_ff @(posedge clk160 or negedge rst160_n)
+    if (!rst160_n) begin
+      drift_rate  <= '0;
+      drift_phase <= '0;
+    end else if (!following) begin
+      drift_rate  <= '0;
+      drift_phase <= '0;
+    end else begin
+      drift_rate  <= drift_rate + (24'(moved) <<< 11) - (drift_rate >>> 9);
+      if (transition)
+        drift_phase <= drift_phase + drift_rate - (coast_up ? DRIFT_CODE : 24'sd0) + (coast_down ? DRIFT_CODE : 24'sd0);
+    end
 
   // L and R follow D and their offsets a word later
   always_ff @(posedge clk160 or negedge rst160_n)
