@@ -6,6 +6,7 @@ import json
 import multiprocessing
 import os
 import random
+import re
 import resource
 import subprocess
 import sys
@@ -23,7 +24,8 @@ BITS = 16
 WORD_PS = 6250
 
 CASES = ["lock", "asymmetric_jitter", "two_valued_jitter", "constant_data", "sparse_sides",
-         "clean_eye", "wrap", "word_alignment", "sign_sequence", "closed_eye"]
+         "clean_eye", "wrap", "word_alignment", "sign_sequence", "closed_eye",
+         "drift", "wander", "etl_off_tracking", "closed_bit_zero"]
 CASES += ["frame_lost", "word_alignment_stall", "restart"]
 
 
@@ -77,8 +79,11 @@ def run_case(runner, work, case, seed, corner_dir=None):
     plusargs = [f"+phase{b}={clock[b]}" for b in range(BITS)] + [f"+tick={tick}"]
     env = {"LOGIC_CASE": json.dumps(settings), "COCOTB_RANDOM_SEED": str(seed)}
     before = cpu_seconds()
+    # cocotb's testcase matches any test whose name ends in the case's name,
+    # so the filter names the one test exactly
     try:
-        runner.test(test_module=MODULES.get(case, "logic_cases"), hdl_toplevel="bench_top", testcase=case,
+        runner.test(test_module=MODULES.get(case, "logic_cases"), hdl_toplevel="bench_top",
+                    test_filter=rf"\.{re.escape(case)}$",
                     plusargs=plusargs, extra_env=env, build_dir=work / "build",
                     test_dir=folder, results_xml=str(folder / "results.xml"),
                     log_file=folder / "sim.log", timescale=("1ps", "1ps"))
