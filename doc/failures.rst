@@ -842,3 +842,87 @@ injects single votes into every bit and counts words to the move of rot_d
 5,649 words, the wrap patch a width 3 codes off, the sparse patch 8 bits whose
 side moved without transitions of its own (the old check passed it) and the
 delay patch 4 words.
+
+43. Loops that lost a steady drift
+----------------------------------
+
+In the drift case (the data edges one code later every 150 words for 20,000
+words, then earlier at that rate) the logic as first built set b to a full
+vote (+16 in 98 % of samples), D fell 2.3 codes behind at 512 words and 14.5
+at 9,216, L and R closed from 14 and 15 codes to 1, and every bit was flagged
+(414,879 words misread). A b measured while the DTL holds takes up the drift
+of its window. Each try below was a whole drift run read on its traces of b,
+D, L and R (logic in Icarus around the model, ideal clock path).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Try
+     - Drift case
+     - What the traces showed
+   * - b limited to +-8, DTL held in the window
+     - 8.9 codes behind
+     - every centring step held and cleared the DTL, which with b at 8 and
+       the leak stepped about once in 88 words
+   * - the same, the DTL running in the window but not back across the step
+     - worst 2.40 codes
+     - excursions after a centring step against the drift
+   * - b less the DTL's mean input before the step, limited to +-12
+     - 16 codes off, all flagged
+     - b ratcheted to its limit, whose headroom equals the leak's dead band
+   * - the same at +-8
+     - worst 2.34 codes
+     - the two-valued jitter case then swung 4 codes, since the limit pulls D
+       out of the flat vote
+   * - a drift step at the mean rate of D's own moves over 512 words
+     - within 1.2 codes in the steady drift, 5.18 at its turn
+     - b at -16 stopped the DTL stepping down at the turn
+   * - b halved, or set to 0, when all 64 votes of its window agree
+     - 3.73, then 2.50 codes
+     - with b at 0 the drift step moved D through constant data by 18 codes
+   * - rate and step both gated on transitions
+     - passed
+     - the clean eye and two-valued cases swung 3 codes
+
+Fix: in tracking D also steps at the mean rate of its own moves over about
+512 words, the rate updated every word and the step taken only in a word with
+a transition; the DTL keeps running in a b window except back across the
+centring step, and a window whose 64 votes all agree gives b = 0. The drift
+case's worst 256-word mean is 1.59 codes, with no bit flagged and no word
+misread. The wander case misses (failure note 46).
+
+44. Clearing the ETL froze the DTL
+----------------------------------
+
+The vote-offset window counted only while the ETL was active, so clearing
+etl_enable inside a window left the DTL held for good: in the case
+etl_off_tracking on the logic before the fix, 13 of 16 bits stayed in their
+window and D did not move while the edges moved 10.2 codes. Fix: clearing
+etl_enable sets b to 0 and ends the window. D now stays within 0.26 codes of
+the moving centre (0.17 on a forced bit).
+
+45. A flagged bit kept its loops
+--------------------------------
+
+The flags never reached the bits, so a closed-eye bit 0 kept its DTL running
+and random-walked the group clock. Fix: each bit's flag is synchronised into
+its rx_bit and holds both loops. In the case closed_bit_zero bit 0's D, L and
+R no longer move after its flag, and the other bits read 1,029 words.
+
+46. Wander followed worse than a D held still
+---------------------------------------------
+
+In the wander case (edges moving 1.5 codes x sin(2 pi n / 1000)) D sits 1.09
+codes rms from the moving centre against 1, and three bits are worse than a
+D held still (1.06). The logic before the drift step gave 1.20, and without
+the drift step the new logic gives 1.03 but loses the drift case. Most of the
+error is the loop's own hunting of 1 to 3 codes over a few hundred words,
+not lag behind the sine. Not mended; the case is a listed miss.
+
+47. A case name matched as a pattern
+------------------------------------
+
+cocotb's runner selects every test whose name ends in the given case name,
+so a case named closed_group_clock also ran inside the lock case's
+simulation and overwrote its result. The case was renamed, and the bench now
+passes a filter that names the one test exactly.
