@@ -355,25 +355,118 @@ had one more reviewer (A1 to A4).
      - Now: the model bench's budget output names the sample count and the
        factor.
 
-3. Departures of the logic from the plan
+3. Fourth round: the loops and the logic
+----------------------------------------
+
+A reading of the landed logic (rtl/, tb/) and runs of it on loop cases
+outside its bench found the faults below. Each now has a case of the logic
+bench (RTL in Icarus around the model), and each fault of the logic has a
+case that failed on the logic before the fix, run once on a copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - A frame time-out lost the whole group: with one bit's frame word
+       wrong, training entered tracking not aligned, and rd_valid never rose.
+     - high
+     - Two more group words after the first frame word, the bits that miss
+       it flagged, the rest released together, tracking only when aligned
+       (failure note 39).
+     - Now: logic case frame_lost (on the logic before the fix, 0 words read;
+       now 2,003 words from the other 15 bits without an error).
+   * - L2
+     - Clearing etl_enable during a vote-offset window froze the DTL, since
+       the window counted only while the ETL was active.
+     - high
+     - Clearing etl_enable sets b to 0 and ends the window (failure note
+       44).
+     - Now: logic case etl_off_tracking, with and without a force (before
+       the fix, 13 of 16 bits held and D 10.9 codes off; now 0.26 codes).
+   * - L3
+     - The four-entry word FIFOs had no room after alignment: a FIFO that
+       held for two words overflowed.
+     - high
+     - Eight entries, four-bit Gray pointers (failure note 40).
+     - Now: logic case word_alignment_stall (before the fix, 12 bits read
+       every word wrong; now 2,006 words without an error).
+   * - L4
+     - A flagged bit kept its loops running, and a flagged bit 0 moved the
+       group clock.
+     - high
+     - Each bit's flag is synchronised into the bit and holds both loops
+       (failure note 45).
+     - Now: logic case closed_bit_zero (before the fix, bit 0's D, L and R
+       kept moving after its flag; now they hold).
+   * - L5
+     - Three checks of the logic bench could not fail (wrap, lock,
+       sparse_sides).
+     - medium
+     - Each check tests what its case names (failure note 42).
+     - Now: each shown failing once on a patched copy,
+       tests/faults/bench_check_lock.patch, bench_check_wrap.patch and
+       bench_check_sparse.patch, run by hand and not by CI (the old sparse
+       check passed its patch).
+   * - L6
+     - The loop delay was inferred from a correlation.
+     - low
+     - tb/loop_delay.py injects single votes into every bit of the whole
+       group and counts words to the move of rot_d.
+     - Now: the logic bench prints vote_to_rot_d_words from it (3 words on
+       all 96 steps); bench_check_delay.patch, a step held one word more,
+       gave 4 words, run by hand.
+   * - L7
+     - The logic is larger than its flow budget.
+     - medium
+     - Section 5 of the plan names a shared once-a-window engine on the
+       group clock if the flow needs a smaller logic; not built, since the
+       flow is not built yet.
+     - Now: the logic bench prints the Yosys cell and flip-flop counts of a
+       generic synth of the whole group (tb/logic_size.py; Yosys's own gates,
+       not kit cells).
+   * - L8
+     - The loops did not follow drift: b took up the drift of its window and
+       saturated, the DTL could no longer step that way, and every bit was
+       eventually flagged; a slow wander was followed worse than a D held
+       still.
+     - high
+     - In tracking D also steps at the mean rate of its own moves, in words
+       with a transition, and the DTL runs in a b window except back across
+       the centring step (failure note 43).
+     - Now: logic cases drift (before the fix, every bit flagged and
+       414,879 words misread; now within 1.59 codes) and wander, which
+       misses (1.09 codes rms against 1, failure note 46) and is a listed
+       miss on signoff/pending.
+
+4. Departures of the logic from the plan
 ----------------------------------------
 
 The logic (rtl/) departs from the plan in the points below. They came out of the
 logic bench's cases, and no second review has read them yet.
 
 - The vote offset b is the mean vote over the 64 words with transitions that
-  follow a centring step, not over a fixed 64-word window, so its division is a
-  shift.
+  follow a centring step, after 8 blank words, not over a fixed 64-word window,
+  so its division is a shift. The DTL keeps running in that window except back
+  across the centring step, and a window whose votes all agree gives b = 0.
+- In tracking D also steps at the mean rate of its own moves over about 512
+  words, in words with a transition, so a drift of the edges is followed
+  without b taking it up (failure note 43).
 - The DTL filter runs at its tracking rate from the start of centring, because
   at the acquisition rate it random-walked through the flat vote region of the
   two-valued jitter case (a swing of 4 to 5 codes).
 - In tracking a step takes four times the usual units and the accumulator leaks
-  1/128 a word, because the error in b from a single window let the DTL walk D
+  1/128 a word, rounded towards zero, because the error in b from a single window let the DTL walk D
   by 2.45 codes at slow in the asymmetric jitter case.
 - A bit counts as centred once one window finds its midpoint within a code, or
   once its centring steps turn back.
 - Before word alignment the FIFO reader drops a word whenever it holds two, and
-  alignment tolerates one word of frame spread between bits.
+  alignment gives the other bits two group words after the first frame word.
 - The PRBS7 error count counts error words, 8 bits, saturating.
 - One override code with a per-bit mask either forces D or sets the start code
   of training.
