@@ -860,8 +860,10 @@ async def restart(dut):
         if again is not None:
             await bench.words(512)
             prbs_check_bits(bench, result, again, list(range(BITS)))
+    result.write(bench)
 
 
+# ----------------------------------------------------------------------------
 # Drift and wander of the data edges after lock
 # ----------------------------------------------------------------------------
 async def watch_offsets(bench, trace, every=16):
