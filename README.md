@@ -61,8 +61,14 @@ across code 32 at word rate in both directions. The converter bench
 (bench/converter.tcl) drives cml_to_cmos from a clock_mixer over 0.25 to 0.45 V of
 swing and gives its delay change, duty cycle, settling and offset over 40 instances.
 The logic bench (tb/run_bench.py) runs the cases of the loops around the model at an
-ideal clock path, and the Icarus reset test (tb/reset_test.sh) counts unknown outputs
-after reset. The sampler bench (bench/sampler.sp) gives the resolve time, the
+ideal clock path (lock, asymmetric and two-valued jitter, constant data, sparse sides,
+clean eye, wrap, word alignment with and without a stall, sign sequence, closed eye on
+any bit and on bit 0, drift, wander, a lost frame word, restart and the ETL switched
+off in tracking), measures the delay from a vote to rot_d by injecting single votes
+(tb/loop_delay.py), prints the Yosys cell count of a generic synthesis of the group
+(tb/logic_size.py), and prints failed_cases with the name of each case that missed.
+The Icarus reset test (tb/reset_test.sh) counts unknown outputs after reset and checks
+that training ends after the release. The sampler bench (bench/sampler.sp) gives the resolve time, the
 retiming margins and the untrimmed offset over 40 fixed-seed mismatch samples.
 
 ## 3 Results
