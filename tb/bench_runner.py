@@ -23,10 +23,11 @@ for folder in (str(ROOT), str(TB)):
 BITS = 16
 WORD_PS = 6250
 
-CASES = ["lock", "asymmetric_jitter", "two_valued_jitter", "constant_data", "sparse_sides",
-         "clean_eye", "wrap", "word_alignment", "sign_sequence", "closed_eye",
-         "drift", "wander", "etl_off_tracking", "closed_bit_zero"]
-CASES += ["frame_lost", "word_alignment_stall", "restart"]
+# the longest case first, so that the others run beside it
+CASES = ["drift", "lock", "asymmetric_jitter", "two_valued_jitter", "constant_data",
+         "sparse_sides", "clean_eye", "wrap", "word_alignment", "sign_sequence", "closed_eye",
+         "wander", "etl_off_tracking", "closed_bit_zero", "frame_lost", "word_alignment_stall",
+         "restart"]
 
 
 def sources():
