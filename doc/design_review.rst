@@ -409,10 +409,10 @@ case that failed on the logic before the fix, run once on a copy.
        sparse_sides).
      - medium
      - Each check tests what its case names (failure note 42).
-     - Now: each shown failing once on a patched copy,
-       tests/faults/bench_check_lock.patch, bench_check_wrap.patch and
-       bench_check_sparse.patch, run by hand and not by CI (the old sparse
-       check passed its patch).
+     - Now: each fails on its planted bug, tests/faults/bench_check_lock.patch,
+       bench_check_wrap.patch and bench_check_sparse.patch, each a [[fault]]
+       that CI runs on the one case (the old sparse check passed its patch,
+       in a run by hand).
    * - L6
      - The loop delay was inferred from a correlation.
      - low
@@ -420,7 +420,7 @@ case that failed on the logic before the fix, run once on a copy.
        group and counts words to the move of rot_d.
      - Now: the logic bench prints vote_to_rot_d_words from it (3 words on
        all 96 steps); bench_check_delay.patch, a step held one word more,
-       gave 4 words, run by hand.
+       gives 4 words and is a [[fault]] that CI runs.
    * - L7
      - The logic is larger than its flow budget.
      - medium

@@ -837,8 +837,9 @@ rotators read from their controls, lock trains for up to 8,192 words and
 checks the count, sparse_sides finds from the data the side without
 transitions of its own and requires that side to hold, and tb/loop_delay.py
 injects single votes into every bit and counts words to the move of rot_d
-(3 words on all 96 steps). Each check was run once on a patched copy
-(tests/faults/bench_check_*.patch, by hand, not by CI): the lock patch gave
+(3 words on all 96 steps). Each check fails on a planted bug
+(tests/faults/bench_check_*.patch, each a [[fault]] that CI runs on its one
+case); in runs by hand on patched copies the lock patch gave
 5,649 words, the wrap patch a width 3 codes off, the sparse patch 8 bits whose
 side moved without transitions of its own (the old check passed it) and the
 delay patch 4 words.
