@@ -918,7 +918,39 @@ codes rms from the moving centre against 1, and three bits are worse than a
 D held still (1.06). The logic before the drift step gave 1.20, and without
 the drift step the new logic gives 1.03 but loses the drift case. Most of the
 error is the loop's own hunting of 1 to 3 codes over a few hundred words,
-not lag behind the sine. Not mended; the case is a listed miss.
+not lag behind the sine. In traces of the wander case the part of D's error
+at the wander's frequency was 0.35 to 0.6 codes, and the rest was hunting at
+periods of 300 to 500 words: a centring step, whose midpoint is averaged over
+four windows, came about 13 words after the DTL had already moved D the same
+way and against the votes, and the hold while b was measured kept the DTL
+from stepping back for about 110 words. Three attempts on the logic, each run
+on wander, drift and two-valued jitter (ideal clock path, seed 1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - wander rms, held 1.061 (codes)
+     - drift, worst 256-word mean (codes)
+     - two-valued swing (codes)
+   * - a drift step waits until the DTL's accumulator leans its way
+     - 1.031, every bit below held
+     - 1.677
+     - 2
+   * - as 1, and in tracking a centring step barred while the accumulator
+       presses the other way by 8 or more full votes
+     - 0.954
+     - 2.052
+     - 3
+   * - as 2, and a barred step kept in the integral until the bar lifts
+     - 0.976
+     - 1.899
+     - 3
+
+The bar breaks two-valued jitter: the accumulator leaks 1/128 a word, so a
+bias of 1/16 of a vote in vote - b holds it at the bar, one direction of
+centring stays barred and D walks 3 codes. None of the three passes every
+case, and the logic is left as it was. Not mended; the case is a listed miss.
 
 47. A case name matched as a pattern
 ------------------------------------
