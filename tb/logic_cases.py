@@ -891,18 +891,26 @@ async def tracked_flags(bench, result):
     result.check(flags & 0xFFFF == 0, f"bits flagged while the edges moved: {flags & 0xFFFF:#06x}")
 
 
+async def moving_edges(dut, result, shape):
+    """Trained links whose edges then move by shape; trace is None without lock."""
+    moving = stimulus.Drift(shape)
+    links = stimulus.links(SETTINGS, seed(), drift=moving)
+    bench = start_bench(dut, links)
+    words = await train(bench, result)
+    if words is None:
+        return moving, links, bench, None
+    trace = []
+    cocotb.start_soon(watch_offsets(bench, trace))
+    moving.start = bench.word
+    return moving, links, bench, trace
+
+
 @cocotb.test()
 async def drift(dut):
     """After lock the edges move later by a code every 150 words for 20,000 words, then back."""
     result = Result("drift")
-    moving = stimulus.Drift(stimulus.ramp)
-    links = stimulus.links(SETTINGS, seed(), drift=moving)
-    bench = start_bench(dut, links)
-    words = await train(bench, result)
-    if words is not None:
-        trace = []
-        cocotb.start_soon(watch_offsets(bench, trace))
-        moving.start = bench.word
+    moving, links, bench, trace = await moving_edges(dut, result, stimulus.ramp)
+    if trace is not None:
         await bench.words(40000)
         errors = [stimulus.span_errors(links[b], bench.codes["d"][b], moving, moving.start + 2000, bench.word, 256)
                   for b in range(BITS)]
@@ -925,14 +933,8 @@ async def drift(dut):
 async def wander(dut):
     """After lock the edges wander by 1.5 codes x sin(2 pi n / 1000) over word n."""
     result = Result("wander")
-    moving = stimulus.Drift(stimulus.wander)
-    links = stimulus.links(SETTINGS, seed(), drift=moving)
-    bench = start_bench(dut, links)
-    words = await train(bench, result)
-    if words is not None:
-        trace = []
-        cocotb.start_soon(watch_offsets(bench, trace))
-        moving.start = bench.word
+    moving, links, bench, trace = await moving_edges(dut, result, stimulus.wander)
+    if trace is not None:
         await bench.words(4000)
         first = moving.start
         followed, held = [], []
