@@ -959,3 +959,18 @@ cocotb's runner selects every test whose name ends in the given case name,
 so a case named closed_group_clock also ran inside the lock case's
 simulation and overwrote its result. The case was renamed, and the bench now
 passes a filter that names the one test exactly.
+
+48. The lane without an operating point at slow -40 C
+-----------------------------------------------------
+
+In the CI run of 636f935 both lane segments at slow -40 C stopped before
+their first time point: dynamic and true gmin stepping and source stepping
+all failed, with singular matrices reported at internal nodes of the DTL
+rotator's devices and at a retimer flip-flop, and the supply nodes ran away
+to tens of volts. Operating-point runs of the same decks outside the bench
+(.op in place of .tran) converged with the edge mixers as they were before
+failure note 38, and with the trimmed mixers and the R code one lower, so
+the failure is the solver's path and not a fault of the circuit. Fix: every
+lane deck carries a 1 Tohm shunt at each node (rshunt), which draws a
+picoampere; with it the operating point of both segments converged at
+typical, slow, fast and slow -40 C in the same .op runs.
