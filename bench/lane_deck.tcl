@@ -16,8 +16,6 @@ proc lane_deck {title header netlist kit_cells root vdd codes seeds bits data_st
   # retimer edges by 3 ps at most. At trtol 28 its first 16 ns took 17 %
   # fewer than at 14, and the pad's crossings moved by 1.1 ps, the word
   # clock's by 1.6 ps and the retimer outputs' by 1.5 ps at most.
-  # A 1 Tohm shunt at every node lets the operating point converge where
-  # gmin and source stepping failed at slow -40 C; it draws a picoampere.
   set lines [list "* $title" \
     ".include $header" \
     ".include $netlist" \
@@ -25,8 +23,7 @@ proc lane_deck {title header netlist kit_cells root vdd codes seeds bits data_st
     ".include [file join $root build netlists clock_tree.spice]" \
     ".include [file join $root build netlists lane.spice]" \
     ".param ui=390.625p tstrobe=0 iref_ua=50" \
-    ".option method=trap klu trtol=28" \
-    ".option rshunt=1e12"]
+    ".option method=trap klu trtol=28"]
   foreach file {channel.sp pad_esd.sp environment.sp} {
     lappend lines ".include [file join $root bench $file]"
   }

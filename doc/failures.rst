@@ -784,13 +784,17 @@ gave the E offsets below (mean over the codes, E0 and E1; E2 and E3 within
      - -1.80, -4.11
      - largest 8.04
 
-Fix: the first trim. The D offsets moved by 0.1 ps or less. The model bench
-at fast with it (signoff sim, schematic) gave an E offset of 3.40 ps, a timing
-margin of 65.6 ps (53.5 before) and a centre error under asymmetric jitter of
-2.004 codes against 2 (2.475 before). The centring loop steps D only at a
+The first trim moved the D offsets by 0.1 ps or less. The model bench at fast
+with it (signoff sim, schematic) gave an E offset of 3.40 ps, a timing margin
+of 65.6 ps (53.5 before) and a centre error under asymmetric jitter of 2.004
+codes against 2 (2.475 before). The centring loop steps D only at a
 code of midpoint error or more, so within that code D stays where the DTL put
 it, and the 5.1 ps that E moved at fast moved the centre error by 0.47 codes.
-That run is the third record of the centring row at fast.
+That run is the third record of the centring row at fast. At slow -40 C the
+same trim moved the centre error from 1.993 to 2.056 codes and the rotator
+bench's interpolation error from 0.927 to 1.006 ps, and in the CI run of
+636f935 the lane found no operating point there (failure note 48). The trim
+was taken out again; it stands as the third record of the E offset row.
 
 39. A lost frame word lost the group
 ------------------------------------
@@ -964,13 +968,15 @@ passes a filter that names the one test exactly.
 -----------------------------------------------------
 
 In the CI run of 636f935 both lane segments at slow -40 C stopped before
-their first time point: dynamic and true gmin stepping and source stepping
-all failed, with singular matrices reported at internal nodes of the DTL
-rotator's devices and at a retimer flip-flop, and the supply nodes ran away
-to tens of volts. Operating-point runs of the same decks outside the bench
-(.op in place of .tran) converged with the edge mixers as they were before
-failure note 38, and with the trimmed mixers and the R code one lower, so
-the failure is the solver's path and not a fault of the circuit. Fix: every
-lane deck carries a 1 Tohm shunt at each node (rshunt), which draws a
-picoampere; with it the operating point of both segments converged at
-typical, slow, fast and slow -40 C in the same .op runs.
+their first time point: dynamic and true gmin stepping, source stepping and
+the transient operating point all failed, with singular matrices reported at
+internal nodes of the DTL rotator's devices and at a retimer flip-flop, and
+the supply nodes ran away to tens of volts. Operating-point runs of the same
+decks outside the bench (.op in place of .tran) converged with the edge
+mixers as they were before failure note 38, and with the trimmed mixers and
+the R code one lower, so the solver's path is at fault rather than the
+circuit. A 1 Tohm shunt at every node (rshunt) made both segments at slow
+-40 C converge in those runs, but both typical segments then failed every
+method, so it was dropped. Fix: the edge mixers' trim of failure note 38 is
+taken out; with the mixers as before it, .op runs of the CI run's eight lane
+decks (four corners, two segments, that run's codes) all converged.
