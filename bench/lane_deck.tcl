@@ -16,6 +16,8 @@ proc lane_deck {title header netlist kit_cells root vdd codes seeds bits data_st
   # retimer edges by 3 ps at most. At trtol 28 its first 16 ns took 17 %
   # fewer than at 14, and the pad's crossings moved by 1.1 ps, the word
   # clock's by 1.6 ps and the retimer outputs' by 1.5 ps at most.
+  # A gmin of 0.1 nS lets the operating point converge at slow -40 C, where
+  # the default's gmin and source stepping failed; it draws 0.1 nA a volt.
   set lines [list "* $title" \
     ".include $header" \
     ".include $netlist" \
@@ -23,7 +25,8 @@ proc lane_deck {title header netlist kit_cells root vdd codes seeds bits data_st
     ".include [file join $root build netlists clock_tree.spice]" \
     ".include [file join $root build netlists lane.spice]" \
     ".param ui=390.625p tstrobe=0 iref_ua=50" \
-    ".option method=trap klu trtol=28"]
+    ".option method=trap klu trtol=28" \
+    ".option gmin=1e-10"]
   foreach file {channel.sp pad_esd.sp environment.sp} {
     lappend lines ".include [file join $root bench $file]"
   }

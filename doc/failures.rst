@@ -977,6 +977,12 @@ mixers as they were before failure note 38, and with the trimmed mixers and
 the R code one lower, so the solver's path is at fault rather than the
 circuit. A 1 Tohm shunt at every node (rshunt) made both segments at slow
 -40 C converge in those runs, but both typical segments then failed every
-method, so it was dropped. Fix: the edge mixers' trim of failure note 38 is
-taken out; with the mixers as before it, .op runs of the CI run's eight lane
-decks (four corners, two segments, that run's codes) all converged.
+method, so it was dropped. The edge mixers' trim of failure note 38 was taken
+out, since .op runs of the eight lane decks of that CI run (four corners, two
+segments, that run's codes) converged with the mixers as before it. The CI
+run of 0aed887, with those mixers, then found no operating point at slow
+-40 C again, where the logic now put L one code later (101 against 100).
+Fix: the lane decks set gmin to 1e-10 S, a hundred times the default; in .op
+runs of all eight lane decks of the CI run of 0aed887 the operating point
+then converged (fast by the transient operating point, as in that run). No
+lane transient has run with it yet.

@@ -68,8 +68,9 @@ off in tracking), measures the delay from a vote to rot_d by injecting single vo
 (tb/loop_delay.py), prints the Yosys cell count of a generic synthesis of the group
 (tb/logic_size.py), and prints failed_cases with the name of each case that missed.
 The Icarus reset test (tb/reset_test.sh) counts unknown outputs after reset and checks
-that training ends after the release. The sampler bench (bench/sampler.sp) gives the resolve time, the
-retiming margins and the untrimmed offset over 40 fixed-seed mismatch samples.
+that training ends after the release. The sampler bench (bench/sampler.sp) gives the
+resolve time, the retiming margins and the untrimmed offset over 40 fixed-seed mismatch
+samples.
 
 ## 3 Results
 
