@@ -984,5 +984,8 @@ run of 0aed887, with those mixers, then found no operating point at slow
 -40 C again, where the logic now put L one code later (101 against 100).
 Fix: the lane decks set gmin to 1e-10 S, a hundred times the default; in .op
 runs of all eight lane decks of the CI run of 0aed887 the operating point
-then converged (fast by the transient operating point, as in that run). No
-lane transient has run with it yet.
+then converged (fast by the transient operating point, as in that run). One
+lane segment at slow -40 C with it, run by hand from that CI run's deck with
+gmin added (not through the bench), ran to its end and read 0 errors in 128
+bits, an eye of 0.872 UI and 1111 mV (bench/measure.py on that segment
+alone); the other corners' lane transients have not run with it.

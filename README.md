@@ -110,13 +110,21 @@ stepped across code 32 at word rate. Its coarse-sweep interpolation error was 0.
 0.927 ps against 1 ps, the L rotator's gate swing 0.942 and 0.887 of the strobe buffer's,
 44.7 and 45.0 ps late, and its lowest unit source drain 0.068 and 0.044 V. The converter
 settled within 0.45 ns of a phase step at every corner, with an offset sigma of 1.40 to
-2.17 mV over 40 instances. The logic bench passed its ten cases at the ideal clock path
-and the reset test found 0 unknown outputs. The D0 offset from the E votes at slow fell
+2.17 mV over 40 instances. The logic bench passed its ten cases of that time at the
+ideal clock path and the reset test found 0 unknown outputs. The D0 offset from the E votes at slow fell
 from 2.39 codes in the CI run of b9c98fd to 0.64 codes because the logic on the model
 now places D two codes earlier there (14 against 16), after the aggressor copies and the
 tree sweep changed (failure notes 31 and 36); the circuit did not change. The rows that
 the run missed, and the parts not built, are on signoff/pending with their reasons. The
 crossed corners are in doc/crossed_corners.rst.
+
+A later CI run on a clean clone of 0aed887, with the logic of the drift and frame
+repairs, took 3,078 s and ended SIGNOFF FAIL: both lane segments at slow -40 C found no
+operating point (failure note 48), and every other failing item was on signoff/pending.
+In that run the logic bench ran 18 cases with one miss (wander, failure note 46), a
+vote-to-rot_d delay of 3 words and 64,443 cells in a generic Yosys synthesis of the
+group, and the eight faults were caught in 428 s. The lane decks since set gmin to
+1e-10 S; no CI has run with it.
 
 The plots doc/channel_loss.png, doc/eye_typical.png and doc/eye_slow.png show the
 channel's loss and the first lane segment's eye at typical and slow from the CI run of
