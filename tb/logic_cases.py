@@ -207,35 +207,31 @@ def centre_targets(links, targets):
     return skews
 
 
-def prbs_check(bench, result, first_word, last_word=None):
-    """rd_data against the PRBS7 words, one word index for all 16 bits."""
+def prbs_check(bench, result, first_word, last_word=None, bits=None):
+    """rd_data of the listed bits (all by default) against their PRBS7 words, one index for all."""
+    bits = list(range(BITS)) if bits is None else bits
     reads = [(w, v) for w, v in bench.read_words
              if w >= first_word and (last_word is None or w < last_word)]
+    result.figures["words_compared"] = result.figures.get("words_compared", 0) + len(reads)
     result.check(len(reads) >= 64, f"only {len(reads)} rd_valid words to check")
     if not reads:
         return
-    streams = [[(v >> (16 * b)) & 0xFFFF for _, v in reads] for b in range(BITS)]
-    index = None
-    for start in range(127):
-        expected = checks.prbs7_words(1, start + 1)[start]
-        if streams[0][0] == expected:
-            index = start
-            break
-    result.check(index is not None, "bit 0 does not read a PRBS7 word")
+    streams = {b: [(v >> (16 * b)) & 0xFFFF for _, v in reads] for b in bits}
+    first = bits[0]
+    index = next((start for start in range(127)
+                  if streams[first][0] == checks.prbs7_words(first + 1, start + 1)[start]), None)
+    result.check(index is not None, f"bit {first} does not read a PRBS7 word")
     if index is None:
         return
     bad = 0
-    wrong_bits = []
-    for b in range(BITS):
+    for b in bits:
         expected = checks.prbs7_words(b + 1, index + len(reads))[index:]
-        wrong = sum(1 for got, want in zip(streams[b], expected) if got != want)
+        wrong = [n for n, (got, want) in enumerate(zip(streams[b], expected)) if got != want]
         if wrong:
-            wrong_bits.append(b)
-            first = next(n for n, (got, want) in enumerate(zip(streams[b], expected)) if got != want)
-            result.notes.append(f"bit {b}: {wrong} wrong words, first at read {first}: "
-                                f"{streams[b][first]:04x} against {expected[first]:04x}")
-        bad += wrong
-    result.figures["read_word_errors"] = bad
+            result.notes.append(f"bit {b}: {len(wrong)} wrong words, first at read {wrong[0]}: "
+                                f"{streams[b][wrong[0]]:04x} against {expected[wrong[0]]:04x}")
+        bad += len(wrong)
+    result.figures["read_word_errors"] = result.figures.get("read_word_errors", 0) + bad
     result.check(bad == 0, f"{bad} read words differ from the words sent")
 
 
@@ -663,33 +659,6 @@ CTRL_RESTART = 0x02
 STATUS_ALIGNED = 1 << 10
 
 
-def prbs_check_bits(bench, result, first_word, bits, last_word=None):
-    """rd_data of the listed bits against their PRBS7 words, one index for all."""
-    reads = [(w, v) for w, v in bench.read_words
-             if w >= first_word and (last_word is None or w < last_word)]
-    result.figures["words_compared"] = result.figures.get("words_compared", 0) + len(reads)
-    result.check(len(reads) >= 64, f"only {len(reads)} rd_valid words to check")
-    if not reads:
-        return
-    streams = {b: [(v >> (16 * b)) & 0xFFFF for _, v in reads] for b in bits}
-    first = bits[0]
-    index = next((start for start in range(127)
-                  if streams[first][0] == checks.prbs7_words(first + 1, start + 1)[start]), None)
-    result.check(index is not None, f"bit {first} does not read a PRBS7 word")
-    if index is None:
-        return
-    bad = 0
-    for b in bits:
-        expected = checks.prbs7_words(b + 1, index + len(reads))[index:]
-        wrong = [n for n, (got, want) in enumerate(zip(streams[b], expected)) if got != want]
-        if wrong:
-            result.notes.append(f"bit {b}: {len(wrong)} wrong words, first at read {wrong[0]}: "
-                                f"{streams[b][wrong[0]]:04x} against {expected[wrong[0]]:04x}")
-        bad += len(wrong)
-    result.figures["read_word_errors"] = result.figures.get("read_word_errors", 0) + bad
-    result.check(bad == 0, f"{bad} read words differ from the words sent")
-
-
 async def watch_frame(bench, record):
     """First word each bit shows the frame, and the words each included FIFO
     is held on it, in every frame state."""
@@ -775,7 +744,7 @@ async def frame_lost(dut):
         await bench.apb_write(A_CTRL, CTRL_RUN | CTRL_CLEAR_ERRORS)
         await bench.words(2000)
         included = [b for b in range(BITS) if b != victim]
-        prbs_check_bits(bench, result, start, included)
+        prbs_check(bench, result, start, bits=included)
         errors = [(await bench.bit_registers(b))["errors"] for b in included]
         result.figures["prbs_errors"] = sum(errors)
         result.check(sum(errors) == 0, f"PRBS7 checkers of the included bits count {sum(errors)} error words")
@@ -817,7 +786,7 @@ async def word_alignment_stall(dut):
             result.notes.append("second training: words held on the frame " + " ".join(str(h) for h in held))
             result.check(max(held, default=0) == 2, f"the longest frame hold is {max(held, default=0)} words, not 2")
             await bench.words(2000)
-            prbs_check_bits(bench, result, again, list(range(BITS)))
+            prbs_check(bench, result, again)
             result.notes.append("divider phases " + " ".join(str(p) for p in SETTINGS.get("divider", [])))
     else:
         result.check(False, "no frame state seen in the first training")
@@ -834,7 +803,7 @@ async def restart(dut):
     if words is not None:
         result.figures["lock_words"] = words
         await bench.words(256)
-        prbs_check_bits(bench, result, bench.done_word, list(range(BITS)))
+        prbs_check(bench, result, bench.done_word)
 
         # restart from tracking
         since = bench.word
@@ -844,7 +813,7 @@ async def restart(dut):
         result.check(bool(resets), "no reset state after the restart")
         if again is not None:
             await bench.words(512)
-            prbs_check_bits(bench, result, again, list(range(BITS)))
+            prbs_check(bench, result, again)
 
         # train_enable cleared in tracking, then set
         since = bench.word
@@ -859,7 +828,7 @@ async def restart(dut):
         again = await retrain(bench, result, since, 4096, "enable")
         if again is not None:
             await bench.words(512)
-            prbs_check_bits(bench, result, again, list(range(BITS)))
+            prbs_check(bench, result, again)
     result.write(bench)
 
 

@@ -120,7 +120,7 @@ def group_reads(count, start=5, wrong=None):
 class PrbsCheckBitsTest(unittest.TestCase):
     def run_check(self, reads, bits, first_word=100):
         result = cases.Result("test")
-        cases.prbs_check_bits(FakeBench(reads), result, first_word, bits)
+        cases.prbs_check(FakeBench(reads), result, first_word, bits=bits)
         return result
 
     def test_clean_reads(self):
@@ -148,8 +148,8 @@ class PrbsCheckBitsTest(unittest.TestCase):
     def test_two_segments_add(self):
         result = cases.Result("test")
         bench = FakeBench(group_reads(80))
-        cases.prbs_check_bits(bench, result, 100, list(range(16)), last_word=140)
-        cases.prbs_check_bits(bench, result, 140, list(range(16)))
+        cases.prbs_check(bench, result, 100, last_word=140)
+        cases.prbs_check(bench, result, 140)
         self.assertEqual(result.figures["words_compared"], 80)
 
 
