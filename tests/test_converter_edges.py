@@ -4,6 +4,7 @@
 
 import io
 import pathlib
+import re
 import sys
 import tempfile
 import unittest
@@ -41,15 +42,15 @@ def ramps(events, low, high, stop):
     return np.array(times), np.array(values)
 
 
-def chain_waves(time, swing, delays, late_first_fall=0.0):
-    """Sine inputs of the given single-ended swing with a phase step, and
-    outputs whose edges follow the input crossings by the given delays
-    (rise_p, fall_p); outn mirrors outp. The first fall_p after the step is
-    late_first_fall later."""
+def chain_waves(time, swing, delays, late_first_fall=0.0, common=0.9):
+    """Sine inputs of the given single-ended swing and common mode with a
+    phase step, and outputs whose edges follow the input crossings by the
+    given delays (rise_p, fall_p); outn mirrors outp. The first fall_p after
+    the step is late_first_fall later."""
     shift = np.where(time > STEP, SHIFT, 0.0)
     phase = 2 * np.pi * (time - shift) / PERIOD
-    inp = 0.9 + swing / 2 * np.sin(phase)
-    inn = 0.9 - swing / 2 * np.sin(phase)
+    inp = common + swing / 2 * np.sin(phase)
+    inn = common - swing / 2 * np.sin(phase)
     rise_in = [k * PERIOD + (SHIFT if k * PERIOD > STEP else 0) for k in range(1, 12)]
     fall_in = [(k + 0.5) * PERIOD + (SHIFT if (k + 0.5) * PERIOD > STEP else 0) for k in range(0, 12)]
     rise_p, fall_p = delays
@@ -63,16 +64,30 @@ def chain_waves(time, swing, delays, late_first_fall=0.0):
     return inp, inn, outp, outn
 
 
-def write_swing(path, chains):
+def write_swing(path, chains, commons=None):
     time = np.arange(0, 11 * PERIOD, 0.5e-12)
     columns = {"time": time}
-    for k, (swing, delays, late) in enumerate(chains):
-        inp, inn, outp, outn = chain_waves(time, swing, delays, late)
+    commons = commons or [0.9] * len(chains)
+    for k, ((swing, delays, late), common) in enumerate(zip(chains, commons)):
+        inp, inn, outp, outn = chain_waves(time, swing, delays, late, common)
         columns[f"v(mp{k})"] = inp
         columns[f"v(mn{k})"] = inn
         columns[f"v(op{k})"] = outp
         columns[f"v(on{k})"] = outn
         columns[f"i(vcv{k})"] = np.full_like(time, -500e-6)
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        np.savetxt(handle, np.column_stack(list(columns.values())), fmt="%.9e")
+
+
+def write_calibration(path, levels):
+    """Mixer outputs only, as sines of the given (swing, common mode) over
+    three periods, the points uneven in time as ngspice writes them."""
+    time = np.sort(np.concatenate((np.arange(0, 3 * PERIOD, 1e-12), np.arange(0.3e-12, 3 * PERIOD, 7e-12))))
+    columns = {"time": time}
+    for k, (swing, common) in enumerate(levels):
+        columns[f"v(mp{k})"] = common + swing / 2 * np.sin(2 * np.pi * time / PERIOD)
+        columns[f"v(mn{k})"] = common - swing / 2 * np.sin(2 * np.pi * time / PERIOD)
     with open(path, "w") as handle:
         handle.write(" ".join(columns) + "\n")
         np.savetxt(handle, np.column_stack(list(columns.values())), fmt="%.9e")
@@ -131,6 +146,7 @@ class ChainTest(unittest.TestCase):
         row = cv.chain_figures(columns["time"], columns["v(mp0)"], columns["v(mn0)"], columns["v(op0)"],
                                columns["v(on0)"], columns["i(vcv0)"], VDD, PERIOD, STEP)
         self.assertAlmostEqual(row["swing_v"], 0.35, delta=0.002)
+        self.assertAlmostEqual(row["common_v"], 0.9, delta=0.0005)
         self.assertAlmostEqual(row["delay_rise_p_ps"], 100.0, delta=0.2)
         self.assertAlmostEqual(row["delay_rise_n_ps"], 100.0, delta=0.2)
         self.assertAlmostEqual(row["duty_pct"], 50 + 20e-12 / PERIOD * 100, delta=0.02)
@@ -160,6 +176,28 @@ class ChainTest(unittest.TestCase):
         self.assertAlmostEqual(found["duty_pct"], 50 + 26e-12 / PERIOD * 100, delta=0.02)
         self.assertAlmostEqual(found["delay_ps"], 104.0, delta=0.2)
 
+    def test_range_ends_at_largest_swing(self):
+        chains = [(0.20, (100e-12, 100e-12), 0.0), (0.30, (104e-12, 104e-12), 0.0),
+                  (0.40, (110e-12, 110e-12), 0.0)]
+        write_swing(self.path, chains, commons=[0.905, 0.903, 0.897])
+        status, out, err = run(["swing", str(self.path), "--vdd", "1.2", "--period-ps", "1562.5",
+                                "--step-ps", str(STEP * 1e12), "--chains", "3", "--nominal", "1"])
+        self.assertEqual(status, 0, err)
+        found = figures(out)
+        # 102 at 0.25 V, 110 at 0.40 V, the largest swing
+        self.assertAlmostEqual(found["delay_change_ps"], 8.0, delta=0.1)
+        self.assertAlmostEqual(found["swing_top_v"], 0.40, delta=0.002)
+        self.assertAlmostEqual(found["common_v"], 0.9017, delta=0.0005)
+        self.assertAlmostEqual(found["common_spread_mv"], 8.0, delta=0.3)
+
+    def test_common_mode_must_hold(self):
+        chains = [(0.20, (100e-12, 100e-12), 0.0), (0.50, (103e-12, 103e-12), 0.0)]
+        write_swing(self.path, chains, commons=[0.9, 0.912])
+        status, _, err = run(["swing", str(self.path), "--vdd", "1.2", "--period-ps", "1562.5",
+                              "--step-ps", str(STEP * 1e12), "--chains", "2", "--nominal", "0"])
+        self.assertEqual(status, 1)
+        self.assertIn("common mode moves by 12.0 mV", err)
+
     def test_swings_must_cover_range(self):
         write_swing(self.path, [(0.30, (100e-12, 100e-12), 0.0), (0.50, (103e-12, 103e-12), 0.0)])
         status, _, err = run(["swing", str(self.path), "--vdd", "1.2", "--period-ps", "1562.5",
@@ -187,6 +225,51 @@ class OverSwingTest(unittest.TestCase):
         high = cv.over_swing([0.2, 0.5], [52.0, 50.0])
         self.assertAlmostEqual(low[np.argmax(np.abs(low - 50))], 48 + 2 * 0.05 / 0.3, places=6)
         self.assertAlmostEqual(high[np.argmax(np.abs(high - 50))], 52 - 2 * 0.05 / 0.3, places=6)
+
+
+class CalibrationTest(unittest.TestCase):
+    AMPLITUDES = "0.01,0.02,0.04,0.08,0.16"
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = pathlib.Path(self.folder.name) / "calibration.txt"
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def calibrate(self, levels, band="8"):
+        write_calibration(self.path, levels)
+        return run(["calibrate", str(self.path), "--vdd", "1.2", "--period-ps", "1562.5",
+                    "--amplitudes", self.AMPLITUDES, "--points", "4", "--from", "0.22", "--to", "0.46",
+                    "--nominal", "0.35", "--band-mv", band])
+
+    def test_points_within_band(self):
+        # the last run is 10 mV off the first, so the points end at 0.40 V
+        status, out, err = self.calibrate([(0.1, 0.900), (0.2, 0.900), (0.3, 0.899), (0.4, 0.897),
+                                           (0.45, 0.890)])
+        self.assertEqual(status, 0, err)
+        picked = [float(value) for value in re.findall(r"^point \d+: amplitude (\S+) V", out, re.M)]
+        expected = [0.02 * 2 ** 0.2, 0.02 * 2 ** 0.8, 0.04 * 2 ** 0.4, 0.08]
+        np.testing.assert_allclose(picked, expected, rtol=1e-3)
+        self.assertIn("nominal point 2", out)
+        self.assertAlmostEqual(float(re.search(r"^common mode (\S+) V at the nominal", out, re.M).group(1)),
+                               0.898, delta=0.0002)
+        self.assertIn("at most 0.400 V of swing within 8 mV", out)
+
+    def test_points_end_at_range_top(self):
+        status, out, err = self.calibrate([(0.1, 0.9), (0.2, 0.9), (0.3, 0.9), (0.4, 0.9), (0.5, 0.9)])
+        self.assertEqual(status, 0, err)
+        self.assertIn("amplitude 0.12126 V for a swing of 0.460 V", out)
+
+    def test_smallest_swing_too_large(self):
+        status, _, err = self.calibrate([(0.23, 0.9), (0.3, 0.9), (0.35, 0.9), (0.4, 0.9), (0.45, 0.9)])
+        self.assertEqual(status, 1)
+        self.assertIn("above 0.22 V", err)
+
+    def test_band_left_below_range(self):
+        status, _, err = self.calibrate([(0.1, 0.9), (0.2, 0.9), (0.3, 0.88), (0.4, 0.87), (0.45, 0.86)])
+        self.assertEqual(status, 1)
+        self.assertIn("not above 0.25 V", err)
 
 
 class OffsetTest(unittest.TestCase):
