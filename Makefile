@@ -12,7 +12,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(basename $(notdir $(wildcard cells/*.cell)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlists schematics lane test logic reset-test rotator converter crossed clean signoff
+.PHONY: all netlists schematics lane test logic reset-test rotator converter crossed clean signoff layout rotator-inl
 .DELETE_ON_ERROR:
 .PRECIOUS: cells/%.sch cells/%.sym
 
@@ -72,6 +72,22 @@ crossed: netlists
 	      --samples 0 --out build/signoff/crossed_$${bench}_$${corner%:*} || exit 1; \
 	  done; \
 	done
+
+# L rotator over all 128 codes at each corner, outside CI
+rotator-inl: netlists
+	for corner in typical slow fast slow:-40; do \
+	  case $$corner in *:*) at="--at temp=$${corner#*:}" ;; *) at="" ;; esac; \
+	  signoff sim bench/sweeps/sweeps.toml rotator_inl --corner $${corner%:*} $$at \
+	    --out build/signoff/rotator_inl_$$(echo $$corner | tr : _) || exit 1; \
+	done
+
+# Drawn rotator, and its netlist for the match without the estimated wire loads
+layout: build/netlists/phase_rotator.spice
+	@mkdir -p build/layout
+	sed '/^C[0-9]/d' build/netlists/phase_rotator.spice >build/layout/phase_rotator.spice
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	    layout/phase_rotator.tcl </dev/null >build/layout/magic.log 2>&1
+	@grep -q '^phase_rotator: ' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 
 signoff: netlists
 	signoff run signoff/apaeyetrack.toml

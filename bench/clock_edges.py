@@ -413,9 +413,8 @@ def largest_reversal(edges):
 # single-ended swing, and the differential rising crossings of both, with the
 # falling one of the buffer where the sign selection crosses the pair.
 
-GATE_HEAD  = ("code", "pair", "sign", "buffer_swing_v", "gate_swing_v",
-              "buffer_rise_ps", "buffer_fall_ps", "gate_rise_ps")
-DRAIN_HEAD = ("node", "min_v")
+GATE_HEAD  = ("code", "pair", "buffer_swing_v", "gate_swing_v", "buffer_rise_ps", "gate_rise_ps")
+DRAIN_HEAD = ("node", "min_v", "vdss_v")
 
 
 def read_gates(path):
@@ -429,10 +428,8 @@ def read_gates(path):
             raise EdgeError(f"{where}: {len(fields)} fields, not {len(GATE_HEAD)}")
         if fields[1] not in ("a", "b"):
             raise EdgeError(f"{where}: pair must be a or b")
-        if fields[2] not in ("-1", "1"):
-            raise EdgeError(f"{where}: sign must be -1 or 1")
-        row = {"code": fields[0], "pair": fields[1], "sign": int(fields[2])}
-        for name, field in zip(GATE_HEAD[3:], fields[3:]):
+        row = {"code": fields[0], "pair": fields[1]}
+        for name, field in zip(GATE_HEAD[2:], fields[2:]):
             row[name] = number(field, where)
         if row["buffer_swing_v"] <= 0:
             raise EdgeError(f"{where}: the buffer has no swing")
@@ -449,9 +446,13 @@ def read_drains(path):
     drains = {}
     for line, fields in lines[1:]:
         where = f"{path} line {line}"
-        if len(fields) != 2:
-            raise EdgeError(f"{where}: {len(fields)} fields, not 2")
-        drains[fields[0]] = number(fields[1], where)
+        if len(fields) != len(DRAIN_HEAD):
+            raise EdgeError(f"{where}: {len(fields)} fields, not {len(DRAIN_HEAD)}")
+        if fields[0] in drains:
+            raise EdgeError(f"{where}: {fields[0]} repeated")
+        drains[fields[0]] = (number(fields[1], where), number(fields[2], where))
+        if drains[fields[0]][1] <= 0:
+            raise EdgeError(f"{where}: no saturation voltage")
     if not drains:
         raise EdgeError(f"{path} holds no drains")
     return drains
@@ -459,19 +460,19 @@ def read_drains(path):
 
 def gate_figures(rows, drains):
     """Smallest buffer swing, smallest gate-to-buffer swing ratio, the lag of
-    largest magnitude, lag = wrap(gate_rise - buffer crossing of the same
-    sense), and the lowest unit source drain voltage."""
-    lags = []
-    for row in rows:
-        source = row["buffer_rise_ps"] if row["sign"] > 0 else row["buffer_fall_ps"]
-        lags.append(wrap(row["gate_rise_ps"] - source))
-    lowest = min(drains, key=lambda node: drains[node])
+    largest magnitude (gate crossing less the buffer's), the lowest unit
+    source drain and the least margin of a unit's lowest drain over its
+    saturation voltage."""
+    lags = [wrap(row["gate_rise_ps"] - row["buffer_rise_ps"]) for row in rows]
+    lowest = min(drains, key=lambda node: drains[node][0])
+    tightest = min(drains, key=lambda node: drains[node][0] - drains[node][1])
     return {
-        "strobe_swing_v":   min(row["buffer_swing_v"] for row in rows),
-        "gate_swing_ratio": min(row["gate_swing_v"] / row["buffer_swing_v"] for row in rows),
-        "gate_lag_ps":      signed_extreme(lags),
-        "unit_drain_min_v": drains[lowest],
-    }, lowest
+        "strobe_swing_v":    min(row["buffer_swing_v"] for row in rows),
+        "gate_swing_ratio":  min(row["gate_swing_v"] / row["buffer_swing_v"] for row in rows),
+        "gate_lag_ps":       signed_extreme(lags),
+        "unit_drain_min_v":  drains[lowest][0],
+        "unit_margin_min_v": drains[tightest][0] - drains[tightest][1],
+    }, tightest
 
 
 # ============================================================================
@@ -514,7 +515,7 @@ def main(argv=None):
             print_figures("", figures)
         elif arguments.command == "gates":
             figures, node = gate_figures(read_gates(arguments.gates), read_drains(arguments.drains))
-            print(f"rotator: lowest unit source drain {node}")
+            print(f"rotator: least unit source margin to saturation at {node}")
             print_figures("", figures)
         elif arguments.command == "steps":
             print(f"sign_step_reversal_ps = {largest_reversal(read_steps(arguments.steps)):.3f}")

@@ -68,7 +68,8 @@ proc record_deck {includes vdd wave} {
   global period record_periods record_codes buffer_nodes
   set lines [list "* strobe buffer outputs in the loaded tree"]
   foreach include $includes { lappend lines ".include $include" }
-  lappend lines ".option method=trap klu" {*}[tree_body]
+  set first [lmap prefix {d l r} {dict get $record_codes $prefix}]
+  lappend lines ".option method=trap klu" {*}[tree_body $first]
   foreach {prefix code} $record_codes {
     lappend lines [rotator_sources $prefix $code $vdd]
   }

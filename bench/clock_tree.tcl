@@ -12,24 +12,28 @@ source [file join $here codes.tcl]
 # ----------------------------------------------------------------------------
 # A code change starts to move the sampler clocks about 250 ps later. The
 # edges then approach their new place with a time constant of about 0.45 ns,
-# most of it in the clock mixers: a four-code step at typical still missed by
-# 3.5 ps 1.4 ns after the change and by 0.2 ps 2.2 ns after it (a hand run of
-# the whole tree at typical with the two-stage converter, every edge read
-# after steps through codes 16, 20, 31, 32, 33 and 64). Each clock is read at its
-# first edge 1.5 ns after the change has reached it, and the next change
+# most of it in the clock mixers. In a run of the whole tree with the
+# clamped rotator (schematic, every code held 6.25 ns, steps 28 -> 31 -> 32
+# -> 33 -> 36 and 63 -> 64 -> 65), the first edge 1.6 to 2.0 ns after a
+# change of one to three codes was within 1.0 ps of its settled place at
+# slow and within 2.0 ps at slow -40 C (4.7 ps for the three-code step 33 ->
+# 36 there), and every edge 3.2 ns after it within 0.2 ps; boundary codes
+# settled like the others. Each clock is read at its first edge 1.5 ns after
+# the change has reached it; a read at 1.75 ns cost 8 % more time and moved
+# the rotator bench's interpolation error from 1.075 to 0.798 ps at slow but
+# from 1.005 to 1.433 ps at slow -40 C (failure note 55). The next change
 # reaches the clocks a margin after the period in which that edge lies,
-# because a moving code can put the edge a few picoseconds past it. A code is
-# thus held a period, the settling time and the margin. The first code of a
-# pass is held from the start. A clock's read edge comes between the settling
-# time and a period more after its change, varying from code to code, so an
-# edge that has not settled shows as a ripple in the rotator bench's full
-# sweep. A quadrant boundary code is read a period later, because at slow
-# its edges still rang by up to 10 ps 1.7 ns after the change and by 0.6 ps
-# after 3.1 ns (a hand run of the whole tree, schematic, codes 56 to 66 held
-# 6 ns each).
+# because a moving code can put the edge a few picoseconds past it. A code
+# is thus held a period, the settling time and the margin. A clock's read
+# edge comes between the settling time and a period more after its change,
+# varying from code to code, so an edge that has not settled shows as a
+# ripple in the rotator bench's full sweep. A quadrant boundary code is still
+# read a period later.
+# The first code of a pass is held six periods from the start, because the
+# rotators' source bias recovers from the start over about 5 ns.
 set ui             390.625e-12
 set period         [expr {4 * $ui}]
-set start_periods  4
+set start_periods  6
 set reach          250e-12
 set settle         1.5e-9
 set boundary_wait  [expr {$settle + $period}]
@@ -188,12 +192,31 @@ proc read_windows {codes} {
 # would hold every StrongARM at its metastable point. The bias node starts
 # near its operating point: from 0 V the mirror diode is off, the node hangs
 # on the current source alone and KLU stops on a singular matrix before gmin
-# stepping. The strobe legs start balanced, so every converter sits at its
-# trip point in the operating point; at slow -40 C with the rotators at code
-# 0 Newton found no operating point from there, so the converter outputs
-# start on one side.
-proc tree_body {} {
+# stepping. At t = 0 the 0 and 90 degree strobe legs are low and their
+# complements high, so a clock of phase code p is then high for p from 49 to
+# 111. A rotator at a mid-quadrant code (core 1, L and R at 48 and 112, core 2
+# at D = 16 and 80) still balances its converter, so every converter output
+# starts on the side that the first codes give it (low where balanced). codes
+# holds the first D, L and R codes; without them the outputs start as at code
+# 0. Every sampler latch is held on the side of its data, the StrongARM's
+# losing side high, while a transient's operating point is found. An .ic does
+# this where a .nodeset cannot: ngspice's direct Newton fails on these decks,
+# and gmin stepping drops the nodesets after its first step.
+proc tree_body {{codes {0 0 0}}} {
   global tree_nodes
+  lassign $codes code_d code_l code_r
+
+  # converter outputs by phase code, each with its complement
+  set phases [list d0c $code_d d1c [expr {$code_d + 32}] e0c [expr {$code_d + 16}] \
+    e1c [expr {$code_d + 48}] lc $code_l rc $code_r]
+  set complements {d0c d2c  d1c d3c  e0c e2c  e1c e3c  lc xclk.lcx  rc xclk.rcx}
+  set starts {}
+  foreach {node phase} $phases {
+    set high [expr {($phase - 48) % 128 >= 1 && ($phase - 48) % 128 <= 63}]
+    lappend starts "v($node)=[expr {$high ? "{vdd}" : 0}]" \
+      "v([dict get $complements $node])=[expr {$high ? 0 : "{vdd}"}]"
+  }
+
   set lines [list \
     ".param ui=390.625p tstrobe=0 iref_ua=50" \
     "Vsup      vsup      0  {vdd}" \
@@ -201,8 +224,7 @@ proc tree_body {} {
     "Vdata     data      0  {vdd/2+0.2}" \
     "Iref      vsup      iref {iref_ua*1u}" \
     ".nodeset v(iref)=0.5" \
-    ".nodeset v(d0c)=0 v(d1c)=0 v(e0c)=0 v(e1c)=0 v(lc)=0 v(rc)=0" \
-    ".nodeset v(d2c)={vdd} v(d3c)={vdd} v(e2c)={vdd} v(e3c)={vdd} v(xclk.lcx)={vdd} v(xclk.rcx)={vdd}"]
+    ".nodeset [join $starts]"]
 
   # tree
   set pins [list s0 s90 s180 s270 iref]
@@ -218,7 +240,8 @@ proc tree_body {} {
     lappend lines \
       [format "Xs_%-4s data vref %-4s q_%-4s qb_%-4s vsup 0 strongarm" $node $node $node $node] \
       [format "Cq_%-4s  q_%-4s  0  2f" $node $node] \
-      [format "Cqb_%-4s qb_%-4s 0  2f" $node $node]
+      [format "Cqb_%-4s qb_%-4s 0  2f" $node $node] \
+      [format ".ic v(q_%s)={vdd} v(qb_%s)=0 v(xs_%s.o2)={vdd}" $node $node $node]
   }
 
   # retimer and divider clock pins on the D taps, as cells/lane places them

@@ -132,65 +132,114 @@ proc unit_drains {cells} {
   return $nodes
 }
 
-# Gate and drain measures of one pass: buffer and gate swings and crossings
-# over a period at each gate code in the pass, and the lowest voltage of
-# every unit source drain from the first read on
+# The slices' gates are the rotator's inputs, so the L rotator's gates sit on
+# the strobe buffers' nets of the tree (ap, an, bp, bn on p0, n0, p90, n90)
+# and are read there, beside the buffers' own outputs.
+set buffer_nets {a {p0 n0} b {p90 n90}}
+set gate_nets   {a {p0 n0} b {p90 n90}}
+
+# Gate and drain measures of one pass: over the period before each gate
+# code's read window, settled and clear of the next change, the buffer and
+# gate swings and crossings and the lowest voltage of every unit source
+# drain. Codes 16 and 48 put every unit once on each pair.
 proc probe_lines {list_d drains} {
-  global period gate_codes
+  global period gate_codes buffer_nets gate_nets
   set windows [read_windows $list_d]
   set lines {}
   foreach code $gate_codes {
     set index [lsearch -exact -integer $list_d $code]
     if {$index != 0} continue
-    set from [expr {[lindex $windows [expr {3 * $index + 1}]] * 1e12}]
-    set to   [expr {$from + $period * 1e12}]
-    foreach node {p0 n0 p90 n90 xrot_l.gap xrot_l.gan xrot_l.gbp xrot_l.gbn} {
-      lappend lines [format ".meas tran swing_%s_%d pp v(xclk.%s) from=%.4fp to=%.4fp" \
-        [string map {xrot_l. ""} $node] $code $node $from $to]
+    set to   [expr {[lindex $windows [expr {3 * $index + 1}]] * 1e12}]
+    set from [expr {$to - $period * 1e12}]
+    foreach {pair nets} $buffer_nets {
+      lassign $nets plus minus
+      lappend lines \
+        [format ".meas tran buffer_swing_%s_%d pp v(xclk.%s) from=%.4fp to=%.4fp" $pair $code $plus $from $to] \
+        [format ".meas tran buffer_rise_%s_%d when v(xclk.%s)=v(xclk.%s) rise=1 from=%.4fp" \
+          $pair $code $plus $minus $from]
+      lassign [dict get $gate_nets $pair] plus minus
+      lappend lines \
+        [format ".meas tran gate_swing_%s_%d pp v(xclk.%s) from=%.4fp to=%.4fp" $pair $code $plus $from $to] \
+        [format ".meas tran gate_rise_%s_%d when v(xclk.%s)=v(xclk.%s) rise=1 from=%.4fp" \
+          $pair $code $plus $minus $from]
     }
-    foreach {name plus minus} {a p0 n0 b p90 n90} {
-      foreach edge {rise fall} {
-        lappend lines [format ".meas tran buffer_%s_%s_%d when v(xclk.%s)=v(xclk.%s) %s=1 from=%.4fp" \
-          $name $edge $code $plus $minus $edge $from]
-      }
-      lappend lines [format ".meas tran gate_%s_rise_%d when v(xclk.xrot_l.g%sp)=v(xclk.xrot_l.g%sn) rise=1 from=%.4fp" \
-        $name $code $name $name $from]
+    foreach node $drains {
+      lappend lines [format ".meas tran drain_%s_%d min v(xclk.xrot_l.%s) from=%.4fp to=%.4fp" \
+        $node $code $node $from $to]
     }
-  }
-  set first [expr {[lindex $windows 1] * 1e12}]
-  set last  [expr {[lindex $windows end] * 1e12}]
-  foreach node $drains {
-    lappend lines [format ".meas tran drain_%s min v(xclk.xrot_l.%s) from=%.4fp to=%.4fp" $node $node $first $last]
   }
   return $lines
 }
 
-# Gate table and drain table from the passes' logs
-proc probe_tables {outputs passes drains gates_path drains_path} {
+# Unit sources of phase_rotator: the devices between each unit's source
+# drain and vss with vbd on their gates, one or more fingers each, in the
+# order of the drains
+proc unit_sources {cells drains} {
+  set blocks [subcircuits [read_text $cells]]
+  set sources {}
+  foreach node $drains {
+    set found {}
+    foreach line [split [dict get $blocks phase_rotator] \n] {
+      if {![string match -nocase {[xm]*} $line] || [lindex $line 2] ne "vbd"} continue
+      set ends [lsort [list [lindex $line 1] [lindex $line 3]]]
+      if {$ends eq [lsort [list $node vss]]} { lappend found [string tolower [lindex $line 0]] }
+    }
+    if {[llength $found] == 0} {
+      error "phase_rotator has no unit source on $node"
+    }
+    lappend sources $found
+  }
+  return $sources
+}
+
+# Operating point of the tree at the first gate code, with every unit
+# source's saturation voltage
+proc saturation_deck {includes vdd sources} {
+  global gate_codes
+  set code [lindex $gate_codes 0]
+  set lines [list "* unit source saturation voltages at code $code"]
+  foreach include $includes { lappend lines ".include $include" }
+  lappend lines ".option klu" {*}[tree_body]
+  foreach prefix {d l r} { lappend lines [rotator_sources $prefix $code $vdd] }
+  lappend lines ".control" "op"
+  foreach source [concat {*}$sources] {
+    lappend lines "let vdss_$source = @n.xclk.xrot_l.$source.nsg13_lv_nmos\[vdss\]" "echo vdss_$source = \$&vdss_$source"
+  }
+  lappend lines ".endc" ".end"
+  return [join $lines \n]
+}
+
+# Gate table and drain table from the passes' logs and the operating point
+proc probe_tables {outputs passes drains gates_path drains_path saturation sources} {
   global gate_codes
   set fh [open $gates_path w]
-  puts $fh "code pair sign buffer_swing_v gate_swing_v buffer_rise_ps buffer_fall_ps gate_rise_ps"
+  puts $fh "code pair buffer_swing_v gate_swing_v buffer_rise_ps gate_rise_ps"
   foreach output $outputs list_d $passes {
     foreach code $gate_codes {
       if {[lsearch -exact -integer $list_d $code] != 0} continue
-      set controls [rotator_controls $code]
-      foreach {pair plus minus sign} [list a p0 n0 [dict get $controls sa] b p90 n90 [dict get $controls sb]] {
-        set buffer [expr {min([measure $output swing_${plus}_$code], [measure $output swing_${minus}_$code])}]
-        set gate   [expr {min([measure $output swing_g${pair}p_$code], [measure $output swing_g${pair}n_$code])}]
-        puts $fh [format "%d %s %d %.5f %.5f %.4f %.4f %.4f" $code $pair [expr {$sign ? 1 : -1}] $buffer $gate \
-          [expr {[measure $output buffer_${pair}_rise_$code] * 1e12}] \
-          [expr {[measure $output buffer_${pair}_fall_$code] * 1e12}] \
-          [expr {[measure $output gate_${pair}_rise_$code] * 1e12}]]
+      foreach pair {a b} {
+        puts $fh [format "%d %s %.5f %.5f %.4f %.4f" $code $pair \
+          [measure $output buffer_swing_${pair}_$code] [measure $output gate_swing_${pair}_$code] \
+          [expr {[measure $output buffer_rise_${pair}_$code] * 1e12}] \
+          [expr {[measure $output gate_rise_${pair}_$code] * 1e12}]]
       }
     }
   }
   close $fh
   set fh [open $drains_path w]
-  puts $fh "node min_v"
-  foreach node $drains {
+  puts $fh "node min_v vdss_v"
+  foreach node $drains source $sources {
     set lowest {}
-    foreach output $outputs { lappend lowest [measure $output drain_$node] }
-    puts $fh [format "%s %.5f" $node [tcl::mathfunc::min {*}$lowest]]
+    foreach output $outputs list_d $passes {
+      foreach code $gate_codes {
+        if {[lsearch -exact -integer $list_d $code] == 0} { lappend lowest [measure $output drain_${node}_$code] }
+      }
+    }
+    if {[llength $lowest] != [llength $gate_codes]} {
+      error "the passes read $node at [llength $lowest] gate codes, not [llength $gate_codes]"
+    }
+    set vdss [tcl::mathfunc::max {*}[lmap finger $source {measure $saturation vdss_$finger}]]
+    puts $fh [format "%s %.5f %.5f" $node [tcl::mathfunc::min {*}$lowest] $vdss]
   }
   close $fh
 }
@@ -213,16 +262,19 @@ if {[catch {
   set cells [file join $sweep tree_cells.spice]
   tree_netlist $cells $env(SIGNOFF_NETLIST)
   set drains [unit_drains $cells]
+  set sources [unit_sources $cells $drains]
+  set includes [list $env(SIGNOFF_HEADER) $cells [file join $here strobe.sp]]
 
-  # both sweep passes and the step run side by side
+  # sweep passes, the step run and the operating point side by side
   set extra [lmap list_d $sweep_passes {probe_lines $list_d $drains}]
-  lassign [tree_decks [list $env(SIGNOFF_HEADER) $cells [file join $here strobe.sp]] \
-    $env(SIGNOFF_VDD) $sweep_passes {0 0} $extra] names texts pass_codes
+  lassign [tree_decks $includes $env(SIGNOFF_VDD) $sweep_passes {0 0} $extra] names texts pass_codes
   lassign [sign_deck "L rotator across code 32 at word rate" $cells $env(SIGNOFF_HEADER) $env(SIGNOFF_VDD)] \
     text changes edges
-  set outputs [run_spice_parallel $sweep [concat $names steps] [concat $texts [list $text]]]
-  set step_output [lindex $outputs end]
-  set outputs [lrange $outputs 0 end-1]
+  set outputs [run_spice_parallel $sweep [concat $names steps saturation] \
+    [concat $texts [list $text [saturation_deck $includes $env(SIGNOFF_VDD) $sources]]]]
+  set saturation [lindex $outputs end]
+  set step_output [lindex $outputs end-1]
+  set outputs [lrange $outputs 0 end-2]
   puts [format "rotator: sweep of codes 0 to 64 in %d passes, ngspice analysis time %.1f s" \
     [llength $outputs] [spice_seconds $outputs]]
   puts [format "rotator: step run, ngspice analysis time %.1f s" [spice_cpu_seconds $step_output]]
@@ -233,7 +285,7 @@ if {[catch {
   puts [string trim [exec $python [file join $here clock_edges.py] rotator $raw 2>@stderr]]
   set gates [file join $rundir gate_swing.txt]
   set lowest [file join $rundir unit_drains.txt]
-  probe_tables $outputs $sweep_passes $drains $gates $lowest
+  probe_tables $outputs $sweep_passes $drains $gates $lowest $saturation $sources
   puts [string trim [exec $python [file join $here clock_edges.py] gates $gates --drains $lowest 2>@stderr]]
   sign_edges $step_output $changes $edges [file join $rundir sign_steps.txt]
   puts [exec $python [file join $here clock_edges.py] steps [file join $rundir sign_steps.txt] 2>@stderr]

@@ -90,13 +90,13 @@ proc mismatch_header {path header seed} {
 # ngspice runs
 # ----------------------------------------------------------------------------
 # A run that errs, stalls or leaves a measure unset fails the bench, since a
-# missing figure must never read as a pass. The clock converters see balanced
-# inputs in the operating point, so their output inverters and the kit
-# flip-flops they clock sit at their trip points and can leave singular-matrix
-# warnings there; they pass only where every one comes before the note that
-# completed the operating point (gmin stepping, source stepping, or the
-# transient op that ngspice falls back on when both fail, as in the lane at
-# fast).
+# missing figure must never read as a pass. A rotator at a mid-quadrant code
+# still balances its converter in the operating point, so the converter's
+# output inverters and the kit flip-flops they clock can sit at their trip
+# points and leave singular-matrix warnings there; they pass only where every
+# one comes before the note that completed the operating point (gmin
+# stepping, source stepping, or the transient op that ngspice falls back on
+# when both fail).
 proc spice_log_check {name log status} {
   if {![file exists $log]} {
     error "$name: ngspice left no log"

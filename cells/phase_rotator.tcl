@@ -4,53 +4,60 @@
 # ============================================================================
 #
 # usage: tclsh cells/phase_rotator.tcl >cells/phase_rotator.cell
+#        tclsh cells/phase_rotator.tcl --table   (unit sizes, for the layout)
 
 # ----------------------------------------------------------------------------
-# Units
+# Sizes
 # ----------------------------------------------------------------------------
-# Unit j is the weight moved from step j to j+1 by the arctangent law, in %
-# of full scale, with its source width trimmed to that step, its current at
-# typical and its slice width. The parity unit equals unit 0.
-set units {
-  0   4.68 6.13  33.7 0.56
-  1   4.28 5.695 30.8 0.515
-  2   3.95 5.32  28.5 0.475
-  3   3.67 5.01  26.4 0.44
-  4   3.44 4.735 24.8 0.415
-  5   3.24 4.51  23.4 0.39
-  6   3.08 4.315 22.2 0.37
-  7   2.94 4.14  21.2 0.355
-  8   2.82 4.0   20.3 0.34
-  9   2.72 3.885 19.6 0.325
-  10  2.64 3.785 19.0 0.315
-  11  2.58 3.705 18.6 0.31
-  12  2.53 3.64  18.2 0.305
-  13  2.49 3.6   17.9 0.3
-  14  2.47 3.57  17.8 0.295
-  15  2.46 3.555 17.7 0.295
-  16  2.46 3.555 17.7 0.295
-  17  2.47 3.57  17.8 0.295
-  18  2.49 3.6   17.9 0.3
-  19  2.53 3.64  18.2 0.305
-  20  2.58 3.705 18.6 0.31
-  21  2.64 3.785 19.0 0.315
-  22  2.72 3.885 19.6 0.325
-  23  2.82 4.0   20.3 0.34
-  24  2.94 4.14  21.2 0.355
-  25  3.08 4.315 22.2 0.37
-  26  3.24 4.51  23.4 0.39
-  27  3.44 4.735 24.8 0.415
-  28  3.67 5.01  26.4 0.44
-  29  3.95 5.32  28.5 0.475
-  30  4.28 5.695 30.8 0.515
-  par 4.68 6.13  33.7 0.56
+# Every unit scales with its weight from these full-scale widths, with no
+# trim: source, switches and slices alike.
+set full_source  480.0   ;# um at 1 um, about 0.1 V of saturation at slow -40 C
+set full_switch  100.0   ;# um at 0.13 um
+set full_slice   24.0    ;# um
+set slice_length 0.2     ;# um
+set dac_current  0.75    ;# mA at typical
+set bias_current 100.0   ;# uA of the source bias diode
+set source_fingers 2
+set grid         0.01
+
+# Unit j is the weight that moves from pair a to pair b between step j and
+# j+1 under the arctangent law, sin t / (sin t + cos t) at t = k pi/64. The
+# parity unit equals unit 0.
+proc weight {step} {
+  set t [expr {$step * acos(-1) / 64.0}]
+  return [expr {sin($t) / (sin($t) + cos($t))}]
+}
+
+proc snap {value} {
+  global grid
+  return [format %.2f [expr {round($value / $grid) * $grid}]]
+}
+
+proc unit_table {} {
+  global full_source full_switch full_slice
+  set rows {}
+  for {set j 0} {$j < 32} {incr j} {
+    set share [expr {$j < 31 ? [weight [expr {$j + 1}]] - [weight $j] : [weight 1] - [weight 0]}]
+    set name [expr {$j < 31 ? $j : "par"}]
+    lappend rows $name $share [snap [expr {$share * $full_source}]] \
+      [snap [expr {max(0.15, $share * $full_switch)}]] [snap [expr {$share * $full_slice}]]
+  }
+  return $rows
+}
+
+if {[lindex $argv 0] eq "--table"} {
+  puts "unit share source_um switch_um slice_um"
+  foreach {name share source switch slice} [unit_table] {
+    puts [format "%-4s %.5f %6.2f %5.2f %5.2f" $name $share $source $switch $slice]
+  }
+  exit 0
 }
 
 # ----------------------------------------------------------------------------
 # Cell list
 # ----------------------------------------------------------------------------
 proc device {name model pins size reason} {
-  return [format "%-5s %-13s %-34s %-28s \$ %s" $name $model $pins $size $reason]
+  return [format "%-5s %-13s %-40s %-30s \$ %s" $name $model $pins $size $reason]
 }
 
 set lines {}
@@ -68,72 +75,78 @@ lappend lines [format ".port %-5s in" vbn]
 foreach port {vdd vss} { lappend lines [format ".port %-5s inout" $port] }
 lappend lines ""
 
-# control complements
-lappend lines "* control complements"
-set count 0
-for {set j 0} {$j < 31} {incr j} {
-  lappend lines [device X[incr count] sg13g2_inv_1 "A=t$j Y=tn$j VDD=vdd VSS=vss" "" \
-    "complement, unit $j to pair a"]
-}
-foreach {in out reason} {par parn "complement, parity unit to pair a" \
-                         sa  san  "complement, pair a straight" \
-                         sb  sbn  "complement, pair b straight"} {
-  lappend lines [device X[incr count] sg13g2_inv_1 "A=$in Y=$out VDD=vdd VSS=vss" "" $reason]
-}
-
-# The gates sit at the buffers' common mode, 0.82 V at ss and -40 C, where a
-# switch passes the top of the swing at 0.82 kohm and its bottom at 10 kohm,
-# so the gates lose 12 % of the swing and lag it by 40 to 52 ps there.
+set x 0
 set m 0
 set c 0
-lappend lines "* sign switches"
-foreach {pair p n gp gn straight crossed} {a ap an gap gan san sa b bp bn gbp gbn sbn sb} {
-  lappend lines [device M[incr m] sg13_lv_pmos "D=$gp G=$straight S=$p B=vdd" "w=8.0u l=0.13u ng=2 m=1" \
-    "pair $pair straight, 0.82 kohm at 0.8 V, 10 kohm at 0.6 V"]
-  lappend lines [device M[incr m] sg13_lv_pmos "D=$gn G=$straight S=$n B=vdd" "w=8.0u l=0.13u ng=2 m=1" \
-    "pair $pair straight, 0.82 kohm at 0.8 V, 10 kohm at 0.6 V"]
-  lappend lines [device M[incr m] sg13_lv_pmos "D=$gp G=$crossed S=$n B=vdd" "w=8.0u l=0.13u ng=2 m=1" \
-    "pair $pair crossed, 0.82 kohm at 0.8 V, 10 kohm at 0.6 V"]
-  lappend lines [device M[incr m] sg13_lv_pmos "D=$gn G=$crossed S=$p B=vdd" "w=8.0u l=0.13u ng=2 m=1" \
-    "pair $pair crossed, 0.82 kohm at 0.8 V, 10 kohm at 0.6 V"]
+set r 0
+
+# Source bias, 2.5 times less dense than the tails. The diode drives the
+# gates of every unit source, about 5 pF, so it runs at 100 uA to settle a
+# kick from the units' drains within a few nanoseconds; at 10 uA the DAC's
+# current recovered over about 25 ns after every start.
+lappend lines "* source bias"
+lappend lines [device M[incr m] sg13_lv_nmos "D=pbias G=vbn S=vss B=vss" "w=16u l=1.0u ng=2 m=1" \
+  "100 uA from the tail bias"]
+lappend lines [device M[incr m] sg13_lv_pmos "D=pbias G=pbias S=vdd B=vdd" "w=10u l=0.5u ng=2 m=1" \
+  "mirror diode"]
+lappend lines [device M[incr m] sg13_lv_pmos "D=vbd G=pbias S=vdd B=vdd" "w=10u l=0.5u ng=2 m=1" \
+  "mirror output, 100 uA"]
+lappend lines [device M[incr m] sg13_lv_nmos "D=vbd G=vbd S=vss B=vss" \
+  "w=[snap [expr {$full_source * $bias_current / ($dac_current * 1000)}]]u l=1.0u ng=8 m=1" \
+  "diode at the unit sources' density"]
+lappend lines [device C[incr c] cap_cmim "c0=vbd c1=vss" "w=10u l=10u m=1" \
+  "holds vbd against the units' switching"]
+
+# sign complements
+lappend lines "* sign complements"
+foreach {in out} {sa san sb sbn} {
+  lappend lines [device X[incr x] sg13g2_inv_1 "A=$in Y=$out VDD=vdd VSS=vss" "" "complement of $in"]
 }
 
-lappend lines "* Miller neutralisation"
-foreach {gate drain other} {gap outp outn gan outn outp gbp outp outn gbn outn outp} {
-  lappend lines [device C[incr c] cap_cmim "c0=$gate c1=$drain" "w=2.2u l=2.2u m=1" \
-    "matches the slice gate-drain capacitance to $other"]
-}
+# gate wires
 lappend lines "* gate wires"
-foreach node {gap gan gbp gbn} {
+foreach node {ap an bp bn} {
   lappend lines [device C[incr c] capa "p=$node m=vss" "value=10f" \
     "wire load estimate, 70 um of Metal2 along the units"]
 }
 
-foreach {unit share source current slice} $units {
+# Each unit steers its current to pair a or b, and each pair side on to a
+# straight or a crossed slice pair, so the sign never passes through the
+# gates. Every idle node is clamped to vdd, where its slices are off.
+global slice_length
+foreach {unit share source switch slice} [unit_table] {
   if {$unit eq "par"} {
-    lappend lines "* parity unit, $share % of full scale"
-    set tail cpar; set left xapar; set right xbpar; set on_b par; set on_a parn
+    set on_b par; set on_a parn; set k par
+    lappend lines "* parity unit, [format %.2f [expr {100 * $share}]] % of full scale"
   } else {
-    lappend lines "* unit $unit, $share % of full scale"
-    set tail c$unit; set left xa$unit; set right xb$unit; set on_b t$unit; set on_a tn$unit
+    set on_b t$unit; set on_a tn$unit; set k $unit
+    lappend lines "* unit $unit, [format %.2f [expr {100 * $share}]] % of full scale"
   }
-  lappend lines [device M[incr m] sg13_lv_nmos "D=$tail G=vbn S=vss B=vss" "w=${source}u l=1.0u ng=1 m=1" \
-    "unit source, $current uA, width trimmed to the arctangent step"]
-  lappend lines [device M[incr m] sg13_lv_nmos "D=$left G=$on_a S=$tail B=vss" "w=1.0u l=0.13u ng=1 m=1" \
-    "unit switch to pair a, 35 to 40 mV drop"]
-  lappend lines [device M[incr m] sg13_lv_nmos "D=$right G=$on_b S=$tail B=vss" "w=1.0u l=0.13u ng=1 m=1" \
-    "unit switch to pair b, 35 to 40 mV drop"]
-  lappend lines [device M[incr m] sg13_lv_nmos "D=outn G=gap S=$left B=vss" "w=${slice}u l=0.3u ng=1 m=1" \
-    "pair a slice, width scales with the unit current"]
-  lappend lines [device M[incr m] sg13_lv_nmos "D=outp G=gan S=$left B=vss" "w=${slice}u l=0.3u ng=1 m=1" \
-    "pair a slice, width scales with the unit current"]
-  lappend lines [device M[incr m] sg13_lv_nmos "D=outn G=gbp S=$right B=vss" "w=${slice}u l=0.3u ng=1 m=1" \
-    "pair b slice, width scales with the unit current"]
-  lappend lines [device M[incr m] sg13_lv_nmos "D=outp G=gbn S=$right B=vss" "w=${slice}u l=0.3u ng=1 m=1" \
-    "pair b slice, width scales with the unit current"]
+  lappend lines [device X[incr x] sg13g2_inv_1 "A=$on_b Y=$on_a VDD=vdd VSS=vss" "" "complement"]
+  lappend lines [device M[incr m] sg13_lv_nmos "D=c$k G=vbd S=vss B=vss" \
+    "w=${source}u l=1.0u ng=$source_fingers m=1" "unit source, in proportion to its weight"]
+  foreach {pair on} [list a $on_a b $on_b] {
+    lappend lines [device M[incr m] sg13_lv_nmos "D=x$pair$k G=$on S=c$k B=vss" \
+      "w=${switch}u l=0.13u ng=1 m=1" "pair switch, 15 mV drop"]
+    lappend lines [device M[incr m] sg13_lv_pmos "D=x$pair$k G=$on S=vdd B=vdd" \
+      "w=0.15u l=0.13u ng=1 m=1" "idle clamp, off while its pair is on"]
+    foreach {sign control} [list p s$pair n s${pair}n] {
+      set side $pair$sign
+      lappend lines [device M[incr m] sg13_lv_nmos "D=x$side$k G=$control S=x$pair$k B=vss" \
+        "w=${switch}u l=0.13u ng=1 m=1" "sign switch, 15 mV drop"]
+      lappend lines [device M[incr m] sg13_lv_pmos "D=x$side$k G=$control S=vdd B=vdd" \
+        "w=0.15u l=0.13u ng=1 m=1" "idle clamp, off while its sign is on"]
+      set first  [expr {$sign eq "p" ? "outn" : "outp"}]
+      set second [expr {$sign eq "p" ? "outp" : "outn"}]
+      lappend lines [device M[incr m] sg13_lv_nmos "D=$first G=${pair}p S=x$side$k B=vss" \
+        "w=${slice}u l=${slice_length}u ng=1 m=1" "slice, width scales with the unit"]
+      lappend lines [device M[incr m] sg13_lv_nmos "D=$second G=${pair}n S=x$side$k B=vss" \
+        "w=${slice}u l=${slice_length}u ng=1 m=1" "slice, width scales with the unit"]
+    }
+  }
 }
 
-set r 0
+# load
 lappend lines "* load"
 foreach node {outp outn} {
   lappend lines [device R[incr r] rppd "P=vdd M=$node" "w=2.0u l=5.6u m=1" "load, 0.3 V swing at slow"]

@@ -444,7 +444,79 @@ case that failed on the logic before the fix, run once on a copy.
        misses (1.09 codes rms against 1, failure note 46) and is a listed
        miss on signoff/pending.
 
-4. Departures of the logic from the plan
+4. Fifth round: the clock path before the layout
+-------------------------------------------------
+
+A reading of the landed rotator, converter, lane decks and logic, with DC
+operating points of two buffers loading four rotators at code 16, found the
+faults below in the clock path before the rotator was drawn. The logic's
+findings of the same round (G1 to G5) are not built yet and are listed on
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - The DAC's unit sources ran in triode (drains 0.128 to 0.140 V at
+       slow -40 C against 0.157 V of saturation), made up by a width trim
+       at typical that a drawn cell would fix in place.
+     - high
+     - The sign moved out of the gate path into each unit's current
+       steering (pair switch, then sign switch, to four slice pairs),
+       sources in exact proportion to their weights on their own bias,
+       slices wider and 0.2 um long (failure note 49).
+     - Now: rotator bench rows rotator_unit_margin and its cold row at
+       slow and slow -40 C; the DAC bench's weights at every corner, with
+       the rotator fault aimed at its reversal row.
+   * - E2
+     - Idle slice sources floated at 0.736 V on leakage, so a boundary
+       code was read 1.5 ns after its change.
+     - medium
+     - A minimum PMOS clamp on every idle switch node, gated by that
+       node's own control.
+     - Now: a hand run of the whole tree stepping through codes 31, 32,
+       33 and 63, 64, 65 (clock_tree.tcl's timing note); the rotator
+       bench's step across code 32 at word rate.
+   * - E3
+     - The gate-path sign switches passed 0.887 of the buffer's swing at
+       slow -40 C, 45 ps late, and no row judged it.
+     - high
+     - No switch stands in the gate path; the slices' gates are the
+       rotator's inputs.
+     - Now: rows rotator_gate_swing and rotator_gate_lag and their cold
+       rows.
+   * - E4
+     - A larger gmin hid a start-up fault: all four strobe legs started
+       low, so every pair and latch of the lane sat balanced at the
+       operating point.
+     - medium
+     - The 180 and 270 degree legs start high, the converter outputs and
+       latches get a .nodeset, and the lane decks use the default gmin.
+     - Now: the lane's operating point at every corner in CI.
+   * - E5
+     - The converter bench set the swing through the mixer's tail, which
+       moved the converter's input common mode by about 0.25 V.
+     - medium
+     - The swing is set by the strobe amplitude at the tree's common
+       mode, held within 10 mV.
+     - Now: the converter bench's delay change rows (missed, on
+       signoff/pending).
+   * - E6
+     - The 3-sigma mismatch skew between D clocks is 39 to 76 ps against
+       16 ps, and sizing cannot close it.
+     - high
+     - A duty-cycle correction loop in each converter, after the
+       specification's parts; not built.
+     - Now: the model's timing margin rows with the measured skews;
+       clock_d_skew on signoff/pending.
+
+5. Departures of the logic from the plan
 ----------------------------------------
 
 The logic (rtl/) departs from the plan in the points below. They came out of the

@@ -989,3 +989,258 @@ lane segment at slow -40 C with it, run by hand from that CI run's deck with
 gmin added (not through the bench), ran to its end and read 0 errors in 128
 bits, an eye of 0.872 UI and 1111 mV (bench/measure.py on that segment
 alone); the other corners' lane transients have not run with it.
+
+49. DAC units in triode, made up by a trim
+------------------------------------------
+
+The rotator's sign switches were PMOS pass devices in the gate path, so its
+slices sat at the buffers' common mode (0.81 V at slow -40 C) less a switch
+drop, and the unit sources, whose gates shared the tails' bias, sat at 0.128
+to 0.140 V of drain against a saturation voltage of 0.157 V at code 16 (0.044
+V at the pair's crossing in the rotator bench). Their widths had been trimmed
+at typical to make up for it (unit 0 over unit 15 was 1.909 at typical, 1.971
+at slow -40 C and 1.815 at slow 125 C, against 1.907), so a drawn cell would
+have fixed a trim that holds at one corner only.
+
+The rotator was rebuilt. Each unit steers its current through a pair switch
+(t or its complement) and then a sign switch (sa, sb or their complements) to
+one of four slice pairs, a+, a-, b+ and b-, whose gates are the rotator's
+inputs and whose minus pairs have their drains crossed, so no switch stands
+in the gate path and the ports and code table are as before. Every idle
+switch node is clamped to vdd by a minimum PMOS gated by that node's own
+control, which turns the idle slices off and draws no current. The unit
+sources are in exact proportion to their weights (480 um of width at full
+scale, 1 um long, no trim), biased by their own diode at a density 2.5 times
+below the tails', and the switches and slices scale with their units; the
+slices are 0.2 um long, so that they are wider for the same gate area.
+
+Hand runs of the whole loaded tree at code 16 (schematic, slow) gave the
+least unit margin over saturation and the strobe buffer's swing below, for
+slices of the width given at full scale. Wider slices lower their
+gate-source voltage and so lift the unit drains, but load the buffers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slices
+     - Margin (V)
+     - Buffer swing (V)
+   * - 18 um, 0.3 um long
+     - 0.010
+     - 0.376
+   * - 20 um, 0.2 um long
+     - 0.018
+     - 0.390
+   * - 24 um, 0.2 um long (kept)
+     - 0.034
+     - 0.356
+   * - 27 um, 0.2 um long
+     - 0.044
+     - 0.335
+
+Unit sources 1.5 times wider gained 5 mV at most, because their saturation
+voltage at 125 C stays near 0.17 V. The rotator bench's margins are in note
+52.
+
+The rotator has 744 transistors against 300 before, most of them clamps,
+switches and the second slice pair of each unit. Its rotator bench at slow
+took 1,691 CPU s against 1,576 in the CI run of d8968a9.
+
+50. AC-coupled slice gates
+--------------------------
+
+The plan raised the slices' gates about 0.15 V above the buffers' common
+mode through coupling capacitors. A first cut with 1.35 pF capacitors and
+55 kohm bias resistors from a replica of the buffers' drop passed 0.954 of
+the buffer's swing with 1.3 ps of lag at slow -40 C and lifted the unit
+drains to 0.29 V. But a coupling capacitor charges at the operating point to
+the buffer's switched level, and the benches start with the buffers switched,
+so each gate starts about 0.2 V off its bias and recovers with the bias
+network's time constant, 74 ns in that cut. A network fast enough to settle
+within the first 100 ns of a deck would lead the gates by about 4 ps at
+640 MHz, and every tree and lane deck would still have had to run that long
+before its first read. With the sign out of the gate path the
+gates meet their margin on the buffers' own common mode (note 49), so they
+are driven directly, and the gate swing ratio is 1 and its lag 0 by
+construction.
+
+51. The unit source bias recovered slowly
+-----------------------------------------
+
+The first bias diode of the unit sources ran at 10 uA. It drives the gates
+of all 32 sources, about 5 pF, so its node recovered with a time constant of
+about 25 ns from the 8 mV kick that the units' drains gave it at the start of
+a run (a hand run of the tree at slow -40 C, code 16). The DAC's current, the
+rotator's swing and the converters' delay drifted with it, and the rotator
+bench at slow read its pass boundary codes 4.09 ps apart swept and held, with
+an interpolation error of 3.37 ps against 1 ps. The diode now runs at
+100 uA, its node settles in about 5 ns and the edges within 0.1 ps after the
+fourth period, and a tree pass holds its first code six periods, not four.
+The same bench gave 0.92 ps between swept and held reads after the change.
+
+52. Unit margins read through a code change
+-------------------------------------------
+
+The rotator bench first read each unit's lowest drain over the period that
+follows its gate code's read, which ends 220 ps after the next code is set.
+Unit 16 moves at that change, and its drain dipped to 0.112 V at slow while
+its switches crossed over, so the bench printed a margin of -0.067 V. The
+drains are now read over the period before the read window, with the code
+settled. In the same run the other units' least margin was 0.021 V at slow
+and 0.066 V at slow -40 C.
+
+53. The converter bench moved the common mode with the swing
+-------------------------------------------------------------
+
+The converter bench set its input swing through the mixer's tail current,
+which moved the converter's input common mode by about 0.2 V over the swing
+points, a change that the clock tree never makes. The common-mode shift
+offset part of the swing's effect on the delay. The bench now keeps the
+mixer's tail at its cell current and sets the swing by the strobe amplitude,
+with a clock_mixer in the rotator's place and a replica mixer beside the one
+under test, so the mixer's common mode is within 3 mV of the tree's clock
+mixers at every corner (hand runs of the whole loaded tree, D at 16, L at 1,
+R at 31) and within 10 mV over the swing points, which the bench checks. At
+a fixed common mode the resistor-loaded mixer swings at most twice its drop
+from vdd, 0.41 to 0.44 V over the corners, so the range ends there instead of
+at 0.45 V. The figures below are from `signoff sim` of the converter bench
+before and after the change (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Delay change, before (ps)
+     - Delay change, after (ps)
+     - Duty, after (%)
+     - Common mode (V)
+     - Top of range (V)
+   * - typical
+     - 5.34
+     - 23.25
+     - 49.14
+     - 0.979
+     - 0.432
+   * - slow
+     - 17.59
+     - 21.95
+     - 48.79
+     - 0.904
+     - 0.424
+   * - fast
+     - 3.44
+     - 19.80
+     - 50.25
+     - 1.052
+     - 0.414
+   * - slow, -40 C
+     - 3.71
+     - 17.99
+     - 48.29
+     - 0.915
+     - 0.439
+
+The converter's delay moves by about 0.12 ps per millivolt of swing, so its
+delay change is missed at every corner, and the rows are on signoff/pending.
+That is a matter of the converter's design, which follows with the
+duty-cycle correction loop of design review E6. The edge mixers sit 0.10 to
+0.11 V below the clock mixers in common mode, so the E converters run where
+this bench does not reach. At slow -40 C the first edge after the phase step
+lands 1.28 ps from its settled place against the bench's 1 ps band, so the
+settling time it prints jumps to 1,161 ps; no row judges it.
+
+54. Layout of the rotator
+-------------------------
+
+layout/phase_rotator.tcl draws the rotator in one row of 34 columns at a
+12 um pitch (a dummy, units 0 to 30, the parity unit and a dummy) with the
+shared parts at one end. The failures below were met on the way.
+
+- The parity unit's port was labelled tpar, and LVS found no label for par.
+- The n-well of the clamps ended 0.2 um past the vdd tie at both ends of its
+  band against the 0.24 um of rule NW.e; it now extends 0.3 um.
+- The dummy source, drawn 0.5 um low to clear the vbd bus, put its gate
+  within 0.3 um of the lower tie's pSD (rule pSD.j); it sits 0.3 um higher.
+- The outn capacitor's TopMetal1 tab hung 0.35 um below its plate and left a
+  0.3 um sliver (rule TM1.a); the tab stays within the plate's height.
+- Magic writes rppd without the EXTBlock layer, so the script writes that
+  layer into a GDS cell of its own and reads it back with `gds readonly
+  true`.
+- The first drawing's gate and output buses ran 444 um on Metal3 with
+  different neighbours, so the extraction gave ap 113, an 170, bp 175, bn
+  179, outp 200 and outn 154 fF. The gate buses moved to Metal5 with each
+  tap straight above its gate and the outputs to Metal3 with taps of one
+  shape, which gave ap 72.8 and an 73.3 fF, bp 117.1 and bn 120.5 fF, outp
+  80.1 and outn 78.2 fF (capacitance summed over every extracted capacitor
+  on the net, coupling included). Widening the bus pitch from 1.6 to 2.4 um
+  changed almost nothing, because the taps dominate: the b taps run 5.9 um
+  of Metal4 side by side, and bp to bn coupling alone is 50 fF.
+- Isolated 0.3 x 0.3 um via pads were under the minimum metal area (384
+  Metal2, 256 Metal3 and 128 Metal4 errors); they are 0.3 x 0.5 um.
+
+The b pair's buses are still 60 % heavier than the a pair's and 2.9 % apart,
+and outp has a control track below it with nothing above outn, so the
+extracted rotator is not yet put into the lane (signoff/pending, layout).
+
+55. The coarse sweep's interpolation error with the clamped rotator
+-------------------------------------------------------------------
+
+The model and lane benches read every fourth code of the tree and each
+boundary's neighbours, and the rotator bench holds the cubic interpolation of
+those codes within 1 ps of its full sweep of quadrants 0 and 1 (rows
+rotator_interpolation and its cold row, met at 0.887 and 0.927 ps with the
+rotator of before). With the clamped rotator the full sweep at slow -40 C
+steps 16 ps just after a quadrant boundary and 11 ps in the middle (13.2 ps
+at most before), so the phase bends harder near the boundaries, and its
+steps alternate by about 0.5 ps from code to code. Three attempts, each a
+run of the rotator bench at slow and slow -40 C (`signoff sim`, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Slow (ps)
+     - Slow, -40 C (ps)
+   * - first code of a pass held four periods, read 1.5 ns after a change
+     - 1.127
+     - 1.005
+   * - first code held six periods, since the source bias settles over
+       5 ns (note 51)
+     - 1.075
+     - 1.005
+   * - as the second, each code read 1.75 ns after its change
+     - 0.798
+     - 1.433
+
+None meets both rows, and the later read costs 8 % more time in every tree
+sweep, so the second stands and both rows are on signoff/pending. A code
+list with two more codes after each boundary is the next thing to try.
+
+56. The lanes' start-up, and the end of note 48
+-----------------------------------------------
+
+The singular operating point of note 48 came from the bench's start-up. All
+four strobe legs started low, so every differential pair of the tree was
+balanced at the operating point, every converter sat at its trip point and
+every sampler latch and kit flip-flop was undecided, and the gmin of 1e-10 S
+only hid it. The 180 and 270 degree legs now start high, as the complements
+of the 0 and 90 degree legs, and the lane decks use ngspice's default gmin.
+A rotator at a mid-quadrant code still balances its converter, so each
+converter output gets a .nodeset on the side that its first code gives it.
+The latches could not be set that way: ngspice's direct Newton never
+converged on these decks, and gmin stepping drops the nodesets after its
+first step, which left the latches at 0.54 V on both sides (tree at slow
+-40 C, code 0), and at slow -40 C with D, L and R at 115, 100 and 1 the
+nodesets on the latches made every method fail. The sampler latches, the
+retimers' and the divider's flip-flops are therefore held by .ic on the
+victim's first bit while the transient's operating point is found, and
+released at its first step.
+
+In hand runs of the lane decks (schematic, four corners, both segments,
+the codes of the CI run of d8968a9 and D at 16, 48 and 80 at slow -40 C) the
+decks' own operating point converged by gmin stepping in 131 to 261
+iterations with the default gmin, and 8 ns of the lane at slow -40 C ran in
+88.9 s with 626 time points and no step failure. A plain .op of the same
+decks, which ignores the holds, still fails at slow -40 C with D at 16, 48
+and 80. With the old strobe and no holds, D at 48 at slow -40 C had failed
+every method after 2,873 iterations.

@@ -393,17 +393,26 @@ class Files(unittest.TestCase):
 
     def test_gate_figures(self):
         rows = ce.read_gates(CASES / "gate_swing_good.txt")
-        rows.append({"code": "48", "pair": "a", "sign": -1, "buffer_swing_v": 0.40, "gate_swing_v": 0.30,
-                     "buffer_rise_ps": 100.0, "buffer_fall_ps": 881.0, "gate_rise_ps": 875.0})
+        rows.append({"code": "48", "pair": "a", "buffer_swing_v": 0.40, "gate_swing_v": 0.30,
+                     "buffer_rise_ps": 100.0, "gate_rise_ps": 94.0})
         figures, node = ce.gate_figures(rows, ce.read_drains(CASES / "unit_drains_good.txt"))
         self.assertAlmostEqual(figures["strobe_swing_v"], 0.40, places=9)
         self.assertAlmostEqual(figures["gate_swing_ratio"], 0.75, places=9)
-        # the crossed pair's gate rises with the buffer's fall: 6 ps early
+        # 4 ps late at code 16 and 6 ps early at 48: the larger one, signed
         self.assertAlmostEqual(figures["gate_lag_ps"], -6.0, places=9)
         self.assertAlmostEqual(figures["unit_drain_min_v"], 0.19, places=9)
-        self.assertEqual(node, "cp")
-        rows[1]["gate_rise_ps"] = 881.0 + 57.0
-        self.assertAlmostEqual(ce.gate_figures(rows, {"c0": 0.3})[0]["gate_lag_ps"], 57.0, places=9)
+        # c0 has the higher drain but the larger saturation voltage
+        self.assertAlmostEqual(figures["unit_margin_min_v"], 0.03, places=9)
+        self.assertEqual(node, "c0")
+        rows[1]["gate_rise_ps"] = 100.0 + 57.0
+        drains = {"c0": (0.3, 0.1), "c1": (0.2, 0.05)}
+        figures, node = ce.gate_figures(rows, drains)
+        self.assertAlmostEqual(figures["gate_lag_ps"], 57.0, places=9)
+        self.assertAlmostEqual(figures["unit_margin_min_v"], 0.15, places=9)
+        self.assertEqual(node, "c1")
+        # below saturation the margin is negative
+        figures, node = ce.gate_figures(rows, {"c0": (0.1, 0.15), "c1": (0.2, 0.1)})
+        self.assertAlmostEqual(figures["unit_margin_min_v"], -0.05, places=9)
 
     def test_garbled_files_fail(self):
         for name, command in (("clock_raw_header.txt", "tree"), ("clock_raw_text.txt", "tree"),

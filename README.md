@@ -56,8 +56,12 @@ its own settling, with both neighbours and the 13 aggressors switching.
 
 The rotator bench (bench/rotator.tcl) sweeps every code of quadrants 0 and 1 of the L
 rotator in the whole tree for the rotator rows, prints the coarse sweep's
-interpolation error, the buffer and gate swings and the lowest unit drain, and steps L
-across code 32 at word rate in both directions. The converter bench
+interpolation error, the buffer and gate swings, their lag, and each unit source's
+least margin over its saturation voltage (its lowest drain over a settled period at
+codes 16 and 48, against the saturation voltage from an operating point), and steps L
+across code 32 at word rate in both directions. The DAC bench (bench/dac.tcl) drives
+the rotator with pair a balanced and pair b at 20 mV and reads the weight on pair b
+over quadrant 0 at DC against the arctangent law, at every corner. The converter bench
 (bench/converter.tcl) drives cml_to_cmos from a clock_mixer over 0.25 to 0.45 V of
 swing and gives its delay change, duty cycle, settling and offset over 40 instances.
 The logic bench (tb/run_bench.py) runs the cases of the loops around the model at an
@@ -123,8 +127,10 @@ repairs, took 3,078 s and ended SIGNOFF FAIL: both lane segments at slow -40 C f
 operating point (failure note 48), and every other failing item was on signoff/pending.
 In that run the logic bench ran 18 cases with one miss (wander, failure note 46), a
 vote-to-rot_d delay of 3 words and 64,443 cells in a generic Yosys synthesis of the
-group, and the eight faults were caught in 428 s. The lane decks since set gmin to
-1e-10 S; no CI has run with it.
+group, and the eight faults were caught in 428 s. The lane decks now start with the
+180 and 270 degree strobe legs high and their latches held, at the default gmin
+(failure note 56); the rotator was rebuilt with its sign in the units' current
+steering (failure note 49). No CI has run on these yet.
 
 The plots doc/channel_loss.png, doc/eye_typical.png and doc/eye_slow.png show the
 channel's loss and the first lane segment's eye at typical and slow from the CI run of
@@ -151,7 +157,9 @@ schematic from its source, runs `signoff run` whole on each configuration in sig
 and ends with the sum of the CPU seconds that the bench runs printed. `make logic` runs
 the logic bench alone, `make reset-test` the reset test, `make rotator` the rotator
 bench over codes 0 to 64 at slow and slow -40 C, and `make converter` the converter
-bench at slow; CI runs both benches too.
+bench at slow; CI runs both benches too. `make layout` draws the rotator with Magic
+(layout/phase_rotator.tcl) into build/layout, and `make rotator-inl` sweeps the L
+rotator over all 128 codes at the four corners (bench/sweeps/sweeps.toml, outside CI).
 
 CI took 3,534 s of wall time on 8 cores in the run of d8968a9 (section 3), within the
 hour that the project holds it to by about a minute and far over the 30 minutes it aims
@@ -163,7 +171,7 @@ four model benches 1,450 to 1,554 CPU s and the two rotator benches 1,576 and 1,
 the faults ran for 541 s after the benches. A machine with fewer cores takes longer in
 proportion (signoff/pending, ci_time and block_run_cpu).
 
-The project needs these tools on the machine: ngspice 45, xschem, tclsh 8.6, Icarus
+The project needs these tools on the machine: ngspice 45, xschem, Magic, tclsh 8.6, Icarus
 Verilog, Python 3 with NumPy, matplotlib and cocotb, GNU make and flock, and `signoff`, the
 sign-off command of this machine, which judges every figure against the locked limits.
 Only the verdict SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF OPEN
@@ -181,6 +189,7 @@ The repository is laid out as in the following table.
 | rtl/ | SystemVerilog logic, one module a file |
 | tb/ | cocotb bench around the model, its runners, and the Icarus reset test |
 | model/ | Python model of the lane's eye, budgets and word-level link |
-| signoff/ | the configuration, the locked limits copies and the pending list |
+| layout/ | Magic script of the rotator and the KLayout script of its picture |
+| signoff/ | the configurations, the locked limits copies and the pending list |
 | doc/ | design review, failure notes, register map, crossed corners and plots |
 | tests/ | tests of the measurement, model and bench code, cases/, faults/ |
