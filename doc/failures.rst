@@ -1244,3 +1244,46 @@ iterations with the default gmin, and 8 ns of the lane at slow -40 C ran in
 decks, which ignores the holds, still fails at slow -40 C with D at 16, 48
 and 80. With the old strobe and no holds, D at 48 at slow -40 C had failed
 every method after 2,873 iterations.
+
+57. The rotator's full-range INL before and after
+-------------------------------------------------
+
+The plan asked for the rotator's INL over all 128 codes at every corner,
+before and after the rebuild of note 49, because the centre error at fast
+(2.475 codes in the CI run of d8968a9) followed the rotator's bow. The sweep
+(bench/rotator_inl.tcl, `make rotator-inl`, outside CI) steps the L rotator
+through every code in the whole loaded tree, D and R at code 16, and reads
+the rotator's own output crossing 0.7 ns after each change; the INL is taken
+from the straight line through code 0 and code 0 one period later. The
+before column is the rotator of 93fce68 with that commit's benches, the
+after column this rotator (schematic, `signoff sim` of each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - INL before (ps, at code)
+     - INL after (ps, at code)
+     - Steps after (ps)
+   * - typical
+     - 7.96 (84)
+     - 6.66 (104)
+     - 8.5 to 15.4
+   * - slow
+     - 9.73 (19)
+     - 7.83 (20)
+     - 7.6 to 15.2
+   * - fast
+     - 22.43 (85)
+     - 9.52 (82)
+     - 10.7 to 14.3
+   * - slow, -40 C
+     - 7.90 (53)
+     - 7.10 (103)
+     - 6.6 to 16.6
+
+The bow at fast fell to less than half. The steps spread wider than before
+(11.0 to 13.8 ps before), partly because a read 0.7 ns after a change still
+carries some of the idle nodes' recharge, so the step figures are looser
+than the rotator bench's, which reads 1.5 ns after the change reaches the
+clocks.
