@@ -1283,7 +1283,7 @@ after column this rotator (schematic, `signoff sim` of each).
      - 6.6 to 16.6
 
 The bow at fast fell to less than half. The steps spread wider than before
-(11.0 to 13.8 ps before), partly because a read 0.7 ns after a change still
+(11.0 to 13.8 ps before, 9.5 to 15.3 ps at fast), partly because a read 0.7 ns after a change still
 carries some of the idle nodes' recharge, so the step figures are looser
 than the rotator bench's, which reads 1.5 ns after the change reaches the
 clocks.
