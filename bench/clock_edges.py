@@ -514,7 +514,10 @@ def main(argv=None):
             print(f"rotator: largest interpolation error on clock {clock} at code {figures['interp_error_code']}")
             print_figures("", figures)
         elif arguments.command == "gates":
-            figures, node = gate_figures(read_gates(arguments.gates), read_drains(arguments.drains))
+            drains = read_drains(arguments.drains)
+            figures, node = gate_figures(read_gates(arguments.gates), drains)
+            margins = " ".join(f"{name} {low - vdss:.3f}" for name, (low, vdss) in drains.items())
+            print(f"rotator: each unit source's lowest drain less its saturation voltage, V: {margins}")
             print(f"rotator: least unit source margin to saturation at {node}")
             print_figures("", figures)
         elif arguments.command == "steps":
