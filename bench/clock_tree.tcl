@@ -204,18 +204,7 @@ proc read_windows {codes} {
 # and gmin stepping drops the nodesets after its first step.
 proc tree_body {{codes {0 0 0}}} {
   global tree_nodes
-  lassign $codes code_d code_l code_r
-
-  # converter outputs by phase code, each with its complement
-  set phases [list d0c $code_d d1c [expr {$code_d + 32}] e0c [expr {$code_d + 16}] \
-    e1c [expr {$code_d + 48}] lc $code_l rc $code_r]
-  set complements {d0c d2c  d1c d3c  e0c e2c  e1c e3c  lc xclk.lcx  rc xclk.rcx}
-  set starts {}
-  foreach {node phase} $phases {
-    set high [expr {($phase - 48) % 128 >= 1 && ($phase - 48) % 128 <= 63}]
-    lappend starts "v($node)=[expr {$high ? "{vdd}" : 0}]" \
-      "v([dict get $complements $node])=[expr {$high ? 0 : "{vdd}"}]"
-  }
+  set starts [converter_starts $codes ""]
 
   set lines [list \
     ".param ui=390.625p tstrobe=0 iref_ua=50" \

@@ -29,6 +29,30 @@ proc rotator_controls {code} {
     return $controls
 }
 
+# Converter outputs at t = 0, where the 0 and 90 degree strobe legs are low
+# and their complements high: a clock of phase code p then starts high for p
+# from 49 to 111, and low where its rotator sits at 48 or 112 and balances
+# its converter. codes holds the first D, L and R codes, and prefix the
+# hierarchy above the clock tree's nodes.
+proc clock_starts_high {code} {
+    set phase [expr {($code - 48) % 128}]
+    return [expr {$phase >= 1 && $phase <= 63}]
+}
+
+proc converter_starts {codes prefix} {
+    lassign $codes code_d code_l code_r
+    set phases [list d0c $code_d d1c [expr {$code_d + 32}] e0c [expr {$code_d + 16}] \
+        e1c [expr {$code_d + 48}] lc $code_l rc $code_r]
+    set complements {d0c d2c  d1c d3c  e0c e2c  e1c e3c  lc xclk.lcx  rc xclk.rcx}
+    set starts {}
+    foreach {node phase} $phases {
+        set high [clock_starts_high $phase]
+        lappend starts "v($prefix$node)=[expr {$high ? "{vdd}" : 0}]" \
+            "v($prefix[dict get $complements $node])=[expr {$high ? 0 : "{vdd}"}]"
+    }
+    return $starts
+}
+
 # DC sources of one code
 proc rotator_sources {prefix code vdd} {
     set lines {}

@@ -16,12 +16,11 @@ source [file join $here clock_tree.tcl]
 # The codes step through quadrant 0 and end on code 32, where every unit is
 # on pair b, and each code is read at the end of its hold.
 set dac_hold  1e-9
-set dac_ramp  30e-12
 set dac_codes {}
 for {set code 0} {$code <= 32} {incr code} { lappend dac_codes $code }
 
 proc dac_deck {title includes vdd} {
-  global dac_hold dac_ramp dac_codes
+  global dac_hold dac_codes
   set lines [list "* $title"]
   foreach include $includes { lappend lines ".include $include" }
   lappend lines ".option method=trap klu" \
@@ -46,20 +45,7 @@ proc dac_deck {title includes vdd} {
     "Xload2 outp outn outp outn m2p m2n vbn vsup 0 clock_mixer"
 
   # controls, one code a hold
-  set levels [lmap code $dac_codes {rotator_controls $code}]
-  foreach name [dict keys [lindex $levels 0]] {
-    set last [dict get [lindex $levels 0] $name]
-    set points [list 0 [expr {$last * $vdd}]]
-    for {set index 1} {$index < [llength $dac_codes]} {incr index} {
-      set level [dict get [lindex $levels $index] $name]
-      if {$level == $last} continue
-      set time [expr {$index * $dac_hold}]
-      lappend points [format %.4fp [expr {$time * 1e12}]] [expr {$last * $vdd}] \
-        [format %.4fp [expr {($time + $dac_ramp) * 1e12}]] [expr {$level * $vdd}]
-      set last $level
-    }
-    lappend lines [format "V%-6s %-6s 0  pwl(%s)" $name $name [join $points]]
-  }
+  lappend lines [control_sources "" $dac_codes [lmap code $dac_codes {expr {$code * $dac_hold}}] $vdd]
   foreach code $dac_codes {
     set at [expr {($code + 1) * $dac_hold - 20e-12}]
     foreach node {outp outn} {

@@ -86,22 +86,13 @@ proc lane_deck {title header netlist kit_cells root vdd codes seeds bits data_st
 # -40 C with D, L and R at 115, 100 and 1 the latch and flip-flop nodesets
 # made every method fail (hand .op runs of the lane deck, schematic).
 proc lane_start {netlist codes bit} {
-  lassign $codes code_d code_l code_r
+  set code_d [lindex $codes 0]
   set one  "{vdd}"
   set zero 0
 
   # converter outputs by phase code, each with its complement
-  set phases [list d0c $code_d d1c [expr {$code_d + 32}] e0c [expr {$code_d + 16}] \
-    e1c [expr {$code_d + 48}] lc $code_l rc $code_r]
-  set complements {d0c d2c  d1c d3c  e0c e2c  e1c e3c  lc xclk.lcx  rc xclk.rcx}
-  set clocks {}
-  foreach {node phase} $phases {
-    set high [expr {($phase - 48) % 128 >= 1 && ($phase - 48) % 128 <= 63}]
-    lappend clocks "v(xlane.$node)=[expr {$high ? $one : $zero}]" \
-      "v(xlane.[dict get $complements $node])=[expr {$high ? $zero : $one}]"
-    if {$node eq "d0c"} { set d0_high $high }
-  }
-  set lines [list ".nodeset [join $clocks]"]
+  set d0_high [clock_starts_high $code_d]
+  set lines [list ".nodeset [join [converter_starts $codes xlane.]]"]
 
   # sampler latches
   set q  [expr {$bit ? $one : $zero}]

@@ -48,6 +48,17 @@ proc sized {model wanted} {
   error "phase_rotator.cell has no $model with $wanted"
 }
 
+# Source fingers, finger width and length, switch and slice width and
+# length of one unit
+proc unit_sizes {name} {
+  set source [sized sg13_lv_nmos [list D c$name G vbd]]
+  set switch [sized sg13_lv_nmos [list D xa$name S c$name]]
+  set slice  [sized sg13_lv_nmos [list G ap S xap$name]]
+  set ng [dict get $source ng]
+  return [list $ng [expr {[dict get $source w] / $ng}] [dict get $source l] \
+    [dict get $switch w] [dict get $switch l] [dict get $slice w] [dict get $slice l]]
+}
+
 set units {}
 for {set j 0} {$j < 31} {incr j} { lappend units $j }
 lappend units par
@@ -237,17 +248,8 @@ proc unit {x0 name} {
   global y_source y_pair y_inverter y_sign y_clamp y_vdd y_slice rail_low track y_drain y_gate
   global x_source x_pair x_sign x_clamp x_inv x_tn x_t x_vss_inv x_vdd_inv x_control slices
 
-  set source [sized sg13_lv_nmos [list D c$name G vbd]]
-  set switch [sized sg13_lv_nmos [list D xa$name S c$name]]
-  set slice  [sized sg13_lv_nmos [list G ap S xap$name]]
   set clamp  [sized sg13_lv_pmos [list D xa$name]]
-  set ng [dict get $source ng]
-  set ws [expr {[dict get $source w] / $ng}]
-  set ls [dict get $source l]
-  set ww [dict get $switch w]
-  set lw [dict get $switch l]
-  set wl [dict get $slice w]
-  set ll [dict get $slice l]
+  lassign [unit_sizes $name] ng ws ls ww lw wl ll
 
   # source, its outer strips down to the vss rail and its drain up to c
   set xs [expr {$x0 + $x_source}]
@@ -395,16 +397,7 @@ proc unit {x0 name} {
 # low, clear of the vbd bus, and a Metal2 spine ties the plates to both rails.
 proc dummy {x0} {
   global y_source y_pair y_sign y_slice rail_low rail_high x_source x_pair x_sign slices
-  set source [sized sg13_lv_nmos {D c0 G vbd}]
-  set switch [sized sg13_lv_nmos {D xa0 S c0}]
-  set slice  [sized sg13_lv_nmos {G ap S xap0}]
-  set ng [dict get $source ng]
-  set ws [expr {[dict get $source w] / $ng}]
-  set ls [dict get $source l]
-  set ww [dict get $switch w]
-  set lw [dict get $switch l]
-  set wl [dict get $slice w]
-  set ll [dict get $slice l]
+  lassign [unit_sizes 0] ng ws ls ww lw wl ll
   set spine [expr {$x0 + $x_source}]
 
   set top [expr {$y_source - 0.5}]
