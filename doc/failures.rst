@@ -1287,3 +1287,10 @@ The bow at fast fell to less than half. The steps spread wider than before
 carries some of the idle nodes' recharge, so the step figures are looser
 than the rotator bench's, which reads 1.5 ns after the change reaches the
 clocks.
+
+In the CI run of 441dce1, with this start-up, the default gmin and the
+rebuilt rotator, the lane's D0 offset from the E votes at slow -40 C was
+0.82 codes, against 3.01 in the CI run of 0aed887 (gmin 1e-10 S, the
+rotator before) and 0.81 in that of d8968a9 (neither). The rotator and the
+start-up changed together, so which of the gmin, the shunts of note 48 or
+the count of 16 edge cycles moved it in the run of 0aed887 was not found.

@@ -79,58 +79,63 @@ samples.
 ## 3 Results
 
 The figures below come from one CI run (`.ci/run` with an empty HOME) on a clean clone of
-commit d8968a9, on the schematic netlists; no layout is extracted yet. It ended SIGNOFF
-OPEN, with every failing item on signoff/pending, and its four faults were caught. Each
-lane figure is from the transistor lane on the codes that the logic found on the model at
-that corner, each model figure from the Python model and the logic in Icarus on that
-corner's own block runs. Every run is one ngspice transient, whose devices are silent, so
-a bit count proves no error rate.
+commit 441dce1, on the schematic netlists; the drawn rotator is checked by DRC, LVS and
+its own rotator bench on the extracted netlist, but the lane still simulates the
+schematic rotator (signoff/pending, layout). Its models configuration ended SIGNOFF OPEN with every failing item on
+signoff/pending and its eight faults caught; its analog configuration ended SIGNOFF
+FAIL, because that run's rotator bench listed the tree's undrawn cells, so its one row
+counted as measured on the schematic (section 4). Each lane figure is
+from the transistor lane on the codes that the logic found on the model at that corner,
+each model figure from the Python model and the logic in Icarus on that corner's own
+block runs. Every run is one ngspice transient, whose devices are silent, so a bit count
+proves no error rate.
 
 | Figure | Unit | typical | slow | fast | slow, -40 C |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, lane |  | 0 | 0 | 0 | 0 |
-| bits compared, lane (two segments) |  | 272 | 264 | 272 | 272 |
-| eye width at the sampler input, lane | UI | 0.910 | 0.875 | 0.946 | 0.868 |
-| eye height about VREF, lane | mV | 1175 | 1105 | 1214 | 1111 |
-| energy per bit (receiver and victim driver), lane | pJ | 7.10 | 6.25 | 7.99 | 6.20 |
-| model against lane eye width | % | 5.24 | 7.80 | 3.46 | 8.39 |
-| D0 offset from the E votes, lane | codes | 1.69 | 0.64 | 1.23 | 0.81 |
-| D code and L, R offsets from the logic |  | 119, -14, +16 | 14, -14, +14 | 125, -15, +15 | 115, -15, +14 |
-| lock from reset, 16 bits, model and logic | words | 1617 | 1528 | 1430 | 1504 |
-| centre error under asymmetric jitter, model and logic | codes | 1.422 | 1.470 | 2.475 | 1.993 |
-| 3-sigma skew between two D clocks, 40 samples | ps | 48.6 | 76.2 | 38.9 | 54.6 |
-| mean offset of D1 to D3 from their places | ps | 6.15 | 4.41 | 8.03 | 6.18 |
-| mean offset of E from the middle of its D pair | ps | 5.16 | 3.57 | 8.47 | 2.66 |
-| timing margin, model | ps | 81.6 | 46.8 | 53.5 | 56.0 |
-| converter delay change over 0.25 to 0.45 V | ps | 5.34 | 17.59 | 3.44 | 3.71 |
-| converter duty cycle | % | 49.12 | 48.93 | 50.73 | 48.13 |
-| CPU of the model bench | s | 1485 | 1450 | 1554 | 1508 |
-| CPU of the lane bench | s | 2717 | 2539 | 3213 | 2782 |
+| bits compared, lane (two segments) |  | 256 | 256 | 256 | 256 |
+| eye width at the sampler input, lane | UI | 0.909 | 0.878 | 0.946 | 0.868 |
+| eye height about VREF, lane | mV | 1168 | 1114 | 1217 | 1111 |
+| energy per bit (receiver and victim driver), lane | pJ | 7.51 | 6.68 | 8.50 | 6.47 |
+| model against lane eye width | % | 5.39 | 7.36 | 3.43 | 8.38 |
+| D0 offset from the E votes, lane | codes | 0.71 | 0.75 | 1.22 | 0.82 |
+| D code and L, R offsets from the logic |  | 119, -16, +13 | 113, -16, +14 | 125, -14, +16 | 116, -15, +15 |
+| lock from reset, 16 bits, model and logic | words | 1471 | 1755 | 1412 | 1646 |
+| centre error under asymmetric jitter, model and logic | codes | 1.501 | 2.118 | 1.412 | 2.624 |
+| 3-sigma skew between two D clocks, 40 samples | ps | 41.7 | 58.7 | 33.4 | 46.2 |
+| mean offset of D1 to D3 from their places | ps | 5.57 | 4.92 | 6.18 | 5.85 |
+| mean offset of E from the middle of its D pair | ps | 8.30 | 1.73 | 14.18 | 5.90 |
+| timing margin, model | ps | 76.0 | 72.5 | 74.7 | 63.1 |
+| converter delay change from 0.25 V, fixed common mode | ps | 23.25 | 21.95 | 19.80 | 17.99 |
+| converter duty cycle | % | 49.14 | 48.79 | 50.25 | 48.29 |
+| DAC weight error on pair b, quadrant 0, DC | % of full scale | 1.48 | 1.25 | 1.58 | |
+| CPU of the model bench | s | 1725 | 1675 | 1696 | 1651 |
+| CPU of the lane bench | s | 2471 | 2337 | 2719 | 2448 |
 
-The rotator bench gave 0 reversals at slow and slow -40 C, worst 16-code windows of 12.53
-and 12.97 ps of mean step (limits 9.76 and 14.64 ps), 4.46 and 9.05 ps of INL, 5.14 and
-11.95 ps of INL over quadrants 0 and 1, and a largest reversal of 2.95 and 2.04 ps when L
-stepped across code 32 at word rate. Its coarse-sweep interpolation error was 0.887 and
-0.927 ps against 1 ps, the L rotator's gate swing 0.942 and 0.887 of the strobe buffer's,
-44.7 and 45.0 ps late, and its lowest unit source drain 0.068 and 0.044 V. The converter
-settled within 0.45 ns of a phase step at every corner, with an offset sigma of 1.40 to
-2.17 mV over 40 instances. The logic bench passed its ten cases of that time at the
-ideal clock path and the reset test found 0 unknown outputs. The D0 offset from the E votes at slow fell
-from 2.39 codes in the CI run of b9c98fd to 0.64 codes because the logic on the model
-now places D two codes earlier there (14 against 16), after the aggressor copies and the
-tree sweep changed (failure notes 31 and 36); the circuit did not change. The rows that
-the run missed, and the parts not built, are on signoff/pending with their reasons. The
-crossed corners are in doc/crossed_corners.rst.
-
-A later CI run on a clean clone of 0aed887, with the logic of the drift and frame
-repairs, took 3,078 s and ended SIGNOFF FAIL: both lane segments at slow -40 C found no
-operating point (failure note 48), and every other failing item was on signoff/pending.
-In that run the logic bench ran 18 cases with one miss (wander, failure note 46), a
-vote-to-rot_d delay of 3 words and 64,443 cells in a generic Yosys synthesis of the
-group, and the eight faults were caught in 428 s. The lane decks now start with the
-180 and 270 degree strobe legs high and their latches held, at the default gmin
-(failure note 56); the rotator was rebuilt with its sign in the units' current
-steering (failure note 49). No CI has run on these yet.
+The rotator bench gave 0 reversals at slow and slow -40 C, worst 16-code windows of 11.59
+and 11.41 ps of mean step (limits 9.76 and 14.64 ps), 7.54 and 10.49 ps of INL, 10.87 and
+14.49 ps of INL over quadrants 0 and 1, and a largest reversal of 0.60 and 0.40 ps when L
+stepped across code 32 at word rate. Its coarse-sweep interpolation error was 1.075 and
+1.005 ps against 1 ps (failure note 55). The slices' gates are the rotator's inputs, so
+their swing ratio is 1 and their lag 0, and the unit sources' least margin over their
+saturation voltage was 0.021 and 0.066 V (each unit's in the bench's log), with the strobe
+buffers at 0.345 and 0.362 V of swing. The DAC bench read unit 0 over unit 15 as 2.03,
+1.85 and 2.14 at typical, slow and fast against the law's 1.91, a static phase error of
+6.0, 5.1 and 6.4 ps. With the extracted rotator in all four rotators of the tree (the
+analog configuration's rotator bench at slow in the same CI run) the strobe buffers' swing
+fell to 0.166 V, the worst 16-code window's mean step to 9.27 ps (below the
+specification's 9.76 ps), its INL rose to 17.1 ps, the INL over quadrants 0 and 1 to
+52.9 ps and the interpolation error to 1.94 ps, while the least unit margin stayed at
+0.015 V. The drawn gate buses (73 to 121 fF each, four rotators on each buffer net) are
+the likely cause, which no run has separated yet, so the extracted rotator is not put
+into the lane (signoff/pending, layout). The converter settled within 0.44 ns of a phase step at
+typical, slow and fast and within 1.16 ns at slow -40 C, where its first edge lands
+1.28 ps from the settled place against the bench's 1 ps band; its offset sigma over 40
+instances was 1.40 to 2.16 mV. The logic bench ran 18 cases with one miss (wander,
+failure note 46) and the reset test found 0 unknown outputs. The rows that the run
+missed, and the parts not built, are on signoff/pending with their reasons. The rotator's
+INL over all 128 codes before and after its rebuild is in failure note 57, and the
+crossed corners are in doc/crossed_corners.rst (from the rotator before).
 
 The plots doc/channel_loss.png, doc/eye_typical.png and doc/eye_slow.png show the
 channel's loss and the first lane segment's eye at typical and slow from the CI run of
@@ -150,8 +155,8 @@ make test
 ```
 
 `make lane` netlists every schematic and runs the `lane` bench through `signoff sim` at
-the typical corner, about 45 CPU minutes (2,717 CPU s at typical in the CI run of
-d8968a9). `make test` runs the tests of the measurement code, the model and the logic
+the typical corner, about 41 CPU minutes (2,471 CPU s at typical in the CI run of
+441dce1). `make test` runs the tests of the measurement code, the model and the logic
 bench's checks. CI (`.ci/run`) installs what it uses, runs `make test`, netlists every
 schematic from its source, runs `signoff run` whole on each configuration in signoff/,
 and ends with the sum of the CPU seconds that the bench runs printed. `make logic` runs
@@ -161,14 +166,27 @@ bench at slow; CI runs both benches too. `make layout` draws the rotator with Ma
 (layout/phase_rotator.tcl) into build/layout, and `make rotator-inl` sweeps the L
 rotator over all 128 codes at the four corners (bench/sweeps/sweeps.toml, outside CI).
 
-CI took 3,534 s of wall time on 8 cores in the run of d8968a9 (section 3), within the
-hour that the project holds it to by about a minute and far over the 30 minutes it aims
-at. Its bench runs printed 24,377 CPU s in all, the three fault runs that print CPU
-included (3,331 CPU s); the sampler deck prints none. All 8 cores stay busy until the
-lanes' segments are the only runs left, so the CPU seconds set the time. The four lane
-benches took 2,539 to 3,213 CPU s and started their segments 23 to 25 minutes in, the
-four model benches 1,450 to 1,554 CPU s and the two rotator benches 1,576 and 1,638, and
-the faults ran for 541 s after the benches. A machine with fewer cores takes longer in
+CI took 3,901 s of wall time on 8 cores in the run of 441dce1 (section 3), over the hour
+that the project holds it to and far over the 30 minutes it aims at, and its bench runs
+printed 25,461 CPU s in all. The table below prices that run bench by bench; the flow,
+IBIS and the extracted rotator in the lane are not in it yet.
+
+| Run | CPU s each | Runs | CPU s |
+|---|---|---|---|
+| model bench (block runs, 40 + 40 samples, model, logic) | 1,651 to 1,725 | 4 | 6,747 |
+| lane bench (the same less the samples, then two lane segments of 166 UI) | 2,337 to 2,719 | 4 | 9,976 |
+| rotator bench, schematic, slow and slow -40 C | 1,926 and 2,036 | 2 | 3,962 |
+| rotator bench, extracted rotator, slow (analog configuration) | 2,161 | 1 | 2,161 |
+| converter bench | 61 to 67 | 4 | 254 |
+| DAC bench | 45 to 52 | 3 | 146 |
+| logic bench and reset test | 440 | 1 | 440 |
+| faults: mixer load (model bench at slow -40 C), rotator unit (DAC bench), five logic | | 9 | 1,775 |
+
+The lane segments started 32 minutes in, after the block runs of all the benches that
+share the machine, and the models configuration's faults took 538 s after its benches;
+the analog configuration ran for about 8 minutes after that. The extracted rotator's
+configuration was then changed so that its bench lists only the drawn cell (section 3)
+and run alone, not in a second CI run. A machine with fewer cores takes longer in
 proportion (signoff/pending, ci_time and block_run_cpu).
 
 The project needs these tools on the machine: ngspice 45, xschem, Magic, tclsh 8.6, Icarus
