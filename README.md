@@ -84,7 +84,11 @@ its own rotator bench on the extracted netlist, but the lane still simulates the
 schematic rotator (signoff/pending, layout). Its models configuration ended SIGNOFF OPEN with every failing item on
 signoff/pending and its eight faults caught; its analog configuration ended SIGNOFF
 FAIL, because that run's rotator bench listed the tree's undrawn cells, so its one row
-counted as measured on the schematic (section 4). Each lane figure is
+counted as measured on the schematic (section 4). With its bench listing only the drawn
+rotator, that configuration then ran alone (`signoff run signoff/phase_rotator.toml` at
+1222e47) and ended SIGNOFF PASS: zero DRC errors, an LVS match, 17,358 um2 of area,
+1,483 fF of extracted wiring capacitance and 17.1 ps of INL on the extracted rotator
+against 65 ps, with its layout fault caught. Each lane figure is
 from the transistor lane on the codes that the logic found on the model at that corner,
 each model figure from the Python model and the logic in Icarus on that corner's own
 block runs. Every run is one ngspice transient, whose devices are silent, so a bit count
