@@ -132,18 +132,53 @@ proc unit_drains {cells} {
   return $nodes
 }
 
-# The slices' gates are the rotator's inputs, so the L rotator's gates sit on
-# the strobe buffers' nets of the tree (ap, an, bp, bn on p0, n0, p90, n90)
-# and are read there, beside the buffers' own outputs.
+# The buffers' outputs on the L rotator's inputs, and the nets that its
+# slices' gates sit on, found in the netlist: unit 0's straight slices of
+# each pair, the one that drains outn on the plus gate. In this rotator they
+# are its input ports, so they read as the buffers' own nets, and a switch or
+# coupling stage put back in the gate path would be read at its own node.
 set buffer_nets {a {p0 n0} b {p90 n90}}
-set gate_nets   {a {p0 n0} b {p90 n90}}
+
+proc slice_gate_nets {cells} {
+  set blocks [subcircuits [read_text $cells]]
+  foreach name {phase_rotator clock_tree} {
+    if {![dict exists $blocks $name]} { error "$cells holds no $name" }
+  }
+  set rotator [split [dict get $blocks phase_rotator] \n]
+  set ports [lrange [lindex $rotator 0] 2 end]
+  set instance {}
+  foreach line [split [dict get $blocks clock_tree] \n] {
+    if {[string equal -nocase [lindex $line 0] xrot_l]} { set instance [lrange $line 1 end] }
+  }
+  if {$instance eq ""} { error "the clock tree has no instance xrot_l" }
+  set nets {}
+  foreach pair {a b} {
+    set found {}
+    foreach drain {outn outp} {
+      set gate {}
+      foreach line $rotator {
+        if {![string match -nocase {[xm]*} $line]} continue
+        if {[lsort [list [lindex $line 1] [lindex $line 3]]] eq [lsort [list x${pair}p0 $drain]]} {
+          lappend gate [lindex $line 2]
+        }
+      }
+      if {[llength [lsort -unique $gate]] != 1} {
+        error "unit 0's slice of pair $pair on $drain has gates {$gate}, not one"
+      }
+      set index [lsearch -exact $ports [lindex $gate 0]]
+      lappend found [expr {$index < 0 ? "xrot_l.[lindex $gate 0]" : [lindex $instance $index]}]
+    }
+    dict set nets $pair $found
+  }
+  return $nets
+}
 
 # Gate and drain measures of one pass: over the period before each gate
 # code's read window, settled and clear of the next change, the buffer and
 # gate swings and crossings and the lowest voltage of every unit source
 # drain. Codes 16 and 48 put every unit once on each pair.
-proc probe_lines {list_d drains} {
-  global period gate_codes buffer_nets gate_nets
+proc probe_lines {list_d drains gate_nets} {
+  global period gate_codes buffer_nets
   set windows [read_windows $list_d]
   set lines {}
   foreach code $gate_codes {
@@ -266,7 +301,9 @@ if {[catch {
   set includes [list $env(SIGNOFF_HEADER) $cells [file join $here strobe.sp]]
 
   # sweep passes, the step run and the operating point side by side
-  set extra [lmap list_d $sweep_passes {probe_lines $list_d $drains}]
+  set gate_nets [slice_gate_nets $cells]
+  puts "rotator: the L rotator's slice gates sit on [join [concat {*}[dict values $gate_nets]] {, }]"
+  set extra [lmap list_d $sweep_passes {probe_lines $list_d $drains $gate_nets}]
   lassign [tree_decks $includes $env(SIGNOFF_VDD) $sweep_passes {0 0} $extra] names texts pass_codes
   lassign [sign_deck "L rotator across code 32 at word rate" $cells $env(SIGNOFF_HEADER) $env(SIGNOFF_VDD)] \
     text changes edges

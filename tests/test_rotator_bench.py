@@ -83,6 +83,48 @@ class UnitSources(unittest.TestCase):
         self.assertIn("no unit source on c30", result.stderr)
 
 
+def tree_text(gate_p="ap", gate_n="an", swapped=False):
+    lines = [".subckt phase_rotator ap an bp bn outp outn vbn vdd vss"]
+    for pair in ("a", "b"):
+        plus, minus = (gate_p, gate_n) if pair == "a" else ("bp", "bn")
+        first = f"XS1{pair} outn {plus} x{pair}p0 vss sg13_lv_nmos w=1u l=0.2u"
+        if swapped:
+            first = f"XS1{pair} x{pair}p0 {plus} outn vss sg13_lv_nmos w=1u l=0.2u"
+        lines += [first, f"XS2{pair} outp {minus} x{pair}p0 vss sg13_lv_nmos w=1u l=0.2u",
+                  f"XS3{pair} outp {plus} x{pair}n0 vss sg13_lv_nmos w=1u l=0.2u"]
+    if gate_p != "ap":
+        lines.append(f"XM_sw {gate_p} san ap vdd sg13_lv_pmos w=8u l=0.13u")
+    lines += [".ends", ".subckt clock_tree s0 s90 vdd vss",
+              "Xrot_l p0 n0 p90 n90 clp cln vbn vdd vss phase_rotator", ".ends"]
+    return "\n".join(lines) + "\n"
+
+
+class SliceGates(unittest.TestCase):
+
+    def nets(self, text):
+        with tempfile.NamedTemporaryFile("w", suffix=".spice") as handle:
+            handle.write(text)
+            handle.flush()
+            return tcl(f"puts [slice_gate_nets {handle.name}]\n")
+
+    def test_ports_read_as_the_buffers_nets(self):
+        for swapped in (False, True):
+            result = self.nets(tree_text(swapped=swapped))
+            self.assertEqual(result.returncode, 0, result.stderr)
+            self.assertEqual(result.stdout.split(), ["a", "{p0", "n0}", "b", "{p90", "n90}"])
+
+    def test_a_gate_behind_a_switch_reads_its_own_node(self):
+        result = self.nets(tree_text(gate_p="gap", gate_n="gan"))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("{xrot_l.gap xrot_l.gan}", result.stdout)
+
+    def test_missing_slice_fails(self):
+        text = tree_text().replace("XS2a outp an xap0", "XS2a outp an xap1")
+        result = self.nets(text)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("not one", result.stderr)
+
+
 class GateTable(unittest.TestCase):
 
     def test_swings_and_margins_of_both_codes(self):

@@ -120,8 +120,8 @@ The rotator bench gave 0 reversals at slow and slow -40 C, worst 16-code windows
 and 11.41 ps of mean step (limits 9.76 and 14.64 ps), 7.54 and 10.49 ps of INL, 10.87 and
 14.49 ps of INL over quadrants 0 and 1, and a largest reversal of 0.60 and 0.40 ps when L
 stepped across code 32 at word rate. Its coarse-sweep interpolation error was 1.075 and
-1.005 ps against 1 ps (failure note 55). The slices' gates are the rotator's inputs, so
-their swing ratio is 1 and their lag 0, and the unit sources' least margin over their
+1.005 ps against 1 ps (failure note 55). The bench finds the slices' gates in the
+netlist, and they are the rotator's inputs, so their swing ratio is 1 and their lag 0, and the unit sources' least margin over their
 saturation voltage was 0.021 and 0.066 V (each unit's in the bench's log), with the strobe
 buffers at 0.345 and 0.362 V of swing. The DAC bench read unit 0 over unit 15 as 2.03,
 1.85 and 2.14 at typical, slow and fast against the law's 1.91, a static phase error of
