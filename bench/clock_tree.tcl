@@ -122,6 +122,17 @@ proc tree_netlist {path netlist} {
   close $fh
 }
 
+# A bench's folder of tree runs, with its .spiceinit and the tree's cells;
+# returns the folder and the cells' file
+proc tree_folder {rundir netlist} {
+  set sweep [file join $rundir sweep]
+  file mkdir $sweep
+  write_spiceinit $sweep
+  set cells [file join $sweep tree_cells.spice]
+  tree_netlist $cells $netlist
+  return [list $sweep $cells]
+}
+
 # ----------------------------------------------------------------------------
 # Deck of one pass
 # ----------------------------------------------------------------------------

@@ -63,7 +63,7 @@ if {[file normalize [info script]] ne [file normalize $argv0]} return
 signoff_environment dac
 set rundir [file normalize $env(SIGNOFF_DIR)]
 puts "dac: corner $env(SIGNOFF_CORNER), vdd $env(SIGNOFF_VDD) V, temperature $env(SIGNOFF_TEMP) C"
-puts "dac: phase_rotator, bias_gen, cml_buffer and clock_mixer from $env(SIGNOFF_NETLIST); figures from one ngspice run of the schematic"
+puts "dac: phase_rotator, bias_gen, cml_buffer and clock_mixer from $env(SIGNOFF_NETLIST); figures from one ngspice run of these netlists"
 
 if {[catch {
   write_spiceinit $rundir

@@ -291,11 +291,7 @@ puts "rotator: phase_rotator and the cells from $env(SIGNOFF_NETLIST), the other
   the tree level from build/netlists; every figure is from ngspice runs of these netlists"
 
 if {[catch {
-  set sweep [file join $rundir sweep]
-  file mkdir $sweep
-  write_spiceinit $sweep
-  set cells [file join $sweep tree_cells.spice]
-  tree_netlist $cells $env(SIGNOFF_NETLIST)
+  lassign [tree_folder $rundir $env(SIGNOFF_NETLIST)] sweep cells
   set drains [unit_drains $cells]
   set sources [unit_sources $cells $drains]
   set includes [list $env(SIGNOFF_HEADER) $cells [file join $here strobe.sp]]

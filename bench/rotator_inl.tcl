@@ -80,11 +80,7 @@ puts "rotator_inl: corner $env(SIGNOFF_CORNER), vdd $env(SIGNOFF_VDD) V, tempera
 puts "rotator_inl: phase_rotator from $env(SIGNOFF_NETLIST), the tree from build/netlists; L over codes 0 to 127, D and R at [join $inl_held { and }]"
 
 if {[catch {
-  set sweep [file join $rundir sweep]
-  file mkdir $sweep
-  write_spiceinit $sweep
-  set cells [file join $sweep tree_cells.spice]
-  tree_netlist $cells $env(SIGNOFF_NETLIST)
+  lassign [tree_folder $rundir $env(SIGNOFF_NETLIST)] sweep cells
   set includes [list $env(SIGNOFF_HEADER) $cells [file join $here strobe.sp]]
   set names [lmap first $inl_passes {format inl_%d $first}]
   set texts [lmap first $inl_passes {inl_deck "L rotator from code $first" $includes $env(SIGNOFF_VDD) $first}]
