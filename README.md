@@ -61,7 +61,7 @@ least margin over its saturation voltage (its lowest drain over a settled period
 codes 16 and 48, against the saturation voltage from an operating point), and steps L
 across code 32 at word rate in both directions. The DAC bench (bench/dac.tcl) drives
 the rotator with pair a balanced and pair b at 20 mV and reads the weight on pair b
-over quadrant 0 at DC against the arctangent law, at every corner. The converter bench
+over quadrant 0 at DC against the arctangent law, at typical, slow and fast. The converter bench
 (bench/converter.tcl) drives cml_to_cmos from a clock_mixer over 0.25 to 0.45 V of
 swing and gives its delay change, duty cycle, settling and offset over 40 instances.
 The logic bench (tb/run_bench.py) runs the cases of the loops around the model at an
