@@ -61,9 +61,11 @@ least margin over its saturation voltage (its lowest drain over a settled period
 codes 16 and 48, against the saturation voltage from an operating point), and steps L
 across code 32 at word rate in both directions. The DAC bench (bench/dac.tcl) drives
 the rotator with pair a balanced and pair b at 20 mV and reads the weight on pair b
-over quadrant 0 at DC against the arctangent law, at typical, slow and fast. The converter bench
-(bench/converter.tcl) drives cml_to_cmos from a clock_mixer over 0.25 to 0.45 V of
-swing and gives its delay change, duty cycle, settling and offset over 40 instances.
+over quadrant 0 at DC against the arctangent law, at typical, slow and fast. The
+converter bench (bench/converter.tcl) drives cml_to_cmos from a clock_mixer whose swing
+the strobe amplitude sets from 0.25 V to the most it reaches at the tree's common mode,
+held within 10 mV, and gives its delay change, duty cycle, settling and offset over 40
+instances.
 The logic bench (tb/run_bench.py) runs the cases of the loops around the model at an
 ideal clock path (lock, asymmetric and two-valued jitter, constant data, sparse sides,
 clean eye, wrap, word alignment with and without a stall, sign sequence, closed eye on
