@@ -1294,3 +1294,71 @@ rebuilt rotator, the lane's D0 offset from the E votes at slow -40 C was
 rotator before) and 0.81 in that of d8968a9 (neither). The rotator and the
 start-up changed together, so which of the gmin, the shunts of note 48 or
 the count of 16 edge cycles moved it in the run of 0aed887 was not found.
+
+58. The gate buses' wiring, and four floor plans that did not cut it
+--------------------------------------------------------------------
+
+What failed: the drawn rotator's gate buses carry 72.8 (ap), 73.3 (an),
+117.1 (bp) and 120.5 fF (bn) of wiring (note 54), and with it in the tree
+the strobe buffers' swing falls from 0.345 to 0.166 V at slow.
+
+Cause: each gate bus reaches 64 slices through a tap. The coupling to
+the other gate of the pair (28.0 fF in a, 49.4 fF in b) counts twice for a
+differential drive, so a buffer side sees about 93 fF of wiring on an a
+gate and 132 fF on a b gate. Most of it is in the taps, not along the
+Metal5 buses: slices of the two gates of a pair alternate at 1.5 um, and
+their taps run side by side from the gate contacts up to the buses (Metal2
+for a) or down through the slice row (Metal4 for b, 6.7 um each). Spreading
+the buses from a 2 um to a 4 um pitch raised the a pair's coupling from
+28.0 to 34.8 fF, since it lengthened the taps.
+
+Four variants of layout/phase_rotator.tcl were drawn and extracted outside
+CI (Magic, flat, capacitance only, cthresh 0, the settings of the analog
+configuration's extraction), each read by per-net sums of the extracted
+capacitors. None was checked for DRC or LVS, and none was kept:
+
+.. list-table:: Extracted wiring of the gate buses, fF (to vss, to the pair's other gate)
+   :header-rows: 1
+
+   * - Floor plan
+     - ap
+     - an
+     - bp
+     - bn
+   * - drawn (CI run of 441dce1)
+     - 72.8 (37.3, 28.0)
+     - 73.3 (39.2, 28.0)
+     - 117.1 (33.5, 49.4)
+     - 120.5 (35.1, 49.4)
+   * - each tap to its own bus only
+     - 63.3 (33.9, 21.9)
+     - 70.0 (42.0, 21.9)
+     - 102.4 (32.8, 41.4)
+     - 115.5 (36.8, 41.4)
+   * - the same, slices reordered so that two taps of one gate sit side by side
+     - 57.3 (32.8, 18.7)
+     - 68.5 (41.8, 18.7)
+     - 88.3 (31.4, 31.7)
+     - 109.2 (36.7, 31.7)
+   * - all four buses above the slices (ap, an, shield, bp, bn)
+     - 59.5 (25.9, 20.6)
+     - 68.6 (36.9, 20.6)
+     - 94.1 (44.5, 39.9)
+     - 101.6 (53.1, 39.9)
+   * - all four above, interleaved (ap, bp, an, bn)
+     - 59.6 (25.9, 8.5)
+     - 75.8 (30.3, 8.5)
+     - 72.5 (23.4, 14.7)
+     - 86.8 (49.2, 14.7)
+
+Each cuts 10 to 25 % and unbalances the two gates of a pair by up to
+20 %, or couples a to b (12.7 to 17.4 fF in the interleaved plan), which
+bends the phase law. The b taps are long because the b gates' contacts
+face the a side.
+
+Fix (not built): draw the b slices with their gate contacts below the
+diffusion, so that each pair's taps are short and alike and a and b mirror
+each other, with the node bars of the b slices on Metal2 inside the
+diffusion and the bn node's riser moved off the slice gates; and shorten
+the row. Until then the extracted rotator stays out of the models
+configuration (signoff/pending, layout).
