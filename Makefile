@@ -81,10 +81,9 @@ rotator-inl: netlists
 	    --out build/signoff/rotator_inl_$$(echo $$corner | tr : _) || exit 1; \
 	done
 
-# Drawn rotator, and its netlist for the match without the estimated wire loads
+# Drawn rotator; the match compares it with build/netlists/phase_rotator.spice
 layout: build/netlists/phase_rotator.spice
 	@mkdir -p build/layout
-	sed '/^C[0-9]/d' build/netlists/phase_rotator.spice >build/layout/phase_rotator.spice
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 	    layout/phase_rotator.tcl </dev/null >build/layout/magic.log 2>&1
 	@grep -q '^phase_rotator: ' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }

@@ -97,17 +97,17 @@ lappend lines [device M[incr m] sg13_lv_nmos "D=vbd G=vbd S=vss B=vss" \
 lappend lines [device C[incr c] cap_cmim "c0=vbd c1=vss" "w=10u l=10u m=1" \
   "holds vbd against the units' switching"]
 
+# The b taps reach their buses through the slice row, so the drawn b pair
+# carries about 74 fF a side more than the a pair under a differential drive.
+# A MIM across the a pair evens the two strobe buffers' loads.
+lappend lines "* gate pair balance"
+lappend lines [device C[incr c] cap_cmim "c0=an c1=ap" "w=8u l=2.7u m=1" \
+  "a pair's load up to the b pair's, 33 fF counted twice"]
+
 # sign complements
 lappend lines "* sign complements"
 foreach {in out} {sa san sb sbn} {
   lappend lines [device X[incr x] sg13g2_inv_1 "A=$in Y=$out VDD=vdd VSS=vss" "" "complement of $in"]
-}
-
-# gate wires
-lappend lines "* gate wires"
-foreach node {ap an bp bn} {
-  lappend lines [device C[incr c] capa "p=$node m=vss" "value=10f" \
-    "wire load estimate, 70 um of Metal2 along the units"]
 }
 
 # Each unit steers its current to pair a or b, and each pair side on to a
@@ -146,18 +146,12 @@ foreach {unit share source switch slice} [unit_table] {
   }
 }
 
-# load
+# load: the drawn row's output wiring (about 80 fF a side, extracted) and
+# four mixer pairs set the output pole near 1.3 GHz with it, so no capacitor
+# is added
 lappend lines "* load"
 foreach node {outp outn} {
-  lappend lines [device R[incr r] rppd "P=vdd M=$node" "w=2.0u l=5.6u m=1" "load, 0.3 V swing at slow"]
-}
-foreach node {outp outn} {
-  lappend lines [device C[incr c] cap_cmim "c0=$node c1=vss" "w=6.5u l=6.5u m=1" \
-    "output pole near 1.3 GHz with four mixer pairs"]
-}
-foreach node {outp outn} {
-  lappend lines [device C[incr c] capa "p=$node m=vss" "value=10f" \
-    "wire load estimate, 70 um of Metal2 along the units"]
+  lappend lines [device R[incr r] rppd "P=vdd M=$node" "w=2.0u l=5.6u m=1" "load, 0.3 V swing at slow, pole near 1.3 GHz with the drawn wiring"]
 }
 
 puts [join $lines \n]

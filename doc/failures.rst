@@ -1362,3 +1362,78 @@ each other, with the node bars of the b slices on Metal2 inside the
 diffusion and the bn node's riser moved off the slice gates; and shorten
 the row. Until then the extracted rotator stays out of the models
 configuration (signoff/pending, layout).
+
+59. The strobe buffers and the b pair's load under the drawn rotator
+--------------------------------------------------------------------
+
+What failed: with the extracted rotator in all four rotators of the tree,
+the strobe buffers' swing fell from 0.345 to 0.166 V at slow and the worst
+16-code window's mean step to 9.27 ps, below the specification's 9.76 ps
+(analog configuration, CI run of 441dce1). With the buffers then sized
+for that load, the 90 degree strobe reached the L rotator 21.6 ps after its
+quadrature place, and the INL over quadrants 0 and 1 was 33.1 ps.
+
+Cause: the buffers were sized for the schematic's estimate of 10 fF on
+each gate bus, and the drawn buses carry 73 to 121 fF (note 58), four
+rotators on each buffer net. Under a differential drive the b pair carries
+about 74 fF a side more than the a pair, because its taps run through the
+slice row. Core 2's rotator takes its a pair from the 90 degree buffer, so
+that buffer drives three b pairs and one a pair, and the 0 degree buffer
+the reverse. The 90 degree buffer's pole therefore sits lower, and its
+phase lags.
+
+Fix: each buffer's tail is now 1.8 mA (36 times the reference), with its
+input pair three times wider and its load resistors a third, so the DC
+swing is unchanged and the pole moves up with the load. A MIM of 8 x 2.7 um
+across each rotator's a pair, past the end of the row, brings the a pair's
+load up to the b pair's, so both buffers drive four alike loads. The
+rotator's two 6.5 um output MIMs were taken out, because the drawn output
+wiring (75.9 and 74.6 fF) already sets the output pole near 1.3 GHz with
+four mixer pairs, and the estimated wire loads left the cell. The two
+buffers now draw 3.6 mA against 1.2 mA before.
+
+The mirrored b slices that note 58 planned (gate contacts below the
+diffusion, node bars on Metal2) were also drawn and extracted, and passed
+LVS but not yet DRC. They cut the b buses to 100.8 and 108.4 fF, but the b
+taps then cross only the outn track, which took outn to 81.6 fF against
+68.6 fF on outp, so they were not kept.
+
+Each run below is the rotator bench of the analog configuration
+(`signoff sim`, extracted rotator) at slow, outside CI; the first two had
+the output MIMs still in place.
+
+.. list-table:: Strobe and rotator at slow, extracted rotator
+   :header-rows: 1
+
+   * - Buffers and a pair
+     - a and b swing, V
+     - b after a, ps (390.6 ideal)
+     - worst mean step, ps
+     - INL, ps
+     - INL over quadrants 0 and 1, ps
+     - interpolation error, ps
+   * - as before (CI run of 441dce1)
+     - 0.166
+     -
+     - 9.27
+     - 17.1
+     - 52.9
+     - 1.94
+   * - 1.8 mA buffers
+     - 0.391, 0.363
+     - 412.2
+     - 10.56
+     - 9.83
+     - 33.1
+     - 2.41
+   * - 1.8 mA buffers, a pair MIM of 8 x 3 um
+     - 0.331, 0.345
+     - 387.4
+     - 11.31
+     - 9.19
+     - 12.7
+     - 1.72
+
+The 3 um MIM overshot by 3.3 ps, so the one drawn is 2.7 um long (about
+33 fF). At slow -40 C the 1.8 mA buffers without the MIM gave 10.48 ps of
+worst mean step and 35.0 ps of INL over the two quadrants.

@@ -589,23 +589,13 @@ proc shared {s0} {
   rect nsubdiffcont [expr {$xm2 - 1.5}] [expr {$y_pm + $wp + 0.52}] [expr {$xm3 + 1.5}] [expr {$y_pm + $wp + 0.68}]
   rect metal1 [expr {$xm2 - 1.6}] [expr {$y_pm + $wp + 0.35}] [expr {$xm3 + 1.6}] [expr {$y_pm + $wp + 0.85}]
 
-  # MIM capacitors: vbd hold, then the two output poles above it
+  # MIM capacitor holding vbd, its bottom plate down to the vss rail
   set hold [sized cap_cmim {c0 vbd c1 vss}]
-  set pole [sized cap_cmim {c0 outp c1 vss}]
   set xc [expr {$s0 + 30.5}]
   set wh [dict get $hold w]
-  set wo [dict get $pole w]
   set y_hold [expr {$rail_low + 0.8 + $wh / 2.0 + 0.6}]
-  set y_outp [expr {$y_hold + $wh / 2.0 + 0.6 + 0.85 + $wo / 2.0 + 0.6}]
-  set y_outn [expr {$y_outp + $wo + 1.2 + 1.8}]
   device cap_cmim $xc $y_hold w $wh l [dict get $hold l]
-  device cap_cmim $xc $y_outp w $wo l [dict get $pole l]
-  device cap_cmim $xc $y_outn w $wo l [dict get $pole l]
-  # bottom plates joined on Metal5 and taken down to the vss rail
   set plate_hold [expr {$wh / 2.0 + 0.6}]
-  set plate_pole [expr {$wo / 2.0 + 0.6}]
-  set x_join [expr {$xc + $plate_pole - 0.35}]
-  rect metal5 $x_join [expr {$y_hold + $plate_hold - 0.8}] [expr {$xc + $plate_hold - 0.2}] [expr {$y_outn + $plate_pole}]
   rect metal5 [expr {$xc + $plate_hold - 1.6}] [expr {$rail_low / 2.0 - 0.2}] [expr {$xc + $plate_hold - 0.6}] [expr {$y_hold - $plate_hold + 0.2}]
   tower [expr {$xc + $plate_hold - 1.1}] [expr {$rail_low / 2.0}]
   # vbd top plate out to the left and down to the vbd bus
@@ -615,16 +605,6 @@ proc shared {s0} {
   tower $xt $y_hold 2 5
   vwire metal2 $xt $y_hold $y_vbd
   via1 $xt $y_vbd
-  # output top plates out to the right and up to their buses
-  # The outn tab keeps to the lower edge of its plate, below the control buses.
-  foreach {y bus x_out} [list $y_outp outp 37.5 [expr {$y_outn - $wo / 2.0 + 1.05}] outn 38.5] {
-    set xo [expr {$s0 + $x_out}]
-    rect metal6 [expr {$xc + $wo / 2.0 - 0.5}] [expr {$y - 0.85}] [expr {$xo + 0.85}] [expr {$y + 0.85}]
-    top_via $xo $y
-    tower $xo $y 2 5
-    vwire metal2 $xo $y $track($bus)
-    via2 $xo $track($bus)
-  }
 
   # load resistors from vdd to the outputs, with their EXTBlock
   set load [sized rppd {P vdd M outp}]
@@ -701,6 +681,17 @@ foreach y $shields {
   hwire metal5 [expr {$pitch / 2.0 - 0.2}] $bus_end $y
   tower [expr {$pitch / 2.0}] $y 2 5
 }
+
+# a pair balance past the row: ap on the bottom plate, an on the top
+set balance [sized cap_cmim {c0 an c1 ap}]
+set wb [dict get $balance w]
+set xb [expr {$shared_x + 6.0}]
+device cap_cmim $xb [expr {$track(an) + 1.05 - [dict get $balance l] / 2.0}] w $wb l [dict get $balance l]
+hwire metal5 $bus_end [expr {$xb - $wb / 2.0}] $track(ap)
+set x_an [expr {$bus_end + 1.5}]
+hwire metal5 $bus_end $x_an $track(an)
+top_via $x_an $track(an)
+rect metal6 [expr {$x_an - 0.85}] [expr {$track(an) - 0.85}] [expr {$xb - $wb / 2.0 + 0.5}] [expr {$track(an) + 0.85}]
 
 # ----------------------------------------------------------------------------
 # Ports
