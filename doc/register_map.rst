@@ -127,11 +127,12 @@ and the DTL follows only a drift of the edges.
 
 Each time-out register holds a count of word clocks (6.25 ns) in bits 12:0. A
 state that has not seen every included bit finish when its count is reached
-flags the bits still waiting and moves on. The marker and frame states share
-TIMEOUT_ALIGN. Once an included FIFO shows the frame word, the other included
-FIFOs have two more group words to show it, those that do not are flagged,
-and the rest are released together. Tracking starts only then. The reset
-values are given in the following table.
+flags the bits still waiting and moves on. The marker and frame states each
+count TIMEOUT_ALIGN from their own start, so a bit that misses the marker is
+flagged without using up the frame wait of the others. Once an included FIFO
+shows the frame word, the other included FIFOs have two more group words to
+show it, those that do not are flagged, and the rest are released together.
+Tracking starts only then. The reset values are given in the following table.
 
 ================  =====  ===========
 Register          Reset  Duration

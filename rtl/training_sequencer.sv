@@ -80,11 +80,13 @@ module training_sequencer (
             state <= S_ACQ;
             timer <= '0;
           end
-        // a time-out flags the bits still waiting
+        // A time-out flags the bits still waiting. The frame wait counts its
+        // own time-out from its start, so a bit that misses the marker costs
+        // only its own flag and not the frame wait of the others.
         S_ACQ, S_SEARCH, S_CENTRE, S_MARKER:
           if (all_done || timed_out) begin
             state <= state + 3'd1;
-            if (state != S_MARKER) timer <= '0;  // marker and frame share one time-out
+            timer <= '0;
             flags <= flags | waiting | (watch_width ? narrow : '0);
           end
         // Tracking starts only with the included bits aligned. Bits that miss
@@ -101,17 +103,20 @@ module training_sequencer (
       endcase
     end
 
-  // mode seen by the bits
-  always_comb begin
-    case (state)
-      S_ACQ:             mode = MODE_ACQ;
-      S_SEARCH:          mode = MODE_SEARCH;
-      S_CENTRE:          mode = MODE_CENTRE;
-      S_MARKER, S_FRAME: mode = MODE_ALIGN;
-      S_TRACK:           mode = MODE_TRACK;
-      default:           mode = MODE_RESET;
-    endcase
-  end
+  // The mode crosses into the 16 bits' clock domains, so it leaves from a
+  // register a word after the state: a decode of the binary state could
+  // pass through the reset code on a step such as 001 to 010.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) mode <= MODE_RESET;
+    else
+      case (state)
+        S_ACQ:             mode <= MODE_ACQ;
+        S_SEARCH:          mode <= MODE_SEARCH;
+        S_CENTRE:          mode <= MODE_CENTRE;
+        S_MARKER, S_FRAME: mode <= MODE_ALIGN;
+        S_TRACK:           mode <= MODE_TRACK;
+        default:           mode <= MODE_RESET;
+      endcase
 
   assign frame_wait   = state == S_FRAME;
   assign train_marker = state == S_MARKER;
