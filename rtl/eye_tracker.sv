@@ -35,6 +35,7 @@ module eye_tracker (
   localparam logic        [1:0]  FINE_RUN     = 2'd3;
   localparam logic        [5:0]  BLANK        = 6'd8;
   localparam logic signed [10:0] INTEGRAL_MAX = 11'sd32;
+  localparam logic signed [5:0]  OFFSET_MAX   = 6'sd11;
 
   logic               left_mismatch;
   logic               left_transition;
@@ -315,8 +316,11 @@ module eye_tracker (
   // and the window ends, so the DTL never waits on a window that cannot close.
   //
   // A window whose votes all agree sat on a steep edge, where a third of a
-  // code is a full vote and tells nothing of the distance. Its b is 0, because
-  // a full b bars the DTL from stepping that way at all.
+  // code is a full vote and tells nothing of the distance, so its b is 0.
+  // Any other b is held within +-11, because a window whose phase error
+  // moves sums 50 to 63, and a b of 12 or more lets the tracking leak hold
+  // the DTL's accumulator under its step for a net vote of 3/16 or less,
+  // which bars the DTL from that direction.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       measuring  <= 1'b0;
@@ -343,7 +347,9 @@ module eye_tracker (
       if (vote_count == 6'd63) begin
         measuring <= 1'b0;
         if (vote_sum_next == 8'sd64 || vote_sum_next == -8'sd64) offset <= '0;
-        else                                                      offset <= 6'(rounded);
+        else if (rounded > OFFSET_MAX)  offset <=  OFFSET_MAX;
+        else if (rounded < -OFFSET_MAX) offset <= -OFFSET_MAX;
+        else                            offset <=  6'(rounded);
       end
     end
 

@@ -101,6 +101,8 @@ module rx_bit (
 
   logic        following;
   logic signed [1:0]  moved;
+  logic signed [1:0]  moved_word;
+  logic        transition_word;
   logic signed [23:0] drift_rate;
   logic signed [23:0] drift_phase;
   logic        coast_up;
@@ -251,18 +253,35 @@ module rx_bit (
   // Drift of the edges
   // ---------------------------------------------------------------------------
   // In tracking D keeps stepping at the mean rate of its own moves over about
-  // 512 words, in units of 2^-20 code a word. A bang-bang DTL follows a drift
-  // only while its vote offset leaves it a vote that way, and on a clean eye
-  // one centring step takes the whole vote, so the drift is followed here and
-  // the loops correct what it misses. It steps only in words with a
-  // transition, so it holds with the loops in constant data.
+  // 512 words with a transition, in units of 2^-20 code a word. A bang-bang
+  // DTL follows a drift only while its vote offset leaves it a vote that way,
+  // and on a clean eye one centring step takes the whole vote, so the drift is
+  // followed here and the loops correct what it misses. It steps only in
+  // words with a transition, so it holds with the loops in constant data.
   always_comb begin
     following  = tracking && dtl_enable && !force_code && !flagged;
-    moved      = code_d_next == code_d + 7'd1 ? 2'sd1 : (code_d_next == code_d - 7'd1 ? -2'sd1 : 2'sd0);
     coast_up   = following && transition && drift_phase >=  DRIFT_CODE && !centre_up && !centre_down;
     coast_down = following && transition && drift_phase <= -DRIFT_CODE && !centre_up && !centre_down;
+    // at most one of the three moves, since a centring step bars the other two
+    moved      = (centre_up   || coast_up   || code_up)   ?  2'sd1 :
+                 (centre_down || coast_down || code_down) ? -2'sd1 : 2'sd0;
   end
 
+  // The move is registered before the rate's adder, because the DTL step
+  // comes from the falling edge and its path through the adder would have
+  // half a word.
+  always_ff @(posedge clk160 or negedge rst160_n)
+    if (!rst160_n) begin
+      moved_word      <= 2'sd0;
+      transition_word <= 1'b0;
+    end else begin
+      moved_word      <= following ? moved : 2'sd0;
+      transition_word <= transition;
+    end
+
+  // The rate decays only in words with a transition, the words in which the
+  // coast steps, so a gap in the data neither drains it nor halves the coast.
+  // A centring step in a word without a transition still counts as a move.
   always_ff @(posedge clk160 or negedge rst160_n)
     if (!rst160_n) begin
       drift_rate  <= '0;
@@ -271,7 +290,8 @@ module rx_bit (
       drift_rate  <= '0;
       drift_phase <= '0;
     end else begin
-      drift_rate  <= drift_rate + (24'(moved) <<< 11) - (drift_rate >>> 9);
+      if (transition_word || moved_word != 2'sd0)
+        drift_rate <= drift_rate + (24'(moved_word) <<< 11) - (transition_word ? drift_rate >>> 9 : 24'sd0);
       if (transition)
         drift_phase <= drift_phase + drift_rate - (coast_up ? DRIFT_CODE : 24'sd0) + (coast_down ? DRIFT_CODE : 24'sd0);
     end
