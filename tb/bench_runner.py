@@ -24,10 +24,11 @@ BITS = 16
 WORD_PS = 6250
 
 # the longest case first, so that the others run beside it
-CASES = ["drift", "lock", "asymmetric_jitter", "two_valued_jitter", "constant_data",
+CASES = ["drift", "drift_requirement", "drift_asymmetric", "drift_idle", "lock",
+         "asymmetric_jitter", "asymmetric_wide", "two_valued_jitter", "constant_data",
          "sparse_sides", "clean_eye", "wrap", "word_alignment", "sign_sequence", "closed_eye",
-         "wander", "etl_off_tracking", "closed_bit_zero", "frame_lost", "word_alignment_stall",
-         "restart"]
+         "wander", "etl_off_tracking", "closed_bit_zero", "frame_lost", "marker_lost",
+         "word_alignment_stall", "restart"]
 
 
 def sources():

@@ -336,6 +336,33 @@ async def asymmetric_jitter(dut):
 
 
 @cocotb.test()
+async def asymmetric_wide(dut):
+    """Edges delayed by 0.3 UI x u^4, 1.5 times the asymmetric jitter: every bit locks without a flag."""
+    result = Result("asymmetric_wide")
+    links = stimulus.links(SETTINGS, seed(), jitter="asymmetric_wide")
+    targets = spread(16, -8, 7)
+    links = stimulus.links(SETTINGS, seed(), jitter="asymmetric_wide", skews=centre_targets(links, targets))
+    bench = start_bench(dut, links)
+    words = await train(bench, result)
+    if words is not None:
+        result.figures["lock_words"] = words
+        flags = await bench.apb_read(A_FLAGS)
+        result.check(flags == 0xFFFF << 16, f"locked bits {flags >> 16:#06x}, flags {flags & 0xFFFF:#06x}")
+        await bench.words(768)
+        flags = await bench.apb_read(A_FLAGS)
+        result.figures["flags"] = flags & 0xFFFF
+        result.check(flags == 0xFFFF << 16, f"after 768 words locked bits {flags >> 16:#06x}, "
+                     f"flags {flags & 0xFFFF:#06x}")
+        prbs_check(bench, result, bench.done_word + 64)
+        errors = centre_errors(bench, links, 256)
+        result.figures["centre_error_codes"] = round(max(abs(e) for e in errors), 3)
+        offsets = [bench.vote_offset(b) for b in range(BITS)]
+        result.notes.append("centre errors " + " ".join(f"{e:+.1f}" for e in errors))
+        result.notes.append("vote offsets b (1/16 vote) " + " ".join(str(v) for v in offsets))
+    result.write(bench)
+
+
+@cocotb.test()
 async def two_valued_jitter(dut):
     """7/8 of the edges on time, 1/8 late by 78 ps: the vote is flat between them."""
     result = Result("two_valued_jitter")
@@ -709,13 +736,11 @@ async def retrain(bench, result, since, limit, name):
     return again
 
 
-@cocotb.test()
-async def frame_lost(dut):
-    """Bit 9's frame word arrives with one bit wrong: bit 9 is flagged, the others align."""
-    result = Result("frame_lost")
-    victim = 9
+async def one_bit_lost(dut, result, victim, wrong, state_name):
+    """The victim's pin sends a training word wrong: the victim is flagged
+    at the end of state_name, and the others align and read."""
     links = stimulus.links(SETTINGS, seed())
-    links[victim].pattern = stimulus.FrameError(links[victim].pattern)
+    links[victim].pattern = wrong(links[victim].pattern)
     bench = start_bench(dut, links)
     frames = []
     cocotb.start_soon(watch_frame(bench, frames))
@@ -731,6 +756,9 @@ async def frame_lost(dut):
         status = await bench.apb_read(A_STATUS)
         result.check(bool(status & STATUS_ALIGNED), "the group is not aligned in tracking")
         names = [STATE_NAMES[s] for _, s, _ in bench.states]
+        after = names.index(state_name) + 1 if state_name in names[:-1] else None
+        result.check(after is not None and bench.states[after][2] & 1 << victim,
+                     f"bit {victim} was not flagged at the end of the {state_name} state")
         if "frame" in names and "tracking" in names:
             lasted = bench.states[names.index("tracking")][0] - bench.states[names.index("frame")][0]
             result.figures["frame_state_words"] = lasted
@@ -749,6 +777,19 @@ async def frame_lost(dut):
         result.figures["prbs_errors"] = sum(errors)
         result.check(sum(errors) == 0, f"PRBS7 checkers of the included bits count {sum(errors)} error words")
     result.write(bench)
+
+
+@cocotb.test()
+async def frame_lost(dut):
+    """Bit 9's frame word arrives with one bit wrong: bit 9 is flagged, the others align."""
+    await one_bit_lost(dut, Result("frame_lost"), 9, stimulus.FrameError, "frame")
+
+
+@cocotb.test()
+async def marker_lost(dut):
+    """Bit 12's marker words arrive with one bit wrong: bit 12 is flagged at the
+    marker's time-out, and the others still have the frame wait."""
+    await one_bit_lost(dut, Result("marker_lost"), 12, stimulus.MarkerError, "marker")
 
 
 @cocotb.test()
@@ -860,10 +901,13 @@ async def tracked_flags(bench, result):
     result.check(flags & 0xFFFF == 0, f"bits flagged while the edges moved: {flags & 0xFFFF:#06x}")
 
 
-async def moving_edges(dut, result, shape):
+async def moving_edges(dut, result, shape, jitter=None, gaps=False):
     """Trained links whose edges then move by shape; trace is None without lock."""
     moving = stimulus.Drift(shape)
-    links = stimulus.links(SETTINGS, seed(), drift=moving)
+    links = stimulus.links(SETTINGS, seed(), jitter=jitter, drift=moving)
+    if gaps:
+        for link in links:
+            link.pattern = stimulus.Gaps(link.pattern)
     bench = start_bench(dut, links)
     words = await train(bench, result)
     if words is None:
@@ -874,28 +918,99 @@ async def moving_edges(dut, result, shape):
     return moving, links, bench, trace
 
 
+async def watch_windows(bench, ends):
+    """Vote offset b of every bit at the end of each of its b windows."""
+    trackers = [bench.top.g_bit[b].u_bit.u_etl for b in range(BITS)]
+    was = [False] * BITS
+    while True:
+        await bench.words(1)
+        for b, tracker in enumerate(trackers):
+            now = bool(tracker.measuring.value)
+            if was[b] and not now:
+                ends.append((bench.word, b, tracker.offset.value.to_signed()))
+            was[b] = now
+
+
+# b is held within +-OFFSET_LIMIT (1/16 vote), where the DTL keeps 5/16 of
+# a vote that way. A b at its limit, or beyond it in logic without one, in
+# most windows holds the DTL at that least vote most of the time.
+OFFSET_LIMIT = 11
+LIMITED_SHARE = 0.5
+
+
+def limited_windows(result, ends, first):
+    """Share of the b windows ending from word first with b at its limit."""
+    counted = [b for word, _, b in ends if word >= first]
+    at_limit = sum(1 for b in counted if abs(b) >= OFFSET_LIMIT)
+    share = at_limit / len(counted) if counted else 1.0
+    result.figures["b_windows"] = len(counted)
+    result.figures["b_limit_share"] = round(share, 3)
+    result.check(bool(counted), "no b window ended while the edges moved")
+    result.check(share <= LIMITED_SHARE,
+                 f"b at its limit of {OFFSET_LIMIT} in {at_limit} of {len(counted)} windows")
+
+
+async def steady_drift(dut, result, words_per_code, turn, jitter=None, gaps=False, settle=2000):
+    """Edges later by a code every words_per_code words for turn words, then
+    back at that rate; the mean D over each 256 words follows the centre."""
+    shape = stimulus.steady(words_per_code, turn)
+    moving, links, bench, trace = await moving_edges(dut, result, shape, jitter=jitter, gaps=gaps)
+    if trace is None:
+        result.write(bench)
+        return
+    ends = []
+    cocotb.start_soon(watch_windows(bench, ends))
+    checked = None
+    if gaps:
+        # Reads stop over the whole drift but its last words, where the
+        # read words are checked.
+        for link in links:
+            link.pattern.begin(2 * turn - 1024)
+        checked = moving.start + 2 * turn - 1024 + 64
+    await bench.words(2 * turn)
+    errors = [stimulus.span_errors(links[b], bench.codes["d"][b], moving, moving.start + settle, bench.word, 256)
+              for b in range(BITS)]
+    errors = list(zip(*errors))
+    worst = max((max(row, key=abs) for row in errors), key=abs)
+    result.figures["centre_error_codes"] = round(abs(worst), 3)
+    result.check(abs(worst) <= LIMIT, f"mean D over 256 words {worst:+.2f} codes off the moving centre")
+    late = next((n for n, row in enumerate(errors) if max(abs(e) for e in row) > LIMIT), None)
+    if late is not None:
+        result.notes.append(f"first span over the limit starts {settle + 256 * late} words into the drift")
+    # the same spans on either side of the turn, for the notes
+    before = [max(abs(e) for e in row) for n, row in enumerate(errors) if settle + 256 * (n + 1) <= turn]
+    after = [max(abs(e) for e in row) for n, row in enumerate(errors) if settle + 256 * (n + 1) > turn]
+    if before and after:
+        result.notes.append(f"worst span before the turn {max(before):.3f} codes, from the turn on {max(after):.3f}")
+    limited_windows(result, ends, moving.start + settle)
+    await tracked_flags(bench, result)
+    prbs_check(bench, result, checked if gaps else bench.done_word + 64)
+    write_trace(trace)
+    result.write(bench)
+
+
 @cocotb.test()
 async def drift(dut):
     """After lock the edges move later by a code every 150 words for 20,000 words, then back."""
-    result = Result("drift")
-    moving, links, bench, trace = await moving_edges(dut, result, stimulus.ramp)
-    if trace is not None:
-        await bench.words(40000)
-        errors = [stimulus.span_errors(links[b], bench.codes["d"][b], moving, moving.start + 2000, bench.word, 256)
-                  for b in range(BITS)]
-        errors = list(zip(*errors))
-        worst = max((max(row, key=abs) for row in errors), key=abs)
-        result.figures["centre_error_codes"] = round(abs(worst), 3)
-        result.check(abs(worst) <= LIMIT, f"mean D over 256 words {worst:+.2f} codes off the moving centre")
-        late = next((n for n, row in enumerate(errors) if max(abs(e) for e in row) > LIMIT), None)
-        if late is not None:
-            result.notes.append(f"first span over the limit starts {2000 + 256 * late} words into the drift")
-        saturated = sum(1 for row in trace for b in range(BITS) if abs(row[1 + b][0]) >= 15)
-        result.figures["offset_b_saturated_share"] = round(saturated / max(1, BITS * len(trace)), 3)
-        await tracked_flags(bench, result)
-        prbs_check(bench, result, bench.done_word + 64)
-        write_trace(trace)
-    result.write(bench)
+    await steady_drift(dut, Result("drift"), 150, 20000)
+
+
+@cocotb.test()
+async def drift_requirement(dut):
+    """The edges move a code every 100 words for 10,000 words, then back, on the clean eye."""
+    await steady_drift(dut, Result("drift_requirement"), 100, 10000)
+
+
+@cocotb.test()
+async def drift_asymmetric(dut):
+    """A code every 100 words for 10,000 words, then back, under 0.2 UI of asymmetric jitter."""
+    await steady_drift(dut, Result("drift_asymmetric"), 100, 10000, jitter="asymmetric")
+
+
+@cocotb.test()
+async def drift_idle(dut):
+    """A code every 100 words for 10,000 words, then back, with every other 8 words idle."""
+    await steady_drift(dut, Result("drift_idle"), 100, 10000, gaps=True)
 
 
 @cocotb.test()

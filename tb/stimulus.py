@@ -17,6 +17,7 @@ SPARSE_START = 2800
 
 JITTER = {
     "asymmetric": lambda: model_jitter.Asymmetric(0.2),
+    "asymmetric_wide": lambda: model_jitter.Asymmetric(0.3),
     "two_valued": lambda: model_jitter.TwoValued(78.0, 1 / 8),
 }
 
@@ -93,6 +94,13 @@ class Drift:
 def ramp(word, words_per_code=150, turn=20000):
     """Later by one code every words_per_code words, then earlier at the same rate."""
     return CODE_STEP_PS * (min(word, turn) - max(0, word - turn)) / words_per_code
+
+
+def steady(words_per_code, turn):
+    """A ramp of the given rate and turn, as a shape of one argument."""
+    if words_per_code <= 0 or turn <= 0:
+        raise ValueError(f"ramp of {words_per_code} words a code turning at {turn} words")
+    return lambda word: ramp(word, words_per_code, turn)
 
 
 def wander(word, codes=1.5, period=1000):
@@ -176,6 +184,57 @@ class FrameError:
     def word(self, train_marker=False):
         value = self.sent.word(train_marker)
         return value ^ self.flip if value == patterns.FRAME_WORD else value
+
+
+class MarkerError:
+    """One pin's marker words sent with one bit wrong, so that its word
+    rotation never finds the marker; the frame word and PRBS7 are sent as usual."""
+
+    def __init__(self, sent, flip=0x0100):
+        if not 0 < flip < 1 << patterns.WORD_BITS:
+            raise ValueError(f"flip {flip:#x} is not a 16-bit mask")
+        self.sent = sent
+        self.command = sent.command
+        self.flip = flip
+
+    def word(self, train_marker=False):
+        value = self.sent.word(train_marker)
+        return value ^ self.flip if value == patterns.MARKER_WORD else value
+
+
+class Gaps:
+    """One pin whose reads stop for idle words over a span: of every
+    data_words + idle_words sent words, the last idle_words hold the pin at
+    its last level. The pattern runs on under the idle words."""
+
+    def __init__(self, sent, data_words=8, idle_words=8):
+        if data_words < 1 or idle_words < 1:
+            raise ValueError(f"gaps of {data_words} data and {idle_words} idle words")
+        self.sent = sent
+        self.command = sent.command
+        self.data_words = data_words
+        self.period = data_words + idle_words
+        self.index = 0
+        self.start = None
+        self.end = None
+        self.level = 0
+
+    def begin(self, length):
+        """Idle words from the next word sent, for length words."""
+        self.start = self.index
+        self.end = self.index + length
+
+    def idle(self, index):
+        return (self.start is not None and self.start <= index < self.end
+                and (index - self.start) % self.period >= self.data_words)
+
+    def word(self, train_marker=False):
+        value = self.sent.word(train_marker)
+        if self.idle(self.index):
+            value = (1 << patterns.WORD_BITS) - 1 if self.level else 0
+        self.index += 1
+        self.level = value >> (patterns.WORD_BITS - 1) & 1
+        return value
 
 
 class LateFrame:

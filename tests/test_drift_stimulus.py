@@ -36,12 +36,53 @@ class Shapes(unittest.TestCase):
         self.assertAlmostEqual(stimulus.wander(750), -1.5 * STEP, places=9)
         self.assertAlmostEqual(stimulus.wander(1000), 0.0, places=9)
 
+    def test_steady_rate_and_turn(self):
+        shape = stimulus.steady(100, 10000)
+        self.assertAlmostEqual(shape(100), STEP, places=9)
+        self.assertAlmostEqual(shape(10000), 100 * STEP, places=6)
+        self.assertAlmostEqual(shape(10100), 99 * STEP, places=6)
+        self.assertAlmostEqual(shape(20000), 0.0, places=6)
+        with self.assertRaises(ValueError):
+            stimulus.steady(0, 10000)
+
     def test_drift_starts_when_set(self):
         moving = stimulus.Drift(stimulus.ramp)
         self.assertEqual(moving(500), 0.0)
         moving.start = 400
         self.assertEqual(moving(399), 0.0)
         self.assertAlmostEqual(moving(550), STEP, places=9)
+
+
+class GapsTest(unittest.TestCase):
+    def words(self, gaps, count):
+        return [gaps.word() for _ in range(count)]
+
+    def test_idle_words_hold_the_last_level(self):
+        plain = self.words(stimulus.Sent(4, stimulus.Command()), 60)
+        gaps = stimulus.Gaps(stimulus.Sent(4, stimulus.Command()), data_words=8, idle_words=8)
+        words = self.words(gaps, 4)
+        gaps.begin(40)
+        words += self.words(gaps, 56)
+        self.assertEqual(words[:12], plain[:12])
+        for n in range(12, 20):
+            level = plain[11] >> 15 & 1
+            self.assertEqual(words[n], 0xFFFF if level else 0, f"word {n}")
+        self.assertEqual(words[20:28], plain[20:28])
+        self.assertEqual(words[44:], plain[44:])
+
+    def test_no_transition_in_an_idle_span(self):
+        gaps = stimulus.Gaps(stimulus.Sent(7, stimulus.Command()), data_words=3, idle_words=5)
+        gaps.begin(80)
+        bits = []
+        for value in self.words(gaps, 80):
+            bits += [value >> j & 1 for j in range(16)]
+        for block in range(10):
+            idle = bits[(8 * block + 3) * 16 - 1:(8 * block + 8) * 16]
+            self.assertEqual(len(set(idle)), 1, f"block {block}")
+
+    def test_garbled_gaps(self):
+        with self.assertRaises(ValueError):
+            stimulus.Gaps(stimulus.Sent(0, stimulus.Command()), data_words=0)
 
 
 class Errors(unittest.TestCase):

@@ -51,6 +51,44 @@ class FrameErrorTest(unittest.TestCase):
             stimulus.FrameError(sent(), flip=1 << 16)
 
 
+class MarkerErrorTest(unittest.TestCase):
+    def test_marker_words_have_one_bit_wrong(self):
+        plain = stream(sent(), 30)
+        wrong = stream(stimulus.MarkerError(sent()), 30)
+        self.assertEqual(plain[4:10], [MARKER] * 6)
+        self.assertEqual(wrong[4:10], [0x01FF] * 6)
+        self.assertEqual(wrong[:4], plain[:4])
+        self.assertEqual(wrong[10:], plain[10:])
+
+    def test_no_rotation_of_the_wrong_markers_is_the_marker(self):
+        wrong = stream(stimulus.MarkerError(sent()), 30)
+        stream_bits = wrong[4] | wrong[5] << 16
+        self.assertFalse(any((stream_bits >> shift) & 0xFFFF == MARKER for shift in range(16)))
+
+    def test_empty_mask(self):
+        with self.assertRaises(ValueError):
+            stimulus.MarkerError(sent(), flip=0)
+
+
+class WindowShareTest(unittest.TestCase):
+    def test_share_at_the_limit(self):
+        result = cases.Result("test")
+        ends = [(100, 0, 11), (200, 1, -11), (300, 2, 4), (400, 3, 0), (50, 4, 11)]
+        cases.limited_windows(result, ends, 100)
+        self.assertEqual(result.figures["b_windows"], 4)
+        self.assertEqual(result.figures["b_limit_share"], 0.5)
+
+    def test_beyond_the_limit_counts(self):
+        result = cases.Result("test")
+        cases.limited_windows(result, [(100, 0, 16), (100, 1, -13), (100, 2, 1)], 0)
+        self.assertAlmostEqual(result.figures["b_limit_share"], 0.667)
+
+    def test_no_window_fails(self):
+        result = cases.Result("test")
+        cases.limited_windows(result, [(10, 0, 0)], 100)
+        self.assertTrue(result.failures)
+
+
 class LateFrameTest(unittest.TestCase):
     def test_two_words_late(self):
         plain = stream(sent(), 40)
