@@ -450,8 +450,8 @@ case that failed on the logic before the fix, run once on a copy.
 A reading of the landed rotator, converter, lane decks and logic, with DC
 operating points of two buffers loading four rotators at code 16, found the
 faults below in the clock path before the rotator was drawn. The logic's
-findings of the same round (G1 to G5) are not built yet and are listed on
-signoff/pending.
+findings of the same round, G1 to G4, follow in a second table; G5, the
+logic's flow, is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -516,6 +516,64 @@ signoff/pending.
      - Now: the model's timing margin rows with the measured skews;
        clock_d_skew on signoff/pending.
 
+The logic's findings of the round are given in the following table. Each
+fault has a test or case that was run once on a copy of the logic before the
+fix and failed there (failure note 60).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - The mode was a decode of the binary state, synchronised by 15
+       asynchronous bits, so the step from acquisition to search (001 to
+       010) could pass through the reset code.
+     - high
+     - The sequencer registers the mode, in codes that move one wire on
+       each forward step.
+     - Now: tests/test_mode_register.py reads the sequencer in Yosys and
+       requires a flip-flop on every wire of mode (a $pmux drove all three
+       before the fix), and walks the sequencer through every state in
+       Icarus, one wire a step.
+   * - G2
+     - A bit that missed the marker lost the group: the marker's time-out
+       left the timer running into the frame wait, and every bit was
+       flagged before the frame arrived.
+     - high
+     - The frame wait counts its own time-out.
+     - Now: logic case marker_lost (before the fix, flags 0xffff and no
+       word read; now bit 12 flagged and 2,003 words read from the other
+       15 without an error).
+   * - G3
+     - b was set to 0 only at a full vote, so a window whose phase error
+       moved gave b = 13 to 16, which bars the DTL that way.
+     - high
+     - b held within +-11. b is still 0 after a window whose votes all
+       agree, which departs from the plan (section 5 below).
+     - Now: logic cases drift_requirement and drift_asymmetric at one code
+       per 100 words, which check the share of b windows at the limit.
+       Both follow the steady drift (1.22 and 1.40 codes) and miss at the
+       drift's turn (2.77 and 4.30 codes, 2.67 and 4.64 before the fix);
+       drift_asymmetric also has b at its limit in 58 % of its windows.
+       Listed misses on signoff/pending.
+   * - G4
+     - The drift rate was updated in every word but the coast steps only
+       in words with a transition, so over data gaps the coast carried a
+       share of the drift and the rate decayed.
+     - high
+     - The rate decays only in words with a transition, and the move that
+       feeds it is registered from the step flags, so its adder has a
+       whole word.
+     - Now: logic case drift_idle, every other 8 words idle (before the
+       fix, 15.68 codes behind in the steady drift and every word read
+       wrong; now 1.35 codes in the steady drift, and a miss of 7.66 codes
+       at the turn, a listed miss on signoff/pending).
+
 5. Departures of the logic from the plan
 ----------------------------------------
 
@@ -525,10 +583,13 @@ logic bench's cases, and no second review has read them yet.
 - The vote offset b is the mean vote over the 64 words with transitions that
   follow a centring step, after 8 blank words, not over a fixed 64-word window,
   so its division is a shift. The DTL keeps running in that window except back
-  across the centring step, and a window whose votes all agree gives b = 0.
+  across the centring step. Any other b is held within +-11, but a window
+  whose votes all agree gives b = 0, where the plan never sets b to 0 by its
+  size: on a clean eye b = 11 from such a window held the DTL at 5/16 of a
+  vote, and the drift case went from 1.59 to 5.43 codes (failure note 60).
 - In tracking D also steps at the mean rate of its own moves over about 512
-  words, in words with a transition, so a drift of the edges is followed
-  without b taking it up (failure note 43).
+  words with a transition, in words with a transition, so a drift of the
+  edges is followed without b taking it up (failure notes 43 and 59).
 - The DTL filter runs at its tracking rate from the start of centring, because
   at the acquisition rate it random-walked through the flat vote region of the
   two-valued jitter case (a swing of 4 to 5 codes).

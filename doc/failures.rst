@@ -1437,3 +1437,111 @@ the output MIMs still in place.
 The 3 um MIM overshot by 3.3 ps, so the one drawn is 2.7 um long (about
 33 fF). At slow -40 C the 1.8 mA buffers without the MIM gave 10.48 ps of
 worst mean step and 35.0 ps of INL over the two quadrants.
+
+60. The mode's decode, a lost marker, and b and the drift rate under drift
+--------------------------------------------------------------------------
+
+What failed: four findings of the design review's fifth round on the logic
+(G1 to G4). Each case below was run once on a copy of the logic before the
+fix, with the cases of this change, and again in the whole logic bench after
+it (RTL in Icarus around the model, ideal clock path, seed 1).
+
+- The mode that the bits synchronise was a decode of the binary state, so
+  the step from acquisition to search (001 to 010) could pass through the
+  reset code. A Yosys read of the sequencer found all three wires of mode
+  driven by a $pmux (tests/test_mode_register.py, which failed on the logic
+  before the fix).
+- A bit that missed the marker lost the group. In the case marker_lost (bit
+  12's marker words sent with one bit wrong) the marker state timed out and
+  left its timer running, so two words into the frame state, before any
+  frame word had reached the FIFOs, every bit was flagged (flags 0xffff),
+  tracking began unaligned and no word was read.
+- b took up the phase error of a window in which it moved. b was set to 0
+  only when all 64 votes agreed, so a window summing 50 to 63 gave b = 13
+  to 16, which the tracking leak turns into a bar on the DTL. In the drift
+  cases at one code per 100 words b was beyond 11 in 23 % (clean eye) and
+  41 % (asymmetric jitter) of the 16-word samples, up to 16.
+- The drift rate decayed over data gaps. It was updated in every word, but
+  the coast steps only in words with a transition, so with half the words
+  idle the coast carried half the drift. In the case drift_idle the mean D
+  fell behind from 5,328 words into the drift, 15.68 codes at worst, and
+  all 963 words read after the gaps were wrong.
+
+Fix: the sequencer registers the mode, one word after the state, in the
+codes that move one wire on each forward step; the frame state starts its
+own count of the alignment time-out; b is held within +-11; and the drift
+rate decays only in words with a transition, with every move of D counted,
+a centring step in an idle word too. The move is taken from the step flags
+and registered before the rate's 24-bit adder, so that path has a whole word
+where it had half a word from the falling-edge step. The Yosys generic cell
+count went from 64,443 (11,663 flip-flops) to 64,515 (11,666).
+
+b is still set to 0 when all 64 votes of its window agree, which departs
+from the plan's rule that b is never set to 0 by its size. With that rule
+taken literally (b held within +-11 and nothing else) the clean-eye drift
+cases failed: b sat at its limit in 75 % of the windows of the drift case,
+whose worst 256-word mean went from 1.59 to 5.43 codes, the requirement's
+drift case reached 10.26 codes (2.09 before its turn), drift_idle fell 16
+codes behind with seven bits flagged, and drift_asymmetric reached 10.06. On
+a clean eye a third of a code is a full vote, so a b of 11 from such a
+window holds the DTL at 5/16 of a vote, one step in about 200 words, which
+cannot turn the coast.
+
+The drift cases before and after the fix are given in the following table,
+as the worst mean D over 256 words against the moving centre, in codes, and
+the share of b windows with b at 11 or beyond.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Before the fix
+     - After the fix
+     - Before the turn, after
+     - From the turn on, after
+     - b windows at the limit, before and after
+   * - drift, one code per 150 words
+     - 1.586
+     - 1.909
+     - 1.565
+     - 1.909
+     - 0.197 after
+   * - drift_requirement, one per 100
+     - 2.669
+     - 2.769
+     - 1.223
+     - 2.769
+     - 0.249, 0.258
+   * - drift_asymmetric, one per 100, 0.2 UI
+     - 4.640
+     - 4.296
+     - 1.404
+     - 4.296
+     - 0.588, 0.582
+   * - drift_idle, one per 100, every other 8 words idle
+     - 15.681
+     - 7.663
+     - 1.352
+     - 7.663
+     - 0.164, 0.217
+
+Every case now follows the steady drift within 1.57 codes, and none flags a
+bit or misreads a word. What still fails is the turn, where the edges
+reverse at once from one code per 100 words later to one earlier: the coast
+keeps the old rate until the DTL's and the centring steps have turned the
+estimate, over about 512 words with a transition, and D overshoots by 2.8
+codes on the clean eye, 4.3 under asymmetric jitter and 7.7 with half the
+words idle, where centring steps are rare (115 b windows in the case against
+1,503 on the clean eye), since a side holds in a window with fewer than 16
+of its transitions. The same logic with the rate as before (only b's
+limit changed) gave 1.59 codes on the drift case, so the rate change moves
+that case's turn by about 0.3 codes. The three cases are listed misses; not
+mended.
+
+The case asymmetric_wide (0.3 UI x u^4, 1.5 times the specification's
+asymmetric jitter) locks every bit without a flag and reads 713 words
+without an error before and after the fix. Its worst centre error was 1.00
+codes before the fix, with b from -8 to -12, and is 1.41 after, with b from
+-8 to -11. The case marker_lost now flags bit 12 at the marker's time-out,
+the other 15 bits show the frame 14 or 15 words into the frame state, which
+lasts 17 words, and 2,003 words are read without an error.

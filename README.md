@@ -69,8 +69,10 @@ instances.
 The logic bench (tb/run_bench.py) runs the cases of the loops around the model at an
 ideal clock path (lock, asymmetric and two-valued jitter, constant data, sparse sides,
 clean eye, wrap, word alignment with and without a stall, sign sequence, closed eye on
-any bit and on bit 0, drift, wander, a lost frame word, restart and the ETL switched
-off in tracking), measures the delay from a vote to rot_d by injecting single votes
+any bit and on bit 0, drift at one code per 150 words and at the requirement's one per
+100 words on the clean eye, under asymmetric jitter and with half the words idle,
+asymmetric jitter 1.5 times the specification's, wander, a lost frame word, a lost
+marker, restart and the ETL switched off in tracking), measures the delay from a vote to rot_d by injecting single votes
 (tb/loop_delay.py), prints the Yosys cell count of a generic synthesis of the group
 (tb/logic_size.py), and prints failed_cases with the name of each case that missed.
 The Icarus reset test (tb/reset_test.sh) counts unknown outputs after reset and checks
