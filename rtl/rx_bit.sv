@@ -40,7 +40,11 @@ module rx_bit (
 
   import apaeyetrack_pkg::*;
 
-  localparam logic signed [23:0] DRIFT_CODE = 24'sd1048576;
+  // The drift rate is in 2^-20 code a word and saturates at 2^16 - 1, a code
+  // in 16 words, six times the drift that the loops must follow. It keeps its
+  // low bits, because its decay takes 2^-9 of it in each word with a transition.
+  localparam logic signed [21:0] DRIFT_CODE = 22'sd1048576;
+  localparam logic signed [17:0] RATE_MAX   = 18'sd65535;
 
   logic        rst160_n;
   logic        rst320_n;
@@ -103,8 +107,9 @@ module rx_bit (
   logic signed [1:0]  moved;
   logic signed [1:0]  moved_word;
   logic        transition_word;
-  logic signed [23:0] drift_rate;
-  logic signed [23:0] drift_phase;
+  logic signed [16:0] drift_rate;
+  logic signed [17:0] rate_sum;
+  logic signed [21:0] drift_phase;
   logic        coast_up;
   logic        coast_down;
 
@@ -282,6 +287,10 @@ module rx_bit (
   // The rate decays only in words with a transition, the words in which the
   // coast steps, so a gap in the data neither drains it nor halves the coast.
   // A centring step in a word without a transition still counts as a move.
+  // The phase stays within a code and two rates, under 2^21.
+  assign rate_sum = 18'(drift_rate) + (18'(moved_word) <<< 11)
+                  - (transition_word ? 18'(drift_rate >>> 9) : 18'sd0);
+
   always_ff @(posedge clk160 or negedge rst160_n)
     if (!rst160_n) begin
       drift_rate  <= '0;
@@ -290,10 +299,13 @@ module rx_bit (
       drift_rate  <= '0;
       drift_phase <= '0;
     end else begin
-      if (transition_word || moved_word != 2'sd0)
-        drift_rate <= drift_rate + (24'(moved_word) <<< 11) - (transition_word ? drift_rate >>> 9 : 24'sd0);
+      if (transition_word || moved_word != 2'sd0) begin
+        if (rate_sum > RATE_MAX)       drift_rate <=  17'(RATE_MAX);
+        else if (rate_sum < -RATE_MAX) drift_rate <= -17'(RATE_MAX);
+        else                           drift_rate <=  17'(rate_sum);
+      end
       if (transition)
-        drift_phase <= drift_phase + drift_rate - (coast_up ? DRIFT_CODE : 24'sd0) + (coast_down ? DRIFT_CODE : 24'sd0);
+        drift_phase <= drift_phase + 22'(drift_rate) - (coast_up ? DRIFT_CODE : 22'sd0) + (coast_down ? DRIFT_CODE : 22'sd0);
     end
 
   // L and R follow D and their offsets a word later
