@@ -75,6 +75,10 @@ asymmetric jitter 1.5 times the specification's, wander, a lost frame word, a lo
 marker, restart and the ETL switched off in tracking), measures the delay from a vote to rot_d by injecting single votes
 (tb/loop_delay.py), prints the Yosys cell count of a generic synthesis of the group
 (tb/logic_size.py), and prints failed_cases with the name of each case that missed.
+That count is 59,661 cells, 11,522 of them flip-flops, in the bench run of 468a2fc,
+against 64,515 and 11,666 before the D decoder's step logic was shared and the drift
+path narrowed; one bit synthesised alone fell from 3,372 to 3,040 cells, and every
+case gave the same figures as before.
 The Icarus reset test (tb/reset_test.sh) counts unknown outputs after reset and checks
 that training ends after the release. The sampler bench (bench/sampler.sp) gives the
 resolve time, the retiming margins and the untrimmed offset over 40 fixed-seed mismatch
