@@ -75,7 +75,7 @@ asymmetric jitter 1.5 times the specification's, wander, a lost frame word, a lo
 marker, restart and the ETL switched off in tracking), measures the delay from a vote to rot_d by injecting single votes
 (tb/loop_delay.py), prints the Yosys cell count of a generic synthesis of the group
 (tb/logic_size.py), and prints failed_cases with the name of each case that missed.
-That count is 59,661 cells, 11,522 of them flip-flops, in the bench run of 468a2fc,
+That count is 59,661 cells, 11,522 of them flip-flops, in the CI run of 0073ae4,
 against 64,515 and 11,666 before the D decoder's step logic was shared and the drift
 path narrowed; one bit synthesised alone fell from 3,372 to 3,040 cells, and every
 case gave the same figures as before.
@@ -87,16 +87,14 @@ samples.
 ## 3 Results
 
 The figures below come from one CI run (`.ci/run` with an empty HOME) on a clean clone of
-commit 441dce1, on the schematic netlists; the drawn rotator is checked by DRC, LVS and
-its own rotator bench on the extracted netlist, but the lane still simulates the
-schematic rotator (signoff/pending, layout). Its models configuration ended SIGNOFF OPEN with every failing item on
-signoff/pending and its eight faults caught; its analog configuration ended SIGNOFF
-FAIL, because that run's rotator bench listed the tree's undrawn cells, so its one row
-counted as measured on the schematic (section 4). With its bench listing only the drawn
-rotator, that configuration then ran alone (`signoff run signoff/phase_rotator.toml` at
-1222e47) and ended SIGNOFF PASS: zero DRC errors, an LVS match, 17,358 um2 of area,
-1,483 fF of extracted wiring capacitance and 17.1 ps of INL on the extracted rotator
-against 65 ps, with its layout fault caught. Each lane figure is
+commit 0073ae4. Every bench simulates the drawn rotator's extracted netlist (Magic,
+capacitance only) in all four rotators of the tree, and every other cell from its
+schematic netlist. The models configuration ended SIGNOFF OPEN with every failing item on
+signoff/pending and its eight faults caught. The analog configuration, which runs the
+kit's DRC, LVS and extraction on the rotator, ended SIGNOFF PASS: zero DRC errors, an LVS
+match, 17,358 um2 of area, 1,480 fF of extracted wiring capacitance (each gate bus 73 to
+121 fF, each output 75 fF, failure notes 58 and 59) and 8.86 ps of INL at slow against
+65 ps, with its layout fault caught. Each lane figure is
 from the transistor lane on the codes that the logic found on the model at that corner,
 each model figure from the Python model and the logic in Icarus on that corner's own
 block runs. Every run is one ngspice transient, whose devices are silent, so a bit count
@@ -106,45 +104,57 @@ proves no error rate.
 |---|---|---|---|---|---|
 | PRBS7 bit errors, lane |  | 0 | 0 | 0 | 0 |
 | bits compared, lane (two segments) |  | 256 | 256 | 256 | 256 |
-| eye width at the sampler input, lane | UI | 0.909 | 0.878 | 0.946 | 0.868 |
-| eye height about VREF, lane | mV | 1168 | 1114 | 1217 | 1111 |
-| energy per bit (receiver and victim driver), lane | pJ | 7.51 | 6.68 | 8.50 | 6.47 |
-| model against lane eye width | % | 5.39 | 7.36 | 3.43 | 8.38 |
-| D0 offset from the E votes, lane | codes | 0.71 | 0.75 | 1.22 | 0.82 |
-| D code and L, R offsets from the logic |  | 119, -16, +13 | 113, -16, +14 | 125, -14, +16 | 116, -15, +15 |
-| lock from reset, 16 bits, model and logic | words | 1471 | 1755 | 1412 | 1646 |
-| centre error under asymmetric jitter, model and logic | codes | 1.501 | 2.118 | 1.412 | 2.624 |
-| 3-sigma skew between two D clocks, 40 samples | ps | 41.7 | 58.7 | 33.4 | 46.2 |
-| mean offset of D1 to D3 from their places | ps | 5.57 | 4.92 | 6.18 | 5.85 |
-| mean offset of E from the middle of its D pair | ps | 8.30 | 1.73 | 14.18 | 5.90 |
-| timing margin, model | ps | 76.0 | 72.5 | 74.7 | 63.1 |
-| converter delay change from 0.25 V, fixed common mode | ps | 23.25 | 21.95 | 19.80 | 17.99 |
-| converter duty cycle | % | 49.14 | 48.79 | 50.25 | 48.29 |
-| DAC weight error on pair b, quadrant 0, DC | % of full scale | 1.48 | 1.25 | 1.58 | |
-| CPU of the model bench | s | 1725 | 1675 | 1696 | 1651 |
-| CPU of the lane bench | s | 2471 | 2337 | 2719 | 2448 |
+| eye width at the sampler input, lane | UI | 0.909 | 0.878 | 0.947 | 0.867 |
+| eye height about VREF, lane | mV | 1165 | 1111 | 1219 | 1109 |
+| energy per bit (receiver and victim driver), lane | pJ | 8.58 | 7.69 | 9.67 | 7.38 |
+| model against lane eye width | % | 5.39 | 7.41 | 3.36 | 8.49 |
+| D0 offset from the E votes, lane | codes | 0.69 | 0.74 | 0.41 | 0.48 |
+| D code and L, R offsets from the logic |  | 119, -14, +14 | 113, -14, +14 | 124, -13, +16 | 116, -14, +15 |
+| lock from reset, 16 bits, model and logic | words | 1422 | 1667 | 1422 | 1662 |
+| centre error under asymmetric jitter, model and logic | codes | 2.062 | 2.154 | 1.973 | 2.195 |
+| 3-sigma skew between two D clocks, 40 samples | ps | 44.9 | 64.0 | 35.6 | 52.3 |
+| mean offset of D1 to D3 from their places | ps | 1.66 | 1.72 | 2.21 | 1.98 |
+| mean offset of E from the middle of its D pair | ps | 8.17 | 0.88 | 14.77 | 6.73 |
+| timing margin, model | ps | 78.9 | 51.7 | 77.7 | 29.0 |
+| converter delay change from 0.25 V, fixed common mode | ps | 24.07 | 23.34 | 19.99 | 20.45 |
+| converter duty cycle | % | 49.06 | 48.67 | 50.25 | 48.20 |
+| DAC weight error on pair b, quadrant 0, DC | % of full scale | 1.49 | 1.41 | 1.34 | |
+| CPU of the model bench | s | 1592 | 1536 | 1726 | 1610 |
+| CPU of the lane bench | s | 2515 | 2376 | 2765 | 2414 |
 
-The rotator bench gave 0 reversals at slow and slow -40 C, worst 16-code windows of 11.59
-and 11.41 ps of mean step (limits 9.76 and 14.64 ps), 7.54 and 10.49 ps of INL, 10.87 and
-14.49 ps of INL over quadrants 0 and 1, and a largest reversal of 0.60 and 0.40 ps when L
-stepped across code 32 at word rate. Its coarse-sweep interpolation error was 1.075 and
-1.005 ps against 1 ps (failure note 55). The bench finds the slices' gates in the
-netlist, and they are the rotator's inputs, so their swing ratio is 1 and their lag 0, and the unit sources' least margin over their
-saturation voltage was 0.021 and 0.066 V (each unit's in the bench's log), with the strobe
-buffers at 0.345 and 0.362 V of swing. The DAC bench read unit 0 over unit 15 as 2.03,
-1.85 and 2.14 at typical, slow and fast against the law's 1.91, a static phase error of
-6.0, 5.1 and 6.4 ps. With the extracted rotator in all four rotators of the tree (the
-analog configuration's rotator bench at slow in the same CI run) the strobe buffers' swing
-fell to 0.166 V, the worst 16-code window's mean step to 9.27 ps (below the
-specification's 9.76 ps), its INL rose to 17.1 ps, the INL over quadrants 0 and 1 to
-52.9 ps and the interpolation error to 1.94 ps, while the least unit margin stayed at
-0.015 V. The drawn gate buses (73 to 121 fF each, four rotators on each buffer net) are
-the likely cause, which no run has separated yet, so the extracted rotator is not put
-into the lane (signoff/pending, layout). The converter settled within 0.44 ns of a phase step at
+The drawn rotator's own figures come from the analog configuration in the same CI run,
+on the extracted layout, and are given in the following table.
+
+| Figure | Unit | Value |
+|---|---|---|
+| area of the drawn rotator | um2 | 17,358 |
+| extracted wiring capacitance, all nets | fF | 1,480 |
+| DRC errors, kit deck |  | 0 |
+| LVS |  | match |
+| INL at slow (the locked row of that configuration) | ps | 8.86 |
+
+The rotator bench, on the extracted rotator, gave 0 reversals at slow and slow -40 C,
+worst 16-code windows of 11.43 and 11.43 ps of mean step (limits 9.76 and 14.64 ps), 8.86
+and 10.06 ps of INL, 12.53 and 14.52 ps of INL over quadrants 0 and 1, and a largest
+reversal of 0.70 ps when L stepped across code 32 at word rate. Its coarse-sweep
+interpolation error was 1.645 and 1.281 ps against 1 ps (failure notes 55 and 59). The
+bench finds the slices' gates in the netlist, and they are the rotator's inputs, so their
+swing ratio is 1 and their lag 0, and the unit sources' least margin over their
+saturation voltage was 0.022 and 0.070 V (each unit's in the bench's log). The strobe
+buffers, now 1.8 mA each for the drawn gate buses, swing 0.336 and 0.346 V on the a and b
+pairs at slow, and the 90 degree strobe reaches the L rotator 389.3 ps after the 0
+degree one (390.6 ps ideal), with a MIM across each rotator's a pair evening the two
+buffers' loads (failure note 59). The DAC bench, on the extracted rotator, read unit 0 over unit
+15 as 1.94, 1.73 and 2.09 at typical, slow and fast against the law's 1.91, a static
+phase error of 6.3, 6.0 and 5.6 ps. The converter settled within 0.44 ns of a phase step at
 typical, slow and fast and within 1.16 ns at slow -40 C, where its first edge lands
 1.28 ps from the settled place against the bench's 1 ps band; its offset sigma over 40
-instances was 1.40 to 2.16 mV. The logic bench ran 18 cases with one miss (wander,
-failure note 46) and the reset test found 0 unknown outputs. The rows that the run
+instances was 1.40 to 2.16 mV. The logic bench ran 23 cases with four listed misses (wander,
+failure note 46, and the three drift cases at one code per 100 words, failure note 60),
+and the reset test found 0 unknown outputs. The centre error under asymmetric jitter missed
+the specification's 2 codes at typical and slow once the logic held its vote offset b
+within +-11 (design review G3, failure note 60), where the CI run of 1df1b1f, before that
+limit, gave 1.872 and 1.879 codes. The rows that the run
 missed, and the parts not built, are on signoff/pending with their reasons. The rotator's
 INL over all 128 codes before and after its rebuild is in failure note 57, and the
 crossed corners are in doc/crossed_corners.rst (from the rotator before).
@@ -178,28 +188,26 @@ bench at slow; CI runs both benches too. `make layout` draws the rotator with Ma
 (layout/phase_rotator.tcl) into build/layout, and `make rotator-inl` sweeps the L
 rotator over all 128 codes at the four corners (bench/sweeps/sweeps.toml, outside CI).
 
-CI took 3,901 s of wall time on 8 cores in the run of 441dce1 (section 3), over the hour
-that the project holds it to and far over the 30 minutes it aims at, and its bench runs
-printed 25,461 CPU s in all. The table below prices that run bench by bench; the flow,
-IBIS and the extracted rotator in the lane are not in it yet.
+CI took 3,441 s of wall time on 8 cores in the run of 0073ae4 (section 3), within the hour
+that the project holds it to but close to it, and over the 30 minutes it aims at; its
+bench runs printed 24,857 CPU s in all. The table below prices that run bench by bench;
+the flow and IBIS are not in it yet.
 
 | Run | CPU s each | Runs | CPU s |
 |---|---|---|---|
-| model bench (block runs, 40 + 40 samples, model, logic) | 1,651 to 1,725 | 4 | 6,747 |
-| lane bench (the same less the samples, then two lane segments of 166 UI) | 2,337 to 2,719 | 4 | 9,976 |
-| rotator bench, schematic, slow and slow -40 C | 1,926 and 2,036 | 2 | 3,962 |
-| rotator bench, extracted rotator, slow (analog configuration) | 2,161 | 1 | 2,161 |
-| converter bench | 61 to 67 | 4 | 254 |
-| DAC bench | 45 to 52 | 3 | 146 |
-| logic bench and reset test | 440 | 1 | 440 |
-| faults: mixer load (model bench at slow -40 C), rotator unit (DAC bench), five logic | | 9 | 1,775 |
+| model bench (block runs, 40 + 40 samples, model, logic) | 1,536 to 1,726 | 4 | 6,464 |
+| lane bench (the same less the samples, then two lane segments of 166 UI) | 2,376 to 2,765 | 4 | 10,070 |
+| rotator bench, extracted rotator, slow and slow -40 C | 1,825 and 1,844 | 2 | 3,668 |
+| rotator bench, analog configuration, slow | 1,900 | 1 | 1,900 |
+| converter bench | 61 to 64 | 4 | 251 |
+| DAC bench | 50 to 52 | 3 | 154 |
+| logic bench and reset test | 653 | 1 | 653 |
+| faults: mixer load (model bench at slow -40 C), rotator unit (DAC bench), five logic, layout swap (LVS) | | 9 | 1,697 |
 
-The lane segments started 32 minutes in, after the block runs of all the benches that
-share the machine, and the models configuration's faults took 538 s after its benches;
-the analog configuration ran for about 8 minutes after that. The extracted rotator's
-configuration was then changed so that its bench lists only the drawn cell (section 3)
-and run alone, not in a second CI run. A machine with fewer cores takes longer in
-proportion (signoff/pending, ci_time and block_run_cpu).
+The models configuration's benches took 2,849 s and its faults 561 s after them; the
+analog configuration ran beside those faults. Every bench is CPU-bound on the shared
+machine, so a machine with fewer cores takes longer in proportion (signoff/pending,
+ci_time and block_run_cpu).
 
 The project needs these tools on the machine: ngspice 45, xschem, Magic, tclsh 8.6, Icarus
 Verilog, Python 3 with NumPy, matplotlib and cocotb, GNU make and flock, and `signoff`, the
