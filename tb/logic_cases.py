@@ -305,13 +305,18 @@ async def lock(dut):
     result.write(bench)
 
 
+# links whose eye centres sit 8 codes either side of the start
+def spread_links(jitter):
+    links = stimulus.links(SETTINGS, seed(), jitter=jitter)
+    targets = spread(16, -8, 7)
+    return stimulus.links(SETTINGS, seed(), jitter=jitter, skews=centre_targets(links, targets))
+
+
 @cocotb.test()
 async def asymmetric_jitter(dut):
     """Edges delayed by 0.2 UI x u^4; D must sit on the eye centre, not the median edge."""
     result = Result("asymmetric_jitter")
-    links = stimulus.links(SETTINGS, seed(), jitter="asymmetric")
-    targets = spread(16, -8, 7)
-    links = stimulus.links(SETTINGS, seed(), jitter="asymmetric", skews=centre_targets(links, targets))
+    links = spread_links("asymmetric")
     bench = start_bench(dut, links)
     words = await train(bench, result)
     if words is not None:
@@ -339,9 +344,7 @@ async def asymmetric_jitter(dut):
 async def asymmetric_wide(dut):
     """Edges delayed by 0.3 UI x u^4, 1.5 times the asymmetric jitter: every bit locks without a flag."""
     result = Result("asymmetric_wide")
-    links = stimulus.links(SETTINGS, seed(), jitter="asymmetric_wide")
-    targets = spread(16, -8, 7)
-    links = stimulus.links(SETTINGS, seed(), jitter="asymmetric_wide", skews=centre_targets(links, targets))
+    links = spread_links("asymmetric_wide")
     bench = start_bench(dut, links)
     words = await train(bench, result)
     if words is not None:

@@ -170,36 +170,37 @@ def step(link, rot_d, rot_l, rot_r, marker):
     return link.step(controls(rot_d), controls(rot_l), controls(rot_r), train_marker=marker)
 
 
-class FrameError:
-    """One pin's frame word sent with one bit wrong; PRBS7 never holds
-    16'hFF00, so every frame word it passes is the frame."""
+class WordError:
+    """One pin's copies of one training word sent with one bit wrong; the
+    other words are sent as usual."""
 
-    def __init__(self, sent, flip=0x0100):
+    def __init__(self, sent, target, flip=0x0100):
         if not 0 < flip < 1 << patterns.WORD_BITS:
             raise ValueError(f"flip {flip:#x} is not a 16-bit mask")
         self.sent = sent
         self.command = sent.command
+        self.target = target
         self.flip = flip
 
     def word(self, train_marker=False):
         value = self.sent.word(train_marker)
-        return value ^ self.flip if value == patterns.FRAME_WORD else value
+        return value ^ self.flip if value == self.target else value
 
 
-class MarkerError:
-    """One pin's marker words sent with one bit wrong, so that its word
-    rotation never finds the marker; the frame word and PRBS7 are sent as usual."""
+class FrameError(WordError):
+    """The frame word wrong; PRBS7 never holds 16'hFF00, so every frame
+    word it passes is the frame."""
 
     def __init__(self, sent, flip=0x0100):
-        if not 0 < flip < 1 << patterns.WORD_BITS:
-            raise ValueError(f"flip {flip:#x} is not a 16-bit mask")
-        self.sent = sent
-        self.command = sent.command
-        self.flip = flip
+        super().__init__(sent, patterns.FRAME_WORD, flip)
 
-    def word(self, train_marker=False):
-        value = self.sent.word(train_marker)
-        return value ^ self.flip if value == patterns.MARKER_WORD else value
+
+class MarkerError(WordError):
+    """The marker word wrong, so that the pin's word rotation never finds
+    the marker."""
+
+    def __init__(self, sent, flip=0x0100):
+        super().__init__(sent, patterns.MARKER_WORD, flip)
 
 
 class Gaps:
