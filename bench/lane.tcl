@@ -314,6 +314,10 @@ set result [exec $python [file join $root bench measure.py] {*}$waves --sent {*}
   --edge-cycle-offset $edge_cycle_offset 2>@stderr]
 puts $result
 
+# retimer outputs at the edges where the logic reads them
+puts [exec $python [file join $root bench pairing.py] {*}$waves --ui $ui --vdd $vdd \
+  --settle-ui $settle_ui 2>@stderr]
+
 # model and codes against the transistor eye
 set eye_width [measure $result eye_width_ui]
 if {$eye_width <= 0} {

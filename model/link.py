@@ -17,6 +17,7 @@ __all__ = ["Link", "Samples", "circular_mean", "RANDOM_JITTER_PS"]
 
 LEAD_WORDS       = 16           # data sent before the first decision can reach
 DECISIONS        = 22           # 16 D, 4 E, L and R a word
+SIDE_CYCLE       = 2            # 640 MHz cycle of the word whose E, L and R the edge retimer holds
 BLOCK            = 16 * 22 * 16   # random draws made at a time, whole words and steps
 
 Samples = namedtuple("Samples", "d_half e l r")
@@ -27,7 +28,8 @@ class Link:
 
     step() takes the rotator controls that the logic drives in a 160 MHz
     word and returns what the ten samplers decide in it: D over the word's
-    four 640 MHz cycles, E, L and R in its first. Decision instants come from
+    four 640 MHz cycles, E, L and R in its third (bits 8 to 12), which is the
+    cycle that the edge retimer holds for the word. Decision instants come from
     the corner's clock path at the phase of the controls, kept unwrapped,
     plus random jitter. A data crossing comes from the corner's pulse model
     for the bit's own history, plus a deviation drawn from the lane's
@@ -116,7 +118,8 @@ class Link:
         d0 = self.clock.instant("d0", code)
         offsets = [period * PERIOD_PS + nearest_turn(self.clock.instant(f"d{i}", code) - d0, i * UI_PS)
                    for period in range(4) for i in range(4)]
-        offsets += [nearest_turn(self.clock.instant(f"e{i}", code) - d0, (i + 0.5) * UI_PS) for i in range(4)]
+        offsets += [SIDE_CYCLE * PERIOD_PS + nearest_turn(self.clock.instant(f"e{i}", code) - d0, (i + 0.5) * UI_PS)
+                    for i in range(4)]
         spread = [offset - k * UI_PS for k, offset in enumerate(offsets[:16])]
         known = (d0, offsets, min(spread), max(spread))
         self.data_cache[controls] = known
@@ -150,8 +153,8 @@ class Link:
             left = self._side_instant("l", rot_l)
         if right is None:
             right = self._side_instant("r", rot_r)
-        left  += PERIOD_PS * math.floor((phase - left) / PERIOD_PS + 0.5)
-        right += PERIOD_PS * math.floor((phase - right) / PERIOD_PS + 0.5)
+        left  += PERIOD_PS * (math.floor((phase - left) / PERIOD_PS + 0.5) + SIDE_CYCLE)
+        right += PERIOD_PS * (math.floor((phase - right) / PERIOD_PS + 0.5) + SIDE_CYCLE)
 
         # D0 of the word's first cycle, ps after the earliest crossing of bit 0
         cycle = (4 * self.word_index + self.divider_phase) * PERIOD_PS - self.origin - self.earliest

@@ -38,23 +38,33 @@ module dtl_filter (
   logic [1:0]         gain_p_q;
   logic [1:0]         gain_i_q;
 
-  logic signed [6:0]  error;
-  logic signed [10:0] proportional;
-  logic signed [11:0] integral;
   logic signed [10:0] integral_term;
-  logic signed [12:0] integral_sum;
-  logic signed [10:0] accumulator;
   logic signed [10:0] leak;
-  logic signed [11:0] sum;
+  logic signed [11:0] base;
   logic signed [11:0] threshold;
   logic [4:0]         since_step;
   logic               allowed;
+  logic signed [11:0] integral;
+  logic signed [10:0] accumulator;
+
+  // next states for a vote of -1, 0 and +1
+  logic signed [6:0]  error           [3];
+  logic signed [11:0] sum             [3];
+  logic signed [12:0] integral_sum    [3];
+  logic               rise            [3];
+  logic               fall            [3];
+  logic signed [10:0] accumulator_next[3];
+  logic signed [11:0] integral_next   [3];
+
+  logic [1:0]         pick;
   logic               update;
   logic               up;
   logic               down;
 
-  // Inputs from the rising-edge logic are registered first, so every path is
-  // a whole word long although the filter runs half a word after the vote.
+  // Inputs from the rising-edge logic are registered first. The vote and the
+  // transition come from the rising edge half a word before the filter's
+  // edge, so the filter works out its next state for each of the three votes
+  // from its own registers, and the vote only picks one.
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       clear_q             <= 1'b1;
@@ -78,41 +88,58 @@ module dtl_filter (
       gain_i_q            <= gain_i;
     end
 
-  // filter input and the step it makes
+  // candidates for each vote
   always_comb begin
-    error         = $signed({vote, 4'b0}) - 7'(offset_q);
-    // no step back across a centring step while its b is measured
-    if ((hold_up_q && error > 0) || (hold_down_q && error < 0)) error = '0;
-    proportional  = 11'(error) <<< gain_p_q;
     integral_term = tracking_q ? 11'sd0 : 11'(integral >>> (3'(gain_i_q) + 3'd3));
     // The tracking leak of 1/128 a word keeps the error of a b measured over
     // one window from walking D. It rounds towards zero, so both signs leak alike.
     leak          = tracking_q ? 11'((12'(accumulator) + (accumulator < 0 ? 12'sd127 : 12'sd0)) >>> 7) : 11'sd0;
-    sum           = 12'(accumulator) + 12'(proportional) + 12'(integral_term) - 12'(leak);
-    integral_sum  = 13'(integral) + 13'(error);
+    base          = 12'(accumulator) + 12'(integral_term) - 12'(leak);
     allowed       = tracking_q ? (since_step == 5'd31) : (since_step >= 5'd7);
     threshold     = tracking_q ? 12'(TRACK) : 12'(STEP);
-    update        = active_q && transition && !clear_q && !clear_accumulator_q;
-    up            = update && allowed && sum >=  threshold;
-    down          = update && allowed && sum <= -threshold;
+    for (int v = 0; v < 3; v++) begin
+      error[v] = 7'(16 * (v - 1)) - 7'(offset_q);
+      // no step back across a centring step while its b is measured
+      if ((hold_up_q && error[v] > 0) || (hold_down_q && error[v] < 0)) error[v] = '0;
+      sum[v]          = base + 12'(11'(error[v]) <<< gain_p_q);
+      integral_sum[v] = 13'(integral) + 13'(error[v]);
+      rise[v]         = allowed && sum[v] >=  threshold;
+      fall[v]         = allowed && sum[v] <= -threshold;
+      // an input that crosses a step while steps are barred is dropped
+      if (rise[v])                                        accumulator_next[v] = 11'(sum[v] - threshold);
+      else if (fall[v])                                   accumulator_next[v] = 11'(sum[v] + threshold);
+      else if (sum[v] < threshold && sum[v] > -threshold) accumulator_next[v] = 11'(sum[v]);
+      else                                                accumulator_next[v] = accumulator;
+      // integral path, saturating
+      if (integral_sum[v][12] != integral_sum[v][11])
+        integral_next[v] = integral_sum[v][12] ? -I_MAX - 12'sd1 : I_MAX;
+      else
+        integral_next[v] = 12'(integral_sum[v]);
+    end
   end
 
-  // accumulator; an input that crosses a step while steps are barred is dropped
-  always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n)                                  accumulator <= '0;
-    else if (clear_q || clear_accumulator_q)     accumulator <= '0;
-    else if (up)                                 accumulator <= 11'(sum - threshold);
-    else if (down)                               accumulator <= 11'(sum + threshold);
-    else if (update && sum < threshold && sum > -threshold) accumulator <= 11'(sum);
+  // the vote's pick
+  always_comb begin
+    case (vote)
+      2'sd1:   pick = 2'd2;
+      -2'sd1:  pick = 2'd0;
+      default: pick = 2'd1;
+    endcase
+    update = active_q && transition && !clear_q && !clear_accumulator_q;
+    up     = update && rise[pick];
+    down   = update && fall[pick];
+  end
 
-  // integral path, saturating, dropped while tracking
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n)                              accumulator <= '0;
+    else if (clear_q || clear_accumulator_q) accumulator <= '0;
+    else if (update)                         accumulator <= accumulator_next[pick];
+
+  // integral path, dropped while tracking
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n)                      integral <= '0;
     else if (clear_q)                integral <= '0;
-    else if (update && !tracking_q) begin
-      if (integral_sum[12] != integral_sum[11]) integral <= integral_sum[12] ? -I_MAX - 12'sd1 : I_MAX;
-      else                                      integral <= 12'(integral_sum);
-    end
+    else if (update && !tracking_q)  integral <= integral_next[pick];
 
   // step rate and the registered step
   always_ff @(negedge clk or negedge rst_n)

@@ -4,8 +4,9 @@
 
 // An edge sample that still equals the bit before its transition means the
 // clock is early, and the vote asks for a later code (+1). The vote is taken
-// on the falling edge of the word clock, while the first half of the word is
-// still on d_half, half a word before the rising edge would see it.
+// on the rising edge of the word clock, where d_half holds bits 8 to 15 and
+// e the edges of bits 8 to 12, which the edge retimer moved half a word
+// before.
 module phase_detector (
   input  logic              clk,
   input  logic              rst_n,
@@ -31,7 +32,7 @@ module phase_detector (
   end
 
   // majority
-  always_ff @(negedge clk or negedge rst_n)
+  always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       vote       <= 2'sd0;
       transition <= 1'b0;

@@ -124,19 +124,19 @@ def word_vote(data, edges):
 
 
 def side_transitions(words):
-    """Transitions that the L and R sides see over consecutive 16-bit words.
+    """Transitions that the L and R sides see over 16-bit words.
 
-    D0 is bit 0 of each word. L is scored against the bit before it (bit 15
-    of the word before) and R against the bit after it (bit 1), so the first
-    word only gives the bit before the second. Returns (left, right)."""
-    if len(words) < 2:
-        raise ValueError("side transitions need two words")
+    L and R sample the bit of D0 in the word's third 640 MHz cycle, bit 8.
+    L is scored against the bit before it (bit 7) and R against the bit
+    after it (bit 9). Returns (left, right)."""
+    if not words:
+        raise ValueError("side transitions need a word")
     left = right = 0
-    for before, word in zip(words, words[1:]):
-        if not 0 <= word < 1 << 16 or not 0 <= before < 1 << 16:
+    for word in words:
+        if not 0 <= word < 1 << 16:
             raise ValueError(f"data word {word:#x} is not 16 bits")
-        left  += (word & 1) != (before >> 15) & 1
-        right += (word & 1) != (word >> 1) & 1
+        left  += (word >> 8 & 1) != (word >> 7 & 1)
+        right += (word >> 8 & 1) != (word >> 9 & 1)
     return left, right
 
 

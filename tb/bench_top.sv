@@ -20,6 +20,9 @@ module bench_top;
   logic [15:0]       stage_r;
 
   logic [15:0][15:0] held_d;
+  logic [15:0][3:0]  held_e;
+  logic [15:0]       held_l;
+  logic [15:0]       held_r;
   logic [15:0][7:0]  d_half;
   logic [15:0][3:0]  e;
   logic [15:0]       l;
@@ -80,8 +83,14 @@ module bench_top;
   end
 
   // ---------------------------------------------------------------------------
-  // Bit clocks; the samples of a word go out at the next word of the bit
+  // Bit clocks and the retimers' outputs
   // ---------------------------------------------------------------------------
+  // The samples of a word go out from the bit's next rising edge as the
+  // retimers give them: d_half moves a clock-to-output after each falling
+  // edge of clk320 (bits 0 to 7, then 8 to 15), and e, l and r after the
+  // falling edge of clk160, holding the samples of bits 8 to 12.
+  localparam int CLOCK_TO_Q_PS = 290;
+
   for (genvar b = 0; b < 16; b++) begin : g_clock
     initial begin
       clk320[b] = 1'b0;
@@ -95,17 +104,21 @@ module bench_top;
       forever begin
         clk320[b] = 1'b1;
         clk160[b] = 1'b1;
-        held_d[b] <= stage_d[b];
-        d_half[b] <= stage_d[b][7:0];
-        e[b]      <= stage_e[b];
-        l[b]      <= stage_l[b];
-        r[b]      <= stage_r[b];
+        held_d[b] = stage_d[b];
+        held_e[b] = stage_e[b];
+        held_l[b] = stage_l[b];
+        held_r[b] = stage_r[b];
         #1562 clk320[b] = 1'b0;
-        #1563 clk320[b] = 1'b1;
+        #(CLOCK_TO_Q_PS) d_half[b] = held_d[b][7:0];
+        #(1563 - CLOCK_TO_Q_PS) clk320[b] = 1'b1;
         clk160[b] = 1'b0;
-        d_half[b] <= held_d[b][15:8];
-        #1562 clk320[b] = 1'b0;
-        #1563;
+        #(CLOCK_TO_Q_PS);
+        e[b] = held_e[b];
+        l[b] = held_l[b];
+        r[b] = held_r[b];
+        #(1562 - CLOCK_TO_Q_PS) clk320[b] = 1'b0;
+        #(CLOCK_TO_Q_PS) d_half[b] = held_d[b][15:8];
+        #(1563 - CLOCK_TO_Q_PS);
       end
     end
   end

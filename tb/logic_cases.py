@@ -80,7 +80,7 @@ class Bench:
                 self.codes["d"][b].append(self.phases.code(cd))
                 self.codes["l"][b].append(self.phases.code(cl))
                 self.codes["r"][b].append(self.phases.code(cr))
-                self.votes[b].append(checks.word_vote(data & 0x1F, samples.e)[0])
+                self.votes[b].append(checks.word_vote(data >> 8 & 0x1F, samples.e)[0])
                 if self.keep_controls:
                     self.controls[b].append((cd, cl, cr))
             dut.stage_d.value = stage_d

@@ -22,9 +22,10 @@ START_CODE = 16
 SPACING = 16
 INJECTIONS = 40
 
-# D0 = 0 and D1 to D4 = 1 give one transition in the phase detector's
-# cycle. An edge sample still at 0 is early (+1), one already at 1 late (-1).
-VOTE_WORD = 0x001E
+# Bit 8 = 0 and bits 9 to 12 = 1 give one transition in the phase
+# detector's cycle, the word's third. An edge sample still at 0 is early
+# (+1), one already at 1 late (-1).
+VOTE_WORD = 0x1E00
 QUIET_WORD = 0x0000
 EDGES = {1: 0x0, -1: 0x1}
 

@@ -74,19 +74,20 @@ class VoteTest(unittest.TestCase):
 class SideTransitionTest(unittest.TestCase):
     def test_each_side_on_its_own_bits(self):
         # 1100 with D0 on the first 1: the bit before differs, the bit after not
-        self.assertEqual(checks.side_transitions([0x3333] * 5), (4, 0))
+        self.assertEqual(checks.side_transitions([0x3333] * 5), (5, 0))
         # 1001 with D0 on the first 1: the bit after differs, the bit before not
-        self.assertEqual(checks.side_transitions([0x9999] * 5), (0, 4))
+        self.assertEqual(checks.side_transitions([0x9999] * 5), (0, 5))
 
-    def test_word_boundary_counts(self):
-        # bit 15 of the word before against bit 0, and bit 0 against bit 1
-        self.assertEqual(checks.side_transitions([0x8000, 0x0001]), (0, 1))
-        self.assertEqual(checks.side_transitions([0x0000, 0x0001]), (1, 1))
-        self.assertEqual(checks.side_transitions([0x0001, 0x8000]), (0, 0))
+    def test_bit_eight_against_seven_and_nine(self):
+        self.assertEqual(checks.side_transitions([0x0100]), (1, 1))
+        self.assertEqual(checks.side_transitions([0x0180]), (0, 1))
+        self.assertEqual(checks.side_transitions([0x0300]), (1, 0))
+        # bits 0, 1 and 15 are not the sides' bits
+        self.assertEqual(checks.side_transitions([0x8001, 0x0002]), (0, 0))
 
     def test_garbled_words(self):
         with self.assertRaises(ValueError):
-            checks.side_transitions([0x3333])
+            checks.side_transitions([])
         with self.assertRaises(ValueError):
             checks.side_transitions([0x3333, 1 << 16])
 

@@ -73,10 +73,21 @@ class IdealCorner(unittest.TestCase):
         link = Link(self.corner, 0, seed=3, pattern=Repeat([1, 1, 0, 0]))
         for _ in range(4):
             samples = link.step(*held(CENTRE))
-            d = samples.d_half[0]
+            d = samples.d_half[1]
             for i in (0, 2):
                 if (d >> i & 1) == (d >> (i + 1) & 1):
                     self.assertEqual(samples.e >> i & 1, d >> i & 1)
+
+    def test_edges_and_sides_of_the_third_cycle(self):
+        # eight ones then eight zeros: E, L and R hold bits 8 to 12, not 0 to 4
+        link = Link(self.corner, 0, seed=3, pattern=Repeat([1] * 8 + [0] * 8))
+        for _ in range(6):
+            samples = link.step(*held(CENTRE))
+            low, high = samples.d_half
+            self.assertIn(low, (0, 255))
+            self.assertEqual(high, 255 - low)
+            self.assertEqual(samples.e, 15 * (high & 1))
+            self.assertEqual((samples.l, samples.r), (high & 1, high & 1))
 
     def test_marker_then_frame_then_prbs(self):
         link = Link(self.corner, 2, seed=3)
@@ -161,7 +172,7 @@ class Jitter(unittest.TestCase):
         old = 0
         for _ in range(3000):
             samples = link.step(*held(CENTRE, offset_l=code_l - CENTRE, offset_r=1))
-            d0 = samples.d_half[0] & 1
+            d0 = samples.d_half[1] & 1
             old += samples.l != d0
         return old / 3000
 
@@ -215,7 +226,7 @@ class ModelCorner(unittest.TestCase):
         early = late = 0
         for _ in range(200):
             samples = link.step(*held(code - 16, offset_l=14, offset_r=18))
-            d0 = samples.d_half[0] & 1
+            d0 = samples.d_half[1] & 1
             early += samples.l == d0
             late += samples.r != d0
         self.assertEqual((early, late), (200, 200))
