@@ -559,21 +559,26 @@ def measure(arguments):
     return figures
 
 
-def main(argv=None):
-    arguments = parse_arguments(argv)
+def report(program, measured, arguments):
+    """Print the figures that measured(arguments) gives as name = value; 1 on
+    a failed measure or a value that is not finite."""
     try:
-        figures = measure(arguments)
+        figures = measured(arguments)
     except MeasureError as error:
-        print(f"measure.py: error: {error}", file=sys.stderr)
+        print(f"{program}: error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         if not np.isfinite(value):
-            print(f"measure.py: error: {name} is not finite", file=sys.stderr)
+            print(f"{program}: error: {name} is not finite", file=sys.stderr)
             return 1
     for name, value in figures.items():
         text = str(value) if isinstance(value, (int, np.integer)) else f"{value:.6g}"
         print(f"{name} = {text}")
     return 0
+
+
+def main(argv=None):
+    return report("measure.py", measure, parse_arguments(argv))
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, read_wrdata, rising_edges
+from measure import MeasureError, node_list, read_wrdata, report, rising_edges
 
 HALF_BITS   = 8       # d_half at 320 MHz
 CYCLE_BITS  = 4       # one 640 MHz cycle
@@ -170,13 +170,6 @@ def read_segment(path, arguments):
 # Command line
 # ============================================================================
 
-def node_list(text):
-    names = [name.strip() for name in text.split(",")]
-    if not all(names):
-        raise argparse.ArgumentTypeError(f"empty name in '{text}'")
-    return names
-
-
 def read_point(text):
     edge, _, bit = text.partition(":")
     if edge not in ("rise", "fall"):
@@ -254,17 +247,7 @@ def measure(arguments):
 
 
 def main(argv=None):
-    arguments = parse_arguments(argv)
-    try:
-        figures = measure(arguments)
-    except MeasureError as error:
-        print(f"pairing.py: error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        text = str(value) if isinstance(value, (int, np.integer)) else f"{value:.6g}"
-        print(f"{name} = {text}")
-    return 0
-
+    return report("pairing.py", measure, parse_arguments(argv))
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -573,6 +573,12 @@ fix and failed there (failure note 60).
        fix, 15.68 codes behind in the steady drift and every word read
        wrong; now 1.35 codes in the steady drift, and a miss of 7.66 codes
        at the turn, a listed miss on signoff/pending).
+   * - G6
+     - e read on the falling edge, l and r against bit 0: samples 8 UI
+       from their D bits; no bit locked.
+     - high
+     - Both read at the rising edge against bits 8 to 12.
+     - Rows retimer_pairing, logic_input_*; fault read_edge (note 61).
 
 5. Departures of the logic from the plan
 ----------------------------------------
@@ -612,6 +618,7 @@ logic bench's cases, and no second review has read them yet.
   midpoint error, integrates it, so that D alternates between the two codes
   about the midpoint with a mean that follows the fraction, where the plan's
   dead band of one code left up to half a code.
-- The filter and the vote run on the falling edge of the word clock, and each
-  decoder selects among precomputed next states, so the loop delay stays at
-  three words with a path that fits the word at slow.
+- The vote is taken on the rising edge of the word clock and the filter runs
+  on the falling edge, selecting among next states worked out for the three
+  votes, and each decoder selects among precomputed next states, so the loop
+  delay stays at three words with only selects on the half-word paths.

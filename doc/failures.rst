@@ -1545,3 +1545,64 @@ codes before the fix, with b from -8 to -12, and is 1.41 after, with b from
 -8 to -11. The case marker_lost now flags bit 12 at the marker's time-out,
 the other 15 bits show the frame 14 or 15 words into the frame state, which
 lasts 17 words, and 2,003 words are read without an error.
+
+61. E, L and R paired with D bits half a word away
+--------------------------------------------------
+
+What failed: no bit could lock on the retimers as built. The edge retimer
+moves qe, ql and qr on the falling edge of ck160 and holds E, L and R of the
+640 MHz cycle whose D bits d_half holds at the next rising edge, which are
+bits 8 to 12 of the word that word_now takes there. The phase detector voted
+on the falling edge, where d_half holds bits 0 to 4 of the next word and qe
+is changing, and the eye tracker compared L and R with first_half[0], bit 0.
+Every sample was compared with D bits 8 UI from its own. The logic bench had
+presented e, l and r at the rising edge holding the word's first cycle, the
+pairing that the logic expected, and the lane bench compared only q with the
+sent bits, so neither saw it.
+
+Runs before the fix:
+
+- bench/pairing.py on the two segments of the typical lane (waveforms of the
+  lane bench run at 9582e1d, whose retimers are those of the landed lane),
+  with the old read (--e-read fall:0 --side-read rise:-8): E pairs with the
+  bits 8 before those compared (-8), L and R with the bit 8 after (+8), 20
+  reads contradict the intended bits, and qe changes 272 ps after the edge
+  that read it.
+- The logic bench with the retimers' timing (d_half and e, l, r changing
+  290 ps after the falling edges of clk320 and clk160, E, L and R of the
+  word's third cycle) on the logic before the fix: the lock case locked 0 of
+  16 bits, every bit was flagged, and L and R stayed at -1 and +1. The loop
+  delay case saw no vote move rot_d, since its votes sit in bits 8 to 12.
+
+Fix: the phase detector votes on the rising edge from d_half[4:0] and e, and
+the eye tracker reads L and R against d_half[0], with first_half[7] and
+d_half[1] for the transitions on either side. The DTL filter, which runs on
+the falling edge, works out its next state for each of the three votes from
+its own registers, so the vote only selects one on the half-word path. A
+Yosys proof (equiv_make, equiv_simple and equiv_induct over five steps, run
+outside CI) found the new filter equal to the one before for every vote of
+-1, 0 and +1. The vote is used on the same falling edge as before, so the
+loop delay stays at 3 words.
+
+Runs after the fix, at typical: pairing offsets 0 for E and for L and R, no
+contradicting read (35 reads decide E and 14 L and R), 1,274 ps of setup
+and 1,820 ps of hold at the logic's inputs (d_half's, half a clk320 period
+less and more the retimer's clock-to-output); lock in 1,419 words and a
+centre error of 1.701 codes on the model (the lane bench run at 9582e1d).
+The model bench runs of 9582e1d at slow, slow -40 C and fast locked in
+1,689, 1,625 and 1,423 words, with centre errors of 2.126, 2.107 and 2.306
+codes, which miss the specification's 2 (2.154, 2.195 and 1.973 before).
+The fault read_edge plants the old read and is caught by the lock case.
+
+The logic bench on the fixed logic, seed 1, missed two cases that passed
+before, and both pass at seeds 2 and 3. In two_valued_jitter D swung 3 codes
+over the last 2,000 words against 2. In constant_data 11 of the 48 codes moved
+at words 3,014 to 3,016, six to eight words into the words that the case
+checks; they are the moves of an ETL window that ended there and held the
+last words of live data, where the window ended at word 2,990 before. The
+drift_idle case lost its turn: 15.73 codes at worst, with bit 13 flagged and
+every word read wrong after it (7.66 codes and no wrong word before). At
+seed 2 it gave 15.26 codes with the words read wrong, against 14.45 codes and
+no wrong word on the logic before the fix, and at seed 3 both logics read
+3,852 words wrong (15.72 and 15.53 codes), so the turn of that case was lost
+before as well. The three are listed misses, not mended.

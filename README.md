@@ -30,6 +30,17 @@ Eye-Tracking Loop for High-Speed Graphic DRAMs", IEEE TCAS-II, 2011).
    PRBS7 generator and checkers, training sequencer, APB3 registers (doc/register_map.rst)
 ```
 
+The retimers hand each bit's samples to the logic as given in the following table.
+ck320 and ck160 from the bit's divider drive clk320_i and clk160_i directly, and bits
+are numbered in the word that word_now takes at a rising edge of ck160, bit 0 sent
+first. Each input is read half a clock period away from the edge on which it changes.
+
+| Retimer output | Logic input | Changes on | Holds at the rising edge of ck160 | Read by rx_bit at the rising edge of clk160 |
+|---|---|---|---|---|
+| q0 to q7 | d_half[7:0] | falling edge of ck320 | bits 8 to 15 (bits 0 to 7 at the rising edge of ck320 before it) | word_now, the phase detector (bits 8 to 12), the eye tracker (bits 8 and 9); first_half takes bits 0 to 7 at the rising edge of clk320 |
+| qe0 to qe3 | e[3:0] | falling edge of ck160 | E between bits 8 and 9, 9 and 10, 10 and 11, 11 and 12 | the phase detector, against d_half[4:0] |
+| ql, qr | l, r | falling edge of ck160 | L and R of bit 8 | the eye tracker, against d_half[0], with first_half[7] (bit 7) and d_half[1] (bit 9) for the transitions |
+
 ## 2 Verification flow
 
 Every corner runs the same chain, in the `model` and `lane` benches of
@@ -52,7 +63,11 @@ codes that the logic found, each sigma taken at the upper end of its 95 % interv
 (1.28 times the sample sigma of 40). The `lane` bench goes on to the whole transistor
 lane with the D code the logic found (circular mean of its last 256 D codes) and its
 final L and R offsets. The lane carries PRBS7 in two segments side by side, each with
-its own settling, with both neighbours and the 13 aggressors switching.
+its own settling, with both neighbours and the 13 aggressors switching. On its waveforms
+bench/pairing.py reads q, qe, ql and qr at the edges where rx_bit reads them, finds
+the offset from the D bits that rx_bit compares each E, L and R sample with to the
+nearest bits that no read contradicts, and gives the least setup and hold time of
+every input about its read edge.
 
 The rotator bench (bench/rotator.tcl) sweeps every code of quadrants 0 and 1 of the L
 rotator in the whole tree for the rotator rows, prints the coarse sweep's
@@ -67,7 +82,8 @@ the strobe amplitude sets from 0.25 V to the most it reaches at the tree's commo
 held within 10 mV, and gives its delay change, duty cycle, settling and offset over 40
 instances.
 The logic bench (tb/run_bench.py) runs the cases of the loops around the model at an
-ideal clock path (lock, asymmetric and two-valued jitter, constant data, sparse sides,
+ideal clock path, with d_half, e, l and r changing 290 ps after the edges given in
+section 1 and holding the samples given there (lock, asymmetric and two-valued jitter, constant data, sparse sides,
 clean eye, wrap, word alignment with and without a stall, sign sequence, closed eye on
 any bit and on bit 0, drift at one code per 150 words and at the requirement's one per
 100 words on the clean eye, under asymmetric jitter and with half the words idle,
@@ -75,10 +91,11 @@ asymmetric jitter 1.5 times the specification's, wander, a lost frame word, a lo
 marker, restart and the ETL switched off in tracking), measures the delay from a vote to rot_d by injecting single votes
 (tb/loop_delay.py), prints the Yosys cell count of a generic synthesis of the group
 (tb/logic_size.py), and prints failed_cases with the name of each case that missed.
-That count is 59,661 cells, 11,522 of them flip-flops, in the CI run of 0073ae4,
-against 64,515 and 11,666 before the D decoder's step logic was shared and the drift
-path narrowed; one bit synthesised alone fell from 3,372 to 3,040 cells, and every
-case gave the same figures as before.
+That count is 69,248 cells, 11,522 of them flip-flops, in a logic bench run of
+9582e1d, where the DTL filter works out its next state for each of the three votes,
+so that the vote from the rising edge only selects one (about 600 cells a bit). It
+was 59,661 in the CI run of 0073ae4, and 64,515 before the D decoder's step logic was
+shared and the drift path narrowed.
 The Icarus reset test (tb/reset_test.sh) counts unknown outputs after reset and checks
 that training ends after the release. The sampler bench (bench/sampler.sp) gives the
 resolve time, the retiming margins and the untrimmed offset over 40 fixed-seed mismatch
