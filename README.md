@@ -91,8 +91,7 @@ asymmetric jitter 1.5 times the specification's, wander, a lost frame word, a lo
 marker, restart and the ETL switched off in tracking), measures the delay from a vote to rot_d by injecting single votes
 (tb/loop_delay.py), prints the Yosys cell count of a generic synthesis of the group
 (tb/logic_size.py), and prints failed_cases with the name of each case that missed.
-That count is 69,248 cells, 11,522 of them flip-flops, in a logic bench run of
-9582e1d, where the DTL filter works out its next state for each of the three votes,
+That count is 69,248 cells, 11,522 of them flip-flops, in the CI run of a3a7cf6, where the DTL filter works out its next state for each of the three votes,
 so that the vote from the rising edge only selects one (about 600 cells a bit). It
 was 59,661 in the CI run of 0073ae4, and 64,515 before the D decoder's step logic was
 shared and the drift path narrowed.
@@ -104,10 +103,10 @@ samples.
 ## 3 Results
 
 The figures below come from one CI run (`.ci/run` with an empty HOME) on a clean clone of
-commit 0073ae4. Every bench simulates the drawn rotator's extracted netlist (Magic,
+commit a3a7cf6. Every bench simulates the drawn rotator's extracted netlist (Magic,
 capacitance only) in all four rotators of the tree, and every other cell from its
 schematic netlist. The models configuration ended SIGNOFF OPEN with every failing item on
-signoff/pending and its eight faults caught. The analog configuration, which runs the
+signoff/pending and its nine faults caught. The analog configuration, which runs the
 kit's DRC, LVS and extraction on the rotator, ended SIGNOFF PASS: zero DRC errors, an LVS
 match, 17,358 um2 of area, 1,480 fF of extracted wiring capacitance (each gate bus 73 to
 121 fF, each output 75 fF, failure notes 58 and 59) and 8.86 ps of INL at slow against
@@ -124,20 +123,22 @@ proves no error rate.
 | eye width at the sampler input, lane | UI | 0.909 | 0.878 | 0.947 | 0.867 |
 | eye height about VREF, lane | mV | 1165 | 1111 | 1219 | 1109 |
 | energy per bit (receiver and victim driver), lane | pJ | 8.58 | 7.69 | 9.67 | 7.38 |
-| model against lane eye width | % | 5.39 | 7.41 | 3.36 | 8.49 |
-| D0 offset from the E votes, lane | codes | 0.69 | 0.74 | 0.41 | 0.48 |
-| D code and L, R offsets from the logic |  | 119, -14, +14 | 113, -14, +14 | 124, -13, +16 | 116, -14, +15 |
-| lock from reset, 16 bits, model and logic | words | 1422 | 1667 | 1422 | 1662 |
-| centre error under asymmetric jitter, model and logic | codes | 2.062 | 2.154 | 1.973 | 2.195 |
+| model against lane eye width | % | 5.33 | 7.39 | 3.36 | 8.49 |
+| D0 offset from the E votes, lane | codes | 0.67 | 0.74 | 0.41 | 0.48 |
+| E and L, R offset from the D bits that rx_bit compares them with, lane | bits | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| least setup and hold of the logic's inputs about their read edges, lane | ps | 1274, 1820 | 1157, 1930 | 1350, 1756 | 1167, 1912 |
+| D code and L, R offsets from the logic |  | 119, -14, +15 | 113, -15, +14 | 124, -13, +16 | 116, -14, +15 |
+| lock from reset, 16 bits, model and logic | words | 1419 | 1689 | 1423 | 1625 |
+| centre error under asymmetric jitter, model and logic | codes | 1.701 | 2.126 | 2.306 | 2.107 |
 | 3-sigma skew between two D clocks, 40 samples | ps | 44.9 | 64.0 | 35.6 | 52.3 |
 | mean offset of D1 to D3 from their places | ps | 1.66 | 1.72 | 2.21 | 1.98 |
 | mean offset of E from the middle of its D pair | ps | 8.17 | 0.88 | 14.77 | 6.73 |
-| timing margin, model | ps | 78.9 | 51.7 | 77.7 | 29.0 |
+| timing margin, model | ps | 77.9 | 53.4 | 77.7 | 29.0 |
 | converter delay change from 0.25 V, fixed common mode | ps | 24.07 | 23.34 | 19.99 | 20.45 |
 | converter duty cycle | % | 49.06 | 48.67 | 50.25 | 48.20 |
 | DAC weight error on pair b, quadrant 0, DC | % of full scale | 1.49 | 1.41 | 1.34 | |
-| CPU of the model bench | s | 1592 | 1536 | 1726 | 1610 |
-| CPU of the lane bench | s | 2515 | 2376 | 2765 | 2414 |
+| CPU of the model bench | s | 1600 | 1546 | 1725 | 1598 |
+| CPU of the lane bench | s | 2417 | 2306 | 2668 | 2331 |
 
 The drawn rotator's own figures come from the analog configuration in the same CI run,
 on the extracted layout, and are given in the following table.
@@ -166,12 +167,12 @@ buffers' loads (failure note 59). The DAC bench, on the extracted rotator, read 
 phase error of 6.3, 6.0 and 5.6 ps. The converter settled within 0.44 ns of a phase step at
 typical, slow and fast and within 1.16 ns at slow -40 C, where its first edge lands
 1.28 ps from the settled place against the bench's 1 ps band; its offset sigma over 40
-instances was 1.40 to 2.16 mV. The logic bench ran 23 cases with four listed misses (wander,
-failure note 46, and the three drift cases at one code per 100 words, failure note 60),
-and the reset test found 0 unknown outputs. The centre error under asymmetric jitter missed
-the specification's 2 codes at typical and slow once the logic held its vote offset b
-within +-11 (design review G3, failure note 60), where the CI run of 1df1b1f, before that
-limit, gave 1.872 and 1.879 codes. The rows that the run
+instances was 1.40 to 2.16 mV. The logic bench ran 23 cases with six listed misses (wander,
+failure note 46, the three drift cases at one code per 100 words, failure note 60, and
+two_valued_jitter and constant_data, which pass at seeds 2 and 3, failure note 61), and
+the reset test found 0 unknown outputs. With the logic reading the retimers' samples at
+the rising edge (failure note 61) the centre error under asymmetric jitter meets the
+specification's 2 codes at typical and misses it at slow, fast and slow -40 C. The rows that the run
 missed, and the parts not built, are on signoff/pending with their reasons. The rotator's
 INL over all 128 codes before and after its rebuild is in failure note 57, and the
 crossed corners are in doc/crossed_corners.rst (from the rotator before).
@@ -205,23 +206,23 @@ bench at slow; CI runs both benches too. `make layout` draws the rotator with Ma
 (layout/phase_rotator.tcl) into build/layout, and `make rotator-inl` sweeps the L
 rotator over all 128 codes at the four corners (bench/sweeps/sweeps.toml, outside CI).
 
-CI took 3,441 s of wall time on 8 cores in the run of 0073ae4 (section 3), within the hour
+CI took 3,412 s of wall time on 8 cores in the run of a3a7cf6 (section 3), within the hour
 that the project holds it to but close to it, and over the 30 minutes it aims at; its
-bench runs printed 24,857 CPU s in all. The table below prices that run bench by bench;
+29 bench runs printed 24,814 CPU s in all. The table below prices that run bench by bench;
 the flow and IBIS are not in it yet.
 
 | Run | CPU s each | Runs | CPU s |
 |---|---|---|---|
-| model bench (block runs, 40 + 40 samples, model, logic) | 1,536 to 1,726 | 4 | 6,464 |
-| lane bench (the same less the samples, then two lane segments of 166 UI) | 2,376 to 2,765 | 4 | 10,070 |
-| rotator bench, extracted rotator, slow and slow -40 C | 1,825 and 1,844 | 2 | 3,668 |
-| rotator bench, analog configuration, slow | 1,900 | 1 | 1,900 |
-| converter bench | 61 to 64 | 4 | 251 |
-| DAC bench | 50 to 52 | 3 | 154 |
-| logic bench and reset test | 653 | 1 | 653 |
-| faults: mixer load (model bench at slow -40 C), rotator unit (DAC bench), five logic, layout swap (LVS) | | 9 | 1,697 |
+| model bench (block runs, 40 + 40 samples, model, logic) | 1,546 to 1,725 | 4 | 6,469 |
+| lane bench (the same less the samples, then two lane segments of 166 UI) | 2,306 to 2,668 | 4 | 9,722 |
+| rotator bench, extracted rotator, slow and slow -40 C | 1,832 and 1,855 | 2 | 3,687 |
+| rotator bench, analog configuration, slow | 1,952 | 1 | 1,952 |
+| converter bench | 56 to 58 | 4 | 229 |
+| DAC bench | 50 to 55 | 3 | 154 |
+| logic bench and reset test | 775 | 1 | 775 |
+| faults: mixer load (model bench at slow -40 C), rotator unit (DAC bench), six logic, layout swap (LVS) | | 10 | 1,824 |
 
-The models configuration's benches took 2,849 s and its faults 561 s after them; the
+The models configuration's benches took 2,789 s and its faults 590 s after them; the
 analog configuration ran beside those faults. Every bench is CPU-bound on the shared
 machine, so a machine with fewer cores takes longer in proportion (signoff/pending,
 ci_time and block_run_cpu).
